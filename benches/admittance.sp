@@ -1,0 +1,104 @@
+admittance: electrode admittance at 10 kHz after one-point calibration
+* ==========================================================================
+* admittance.sp   Calibrated electrode admittance, 10 kHz
+* ==========================================================================
+
+.include cells/receiver.spice
+.include benches/electrode.sp
+
+.param fexc=10k aexc=20m ton=0 trst=0 rsw_el=1e12 rsw_cal=1e-3
+
+xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OUTQN receiver
+
+* --------------------------------------------------------------------------
+* Supply, bias, static pins
+* --------------------------------------------------------------------------
+
+vdd    VDD  0 {vdd}
+ibias  VDD  IBIAS 1u
+vcm    VCMS 0 1.25
+rvcm   VCMS VCMP 10k
+vtest  VTS  0 1.25
+rtest  VTS  VTEST 10
+vsel   TESTS 0 0
+rsel   TESTS TEST 1k
+vcap   CAPS 0 0
+rcap   CAPS TESTCAP 1k
+
+* --------------------------------------------------------------------------
+* Reference at 4f and divider reset
+* --------------------------------------------------------------------------
+
+vref   REFS 0 sin(0.9 0.1 {4*fexc})
+rref   REFS REFIN 10k
+vrst   RSTS 0 pwl(0 0 {trst} 0 {trst+10n} {vdd})
+rrst   RSTS RESET_N 1k
+
+* --------------------------------------------------------------------------
+* Excitation: electrode or 50 kOhm calibration resistor at the pad
+* --------------------------------------------------------------------------
+
+* The excitation starts at a zero crossing after a whole number of periods, so
+* it stays coherent with the reference. Bench resistors of 1 mOhm or 1 TOhm
+* connect the electrode or the calibration resistor, as swapping them would.
+vexc   EXC  0 sin(1.25 {aexc} {fexc} {ton})
+rexc   EXC  RE 10
+xel    WE   RE electrode
+rswel  WE   ELEC {rsw_el}
+rcal   RE   CALN 50k
+rswcal CALN ELEC {rsw_cal}
+cpad   ELEC 0 1p
+
+cout1  OUTIP 0 2p
+cout2  OUTIN 0 2p
+cout3  OUTQP 0 2p
+cout4  OUTQN 0 2p
+
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Plan, in periods of f: reset released midway between CK4 edges, excitation
+* off over [3, 5), on from 6, measured over [7, 9)
+let frequency = 10e3
+let period = 1/frequency
+let t_reset = 2.125*period
+let t_off = 3*period
+let t_on = 6*period
+let t_meas = 7*period
+let cycles = 2
+let t_stop = 9*period
+let t_max = period/400
+alterparam fexc = $&frequency
+alterparam ton = $&t_on
+alterparam trst = $&t_reset
+
+* Calibration transient
+alterparam rsw_el = 1e12
+alterparam rsw_cal = 1e-3
+reset
+tran $&t_max $&t_stop 0 $&t_max
+wrdata tran_cal.txt v(outip) v(outin) v(outqp) v(outqn)
+
+* Electrode transient
+alterparam rsw_el = 1e-3
+alterparam rsw_cal = 1e12
+reset
+tran $&t_max $&t_stop 0 $&t_max
+wrdata tran_el.txt v(outip) v(outin) v(outqp) v(outqn)
+
+setplot const
+let cal_frequency_hz = frequency
+let cal_off_start_s = t_off
+let cal_on_start_s = t_meas
+let cal_cycles = cycles
+let el_frequency_hz = frequency
+let el_off_start_s = t_off
+let el_on_start_s = t_meas
+let el_cycles = cycles
+print cal_frequency_hz cal_off_start_s cal_on_start_s cal_cycles
+print el_frequency_hz el_off_start_s el_on_start_s el_cycles
+.endc
+.end

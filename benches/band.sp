@@ -1,0 +1,140 @@
+band: electrode admittance at 100 Hz and 100 kHz after one-point calibration
+* ==========================================================================
+* band.sp   Calibrated electrode admittance at the band edges
+* ==========================================================================
+
+.include cells/receiver.spice
+.include benches/electrode.sp
+
+.param fexc=10k aexc=20m ton=0 trst=0 rsw_el=1e12 rsw_cal=1e-3
+
+xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OUTQN receiver
+
+* --------------------------------------------------------------------------
+* Supply, bias, static pins
+* --------------------------------------------------------------------------
+
+vdd    VDD  0 {vdd}
+ibias  VDD  IBIAS 1u
+vcm    VCMS 0 1.25
+rvcm   VCMS VCMP 10k
+vtest  VTS  0 1.25
+rtest  VTS  VTEST 10
+vsel   TESTS 0 0
+rsel   TESTS TEST 1k
+vcap   CAPS 0 0
+rcap   CAPS TESTCAP 1k
+
+* --------------------------------------------------------------------------
+* Reference at 4f and divider reset
+* --------------------------------------------------------------------------
+
+vref   REFS 0 sin(0.9 0.1 {4*fexc})
+rref   REFS REFIN 10k
+vrst   RSTS 0 pwl(0 0 {trst} 0 {trst+10n} {vdd})
+rrst   RSTS RESET_N 1k
+
+* --------------------------------------------------------------------------
+* Excitation: electrode or 50 kOhm calibration resistor at the pad
+* --------------------------------------------------------------------------
+
+* The excitation starts at a zero crossing after a whole number of periods, so
+* it stays coherent with the reference. Bench resistors of 1 mOhm or 1 TOhm
+* connect the electrode or the calibration resistor, as swapping them would.
+vexc   EXC  0 sin(1.25 {aexc} {fexc} {ton})
+rexc   EXC  RE 10
+xel    WE   RE electrode
+rswel  WE   ELEC {rsw_el}
+rcal   RE   CALN 50k
+rswcal CALN ELEC {rsw_cal}
+cpad   ELEC 0 1p
+
+cout1  OUTIP 0 2p
+cout2  OUTIN 0 2p
+cout3  OUTQP 0 2p
+cout4  OUTQN 0 2p
+
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Plan, in periods of f: reset released midway between CK4 edges, excitation
+* off over [3, 5), on from 6, measured over [7, 9)
+let f_lo = 100
+let f_hi = 100e3
+let cycles = 2
+
+let frequency = f_lo
+let period = 1/frequency
+let lo_off = 3*period
+let lo_meas = 7*period
+let t_reset = 2.125*period
+let t_on = 6*period
+let t_stop = 9*period
+let t_max = period/400
+alterparam fexc = $&frequency
+alterparam ton = $&t_on
+alterparam trst = $&t_reset
+
+alterparam rsw_el = 1e12
+alterparam rsw_cal = 1e-3
+reset
+tran $&t_max $&t_stop 0 $&t_max
+wrdata tran_cal_lo.txt v(outip) v(outin) v(outqp) v(outqn)
+
+alterparam rsw_el = 1e-3
+alterparam rsw_cal = 1e12
+reset
+tran $&t_max $&t_stop 0 $&t_max
+wrdata tran_el_lo.txt v(outip) v(outin) v(outqp) v(outqn)
+
+setplot const
+let frequency = f_hi
+let period = 1/frequency
+let hi_off = 3*period
+let hi_meas = 7*period
+let t_reset = 2.125*period
+let t_on = 6*period
+let t_stop = 9*period
+let t_max = period/400
+alterparam fexc = $&frequency
+alterparam ton = $&t_on
+alterparam trst = $&t_reset
+
+alterparam rsw_el = 1e12
+alterparam rsw_cal = 1e-3
+reset
+tran $&t_max $&t_stop 0 $&t_max
+wrdata tran_cal_hi.txt v(outip) v(outin) v(outqp) v(outqn)
+
+alterparam rsw_el = 1e-3
+alterparam rsw_cal = 1e12
+reset
+tran $&t_max $&t_stop 0 $&t_max
+wrdata tran_el_hi.txt v(outip) v(outin) v(outqp) v(outqn)
+
+setplot const
+let cal_lo_frequency_hz = f_lo
+let cal_lo_off_start_s = lo_off
+let cal_lo_on_start_s = lo_meas
+let cal_lo_cycles = cycles
+let el_lo_frequency_hz = f_lo
+let el_lo_off_start_s = lo_off
+let el_lo_on_start_s = lo_meas
+let el_lo_cycles = cycles
+let cal_hi_frequency_hz = f_hi
+let cal_hi_off_start_s = hi_off
+let cal_hi_on_start_s = hi_meas
+let cal_hi_cycles = cycles
+let el_hi_frequency_hz = f_hi
+let el_hi_off_start_s = hi_off
+let el_hi_on_start_s = hi_meas
+let el_hi_cycles = cycles
+print cal_lo_frequency_hz cal_lo_off_start_s cal_lo_on_start_s cal_lo_cycles
+print el_lo_frequency_hz el_lo_off_start_s el_lo_on_start_s el_lo_cycles
+print cal_hi_frequency_hz cal_hi_off_start_s cal_hi_on_start_s cal_hi_cycles
+print el_hi_frequency_hz el_hi_off_start_s el_hi_on_start_s el_hi_cycles
+.endc
+.end

@@ -1,0 +1,47 @@
+power: supply power at 100 kHz with the channel running
+* ==========================================================================
+* power.sp   Supply power at 100 kHz, IBIAS included
+* ==========================================================================
+
+.include cells/receiver.spice
+.include benches/electrode.sp
+
+.param fexc=100k
+
+xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OUTQN receiver
+
+* IBIAS is drawn from VDD, so the supply current includes it
+vdd    VDD  0 {vdd}
+ibias  VDD  IBIAS 1u
+vcm    VCMS 0 1.25
+rvcm   VCMS VCMP 10k
+vtest  VTS  0 1.25
+rtest  VTS  VTEST 10
+vsel   TEST 0 0
+vcap   TESTCAP 0 0
+
+vref   REFS 0 sin(0.9 0.1 {4*fexc})
+rref   REFS REFIN 10k
+vrst   RSTS 0 pwl(0 0 2.125u 0 2.135u {vdd})
+rrst   RSTS RESET_N 1k
+
+vexc   EXC  0 sin(1.25 20m {fexc} 10u)
+rexc   EXC  RE 10
+xel    ELEC RE electrode
+cpad   ELEC 0 1p
+
+cout1  OUTIP 0 2p
+cout2  OUTIN 0 2p
+cout3  OUTQP 0 2p
+cout4  OUTQN 0 2p
+
+.control
+tran 25n 60u 0 25n
+
+* Average over 40 whole periods of f after start-up
+meas tran supply_current_ua avg i(vdd) from=20u to=60u
+let supply_power_uw = -1e6*supply_current_ua*v(vdd)[0]
+let supply_current_ua = -1e6*supply_current_ua
+print supply_power_uw supply_current_ua
+.endc
+.end

@@ -1,0 +1,44 @@
+startup: supply ramp to running quadrature clocks and a settled input node
+* ==========================================================================
+* startup.sp   Start-up from a supply ramp
+* ==========================================================================
+
+.include cells/receiver.spice
+.include benches/electrode.sp
+
+xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OUTQN receiver
+
+* Supply and every bench source ramp up together over 10 us from 0 V
+vdd    VDD  0 pwl(0 0 10u {vdd})
+ibias  VDD  IBIAS 1u
+vcm    VCMS 0 pwl(0 0 10u 1.25)
+rvcm   VCMS VCMP 10k
+vtest  VTS  0 pwl(0 0 10u 1.25)
+rtest  VTS  VTEST 10
+vsel   TEST 0 0
+vcap   TESTCAP 0 0
+
+* Reference at 4f for f = 10 kHz; reset held through the ramp
+vref   REFS 0 sin(0.9 0.1 40k)
+rref   REFS REFIN 10k
+vrst   RSTS 0 pwl(0 0 20u 0 20.01u {vdd})
+rrst   RSTS RESET_N 1k
+
+* Electrode at the pad, excitation off
+vre    RES  0 pwl(0 0 10u 1.25)
+rre    RES  RE 10
+xel    ELEC RE electrode
+cpad   ELEC 0 1p
+
+cout1  OUTIP 0 2p
+cout2  OUTIN 0 2p
+cout3  OUTQP 0 2p
+cout4  OUTQN 0 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 50n 1.5m 0 200n uic
+wrdata tran_startup.txt v(vdd) v(elec) v(xdut.loi) v(xdut.loq) v(xdut.loib) v(xdut.loqb)
+.endc
+.end

@@ -1,0 +1,129 @@
+# ==========================================================================
+# demod.py   Lock-in demodulation and one-point calibration
+# ==========================================================================
+"""Demodulation of the I and Q mixer outputs.
+
+LOI rises on the first CK4 edge after reset and LOQ one CK4 period later,
+so LOQ lags LOI by 90 degrees. A pad current A cos(wt + phi) then gives
+VI ~ cos(phi) and VQ ~ -sin(phi), and V = VI - jVQ ~ exp(+j phi).
+"""
+
+import itertools
+import math
+
+import numpy as np
+
+from primereceiver.waveforms import DataError
+
+R_CAL           = 50e3      # ohm, bench calibration resistor
+OFF_DRIFT_LIMIT = 10e-6     # V, excitation-off agreement between transients
+OUTPUTS         = ("v(outip)", "v(outin)", "v(outqp)", "v(outqn)")
+
+# A window edge may overrun the data by this fraction of a period, which
+# covers rounding of the stop time. The overrun is clipped off.
+EDGE_SLACK = 1e-6
+
+MIN_POINTS_PER_CYCLE = 8
+
+
+class OffDriftError(ValueError):
+    """Excitation-off outputs moved between transients of one run."""
+
+
+# --------------------------------------------------------------------------
+# Whole-cycle average
+# --------------------------------------------------------------------------
+
+def whole_cycles(cycles):
+    count = round(cycles)
+    if count < 1 or abs(cycles - count) > 1e-9:
+        raise ValueError(f"window of {cycles} cycles is not a positive whole number")
+    return int(count)
+
+
+def cycle_average(t, x, f, t_start, cycles):
+    """Mean of x over exactly `cycles` periods of f from t_start."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.ndim != 1 or t.shape != x.shape or t.size < 2:
+        raise ValueError("time and signal must be equal 1-D arrays of two points or more")
+    if not (math.isfinite(f) and f > 0):
+        raise ValueError(f"frequency {f} is not positive")
+    count = whole_cycles(cycles)
+
+    period = 1 / f
+    t_end = t_start + count * period
+    slack = EDGE_SLACK * period
+    if t_start < t[0] - slack or t_end > t[-1] + slack:
+        raise ValueError(f"window {t_start:.6g} s to {t_end:.6g} s is not inside "
+                         f"the data ({t[0]:.6g} s to {t[-1]:.6g} s)")
+    t_start = max(t_start, t[0])
+    t_end = min(t_end, t[-1])
+
+    inside = (t > t_start) & (t < t_end)
+    if np.count_nonzero(inside) < MIN_POINTS_PER_CYCLE * count:
+        raise ValueError(f"only {np.count_nonzero(inside)} time points in "
+                         f"{count} cycles")
+    times = np.concatenate(([t_start], t[inside], [t_end]))
+    values = np.concatenate(([np.interp(t_start, t, x)], x[inside],
+                             [np.interp(t_end, t, x)]))
+    area = np.sum(np.diff(times) * (values[1:] + values[:-1])) / 2
+    return float(area / (t_end - t_start))
+
+
+# --------------------------------------------------------------------------
+# Complex output
+# --------------------------------------------------------------------------
+
+def demodulate(wave, f, t_start, cycles):
+    """Complex output VI - jVQ averaged over whole cycles."""
+    missing = [name for name in ("time",) + OUTPUTS if name not in wave]
+    if missing:
+        raise DataError(f"waveform lacks {', '.join(missing)}")
+    time = wave["time"]
+    vi = cycle_average(time, wave["v(outip)"] - wave["v(outin)"], f, t_start, cycles)
+    vq = cycle_average(time, wave["v(outqp)"] - wave["v(outqn)"], f, t_start, cycles)
+    return complex(vi, -vq)
+
+
+def admittance(v_el, v_cal, v_off_el, v_off_cal=None, r_cal=R_CAL):
+    """Calibrated admittance (V_el - V_off) / (V_cal - V_off) / R_cal.
+
+    Each measurement may carry its own excitation-off result, and v_off_cal
+    defaults to v_off_el.
+    """
+    if v_off_cal is None:
+        v_off_cal = v_off_el
+    reference = v_cal - v_off_cal
+    if reference == 0:
+        raise ValueError("calibration signal equals its excitation-off result")
+    return (v_el - v_off_el) / reference / r_cal
+
+
+# --------------------------------------------------------------------------
+# Excitation-off agreement
+# --------------------------------------------------------------------------
+
+def off_drift(offsets):
+    """Largest difference of VI or VQ between any two excitation-off results.
+
+    offsets maps a transient's label to its complex excitation-off output.
+    Returns (drift in V, description of the worst pair).
+    """
+    if len(offsets) < 2:
+        raise ValueError("off drift needs two transients or more")
+    worst = (-1.0, "")
+    for (first, a), (second, b) in itertools.combinations(offsets.items(), 2):
+        for part, difference in (("VI", a.real - b.real), ("VQ", a.imag - b.imag)):
+            if abs(difference) > worst[0]:
+                worst = (abs(difference), f"{part} of '{first}' and '{second}'")
+    return worst
+
+
+def check_off_drift(offsets, limit=OFF_DRIFT_LIMIT):
+    """Return the off drift in V, raising OffDriftError above limit."""
+    drift, pair = off_drift(offsets)
+    if not drift <= limit:
+        raise OffDriftError(f"off_drift_uv = {drift * 1e6:.3f} is over the "
+                            f"{limit * 1e6:g} uV limit, excitation-off {pair} differ")
+    return drift

@@ -1,0 +1,131 @@
+# ==========================================================================
+# __init__.py   Bench post-processing scripts
+# ==========================================================================
+"""Shared steps of the bench post-processing scripts.
+
+A deck writes tran_LABEL.txt for each transient and prints its plan into
+run.log as LABEL_frequency_hz, LABEL_off_start_s, LABEL_on_start_s and
+LABEL_cycles. Both windows last LABEL_cycles periods.
+"""
+
+import cmath
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from primereceiver import demod
+from primereceiver.waveforms import DataError, read_figures, read_wrdata
+
+PLAN = ("frequency_hz", "off_start_s", "on_start_s", "cycles")
+
+
+@dataclass(frozen=True)
+class Transient:
+    frequency: float
+    on: complex
+    off: complex
+
+    @property
+    def signal(self):
+        return self.on - self.off
+
+
+# --------------------------------------------------------------------------
+# Environment
+# --------------------------------------------------------------------------
+
+def setting(name):
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise DataError(f"{name} is not set")
+    return value
+
+
+def run_directory():
+    directory = Path(setting("SIGNOFF_DIR"))
+    if not directory.is_dir():
+        raise DataError(f"SIGNOFF_DIR {directory} is not a folder")
+    return directory
+
+
+def temperature():
+    text = setting("SIGNOFF_TEMP")
+    try:
+        value = float(text)
+    except ValueError:
+        raise DataError(f"SIGNOFF_TEMP '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise DataError(f"SIGNOFF_TEMP '{text}' is not a number")
+    return value
+
+
+# --------------------------------------------------------------------------
+# Measurement
+# --------------------------------------------------------------------------
+
+def measure(directory, labels):
+    """Demodulate the off and on windows of each labelled transient."""
+    names = [f"{label}_{item}" for label in labels for item in PLAN]
+    plan = read_figures(directory / "run.log", names)
+
+    transients = {}
+    for label in labels:
+        frequency = plan[f"{label}_frequency_hz"]
+        cycles = demod.whole_cycles(plan[f"{label}_cycles"])
+        wave = read_wrdata(directory / f"tran_{label}.txt", ("time",) + demod.OUTPUTS)
+        try:
+            off = demod.demodulate(wave, frequency, plan[f"{label}_off_start_s"], cycles)
+            on = demod.demodulate(wave, frequency, plan[f"{label}_on_start_s"], cycles)
+        except ValueError as error:
+            raise DataError(f"transient '{label}': {error}") from None
+        transients[label] = Transient(frequency, on, off)
+    return transients
+
+
+def off_drift(transients):
+    """Check the excitation-off outputs of every transient agree, in V."""
+    return demod.check_off_drift({label: run.off for label, run in transients.items()})
+
+
+def common_frequency(transients, expected=None):
+    """The one frequency of all transients, which must equal expected if given."""
+    frequencies = {label: run.frequency for label, run in transients.items()}
+    reference = next(iter(frequencies.values())) if expected is None else expected
+    for label, frequency in frequencies.items():
+        if not math.isclose(frequency, reference, rel_tol=1e-6):
+            raise DataError(f"transient '{label}' runs at {frequency:g} Hz, "
+                            f"not {reference:g} Hz")
+    return reference
+
+
+def degrees(value):
+    return math.degrees(cmath.phase(value))
+
+
+def calibrated(electrode, calibration):
+    return demod.admittance(electrode.on, calibration.on, electrode.off, calibration.off)
+
+
+def errors(measured, analytic):
+    """Magnitude error in % and phase error in degrees, both unsigned."""
+    magnitude = 100 * abs(abs(measured) / abs(analytic) - 1)
+    phase = abs(degrees(measured / analytic))
+    return magnitude, phase
+
+
+# --------------------------------------------------------------------------
+# Output
+# --------------------------------------------------------------------------
+
+def main(measurement):
+    """Print the figures that measurement() returns, or fail with a message."""
+    name = Path(sys.argv[0]).stem if sys.argv and sys.argv[0] else "post"
+    try:
+        figures = measurement()
+    except (DataError, demod.OffDriftError, ValueError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+    for figure, value in figures:
+        print(f"{figure} = {value:.6e}")

@@ -1,0 +1,47 @@
+# ==========================================================================
+# band.py   Calibrated electrode admittance at the band edges
+# ==========================================================================
+"""Electrode admittance at 100 Hz and 100 kHz against its analytic value.
+
+Transients: cal_lo and el_lo at 100 Hz, cal_hi and el_hi at 100 kHz.
+"""
+
+from primereceiver import electrode, posts
+
+EDGES = (("lo", 100.0, "100"), ("hi", 100e3, "100k"))
+
+
+def measure():
+    directory = posts.run_directory()
+    temp_c = posts.temperature()
+    labels = [f"{kind}_{edge}" for edge, _, _ in EDGES for kind in ("cal", "el")]
+    transients = posts.measure(directory, labels)
+    drift = posts.off_drift(transients)
+
+    figures = []
+    worst_magnitude = worst_phase = 0.0
+    for edge, frequency, suffix in EDGES:
+        pair = {label: transients[f"{label}_{edge}"] for label in ("cal", "el")}
+        posts.common_frequency(pair, expected=frequency)
+        measured = posts.calibrated(pair["el"], pair["cal"])
+        analytic = complex(electrode.admittance(frequency, temp_c))
+        magnitude_error, phase_error = posts.errors(measured, analytic)
+        worst_magnitude = max(worst_magnitude, magnitude_error)
+        worst_phase = max(worst_phase, phase_error)
+        figures += [
+            (f"magnitude_error_{suffix}_pct", magnitude_error),
+            (f"phase_error_{suffix}_deg",     phase_error),
+            (f"magnitude_{suffix}_us",        abs(measured) * 1e6),
+            (f"phase_{suffix}_deg",           posts.degrees(measured)),
+        ]
+
+    return [
+        ("magnitude_error_pct", worst_magnitude),
+        ("phase_error_deg",     worst_phase),
+        *figures,
+        ("off_drift_uv",        drift * 1e6),
+    ]
+
+
+if __name__ == "__main__":
+    posts.main(measure)

@@ -1,0 +1,30 @@
+# ==========================================================================
+# testmode.py   Phase of C_REF against R_REF in test mode
+# ==========================================================================
+"""Phase of the C_REF current minus that of the R_REF current.
+
+Transients: rref (R_REF selected) and cref (C_REF selected). No calibration
+is needed because both share the channel's gain and phase.
+"""
+
+from primereceiver import posts
+
+
+def measure():
+    directory = posts.run_directory()
+    transients = posts.measure(directory, ("rref", "cref"))
+    drift = posts.off_drift(transients)
+    posts.common_frequency(transients)
+
+    rref, cref = transients["rref"].signal, transients["cref"].signal
+    if rref == 0 or cref == 0:
+        raise ValueError("a reference gave no signal above its excitation-off result")
+
+    return [
+        ("mim_minus_resistor_deg", posts.degrees(cref / rref)),
+        ("off_drift_uv",           drift * 1e6),
+    ]
+
+
+if __name__ == "__main__":
+    posts.main(measure)

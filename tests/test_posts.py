@@ -1,0 +1,287 @@
+# ==========================================================================
+# test_posts.py   Bench post scripts on synthetic run folders
+# ==========================================================================
+
+import cmath
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from primereceiver import demod, electrode
+from test_demod import mixer_outputs, time_grid, tone
+
+ROOT = Path(__file__).resolve().parent.parent
+EXCITE = 20e-3
+CYCLES = 10
+
+# Channel gain and lag common to every transient, and the LO timing
+CHANNEL  = 0.91 * cmath.exp(-1j * math.radians(11.0))
+LO_DELAY = 0.29
+OFFSETS  = (1.1e-3, -0.6e-3, 0.4e-3, 1.7e-3)
+
+
+# --------------------------------------------------------------------------
+# Synthetic run folder
+# --------------------------------------------------------------------------
+
+def write_transient(folder, label, f, admittance, offsets=OFFSETS, seed=1):
+    """Write tran_LABEL.txt for a source of the given admittance and its plan lines."""
+    period = 1 / f
+    off_start, excite_start, on_start = 2 * period, 12.5 * period, 14 * period
+    t_stop = on_start + CYCLES * period
+    current = EXCITE * abs(admittance) * abs(CHANNEL)
+    phase = math.degrees(cmath.phase(admittance) + cmath.phase(CHANNEL))
+
+    t = time_grid(f, t_stop, points_per_cycle=150, lo_delay=LO_DELAY, seed=seed)
+    wave = mixer_outputs(t, f, tone(current, phase, f, start=excite_start),
+                         lo_delay=LO_DELAY, offsets=offsets)
+    names = ["time", "v(outip)", "v(outin)", "v(outqp)", "v(outqn)"]
+    np.savetxt(folder / f"tran_{label}.txt", np.column_stack([wave[n] for n in names]),
+               fmt="% .10e", header=" ".join(names), comments=" ")
+
+    with open(folder / "run.log", "a") as log:
+        for name, value in (("frequency_hz", f), ("off_start_s", off_start),
+                            ("on_start_s", on_start), ("cycles", CYCLES)):
+            log.write(f"{label}_{name} = {value:.10e}\n")
+
+
+def run_post(module, folder, temp_c=27.0, **changes):
+    environment = {key: value for key, value in os.environ.items()
+                   if not key.startswith("SIGNOFF_")}
+    environment.update(SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt",
+                       SIGNOFF_TEMP=f"{temp_c:g}", SIGNOFF_VDD="1.8",
+                       OPENBLAS_NUM_THREADS="1")
+    for key, value in changes.items():
+        if value is None:
+            environment.pop(key)
+        else:
+            environment[key] = value
+    done = subprocess.run([sys.executable, "-m", f"primereceiver.posts.{module}"],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return done, figures
+
+
+def passed(done):
+    assert done.returncode == 0, done.stderr
+    return True
+
+
+def failed(done, *words):
+    assert done.returncode != 0
+    assert done.stdout == ""
+    for word in words:
+        assert word in done.stderr
+    return True
+
+
+def electrode_admittance(f, temp_c, gain=1.0, extra_deg=0.0):
+    return complex(electrode.admittance(f, temp_c)) * gain * cmath.exp(1j * math.radians(extra_deg))
+
+
+@pytest.fixture
+def admittance_run(tmp_path):
+    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL)
+    write_transient(tmp_path, "el", 10e3, electrode_admittance(10e3, 27.0), seed=2)
+    return tmp_path
+
+
+# --------------------------------------------------------------------------
+# admittance
+# --------------------------------------------------------------------------
+
+def test_admittance_exact(admittance_run):
+    done, figures = run_post("admittance", admittance_run)
+    assert passed(done)
+    analytic = electrode_admittance(10e3, 27.0)
+    assert figures["magnitude_error_pct"] < 0.01
+    assert figures["phase_error_deg"] < 0.01
+    assert figures["analytic_magnitude_us"] == pytest.approx(abs(analytic) * 1e6, rel=1e-6)
+    assert figures["analytic_phase_deg"] == pytest.approx(75.69, abs=0.01)
+    assert figures["magnitude_us"] == pytest.approx(abs(analytic) * 1e6, rel=1e-4)
+    assert figures["phase_deg"] == pytest.approx(75.69, abs=0.01)
+    assert figures["off_drift_uv"] < 0.01
+
+
+def test_admittance_known_error(tmp_path):
+    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL)
+    write_transient(tmp_path, "el", 10e3, electrode_admittance(10e3, 27.0, 1.05, 2.0))
+    done, figures = run_post("admittance", tmp_path)
+    assert passed(done)
+    assert figures["magnitude_error_pct"] == pytest.approx(5.0, abs=0.01)
+    assert figures["phase_error_deg"] == pytest.approx(2.0, abs=0.01)
+    assert figures["phase_deg"] == pytest.approx(figures["analytic_phase_deg"] + 2.0, abs=0.01)
+
+
+def test_admittance_uses_corner_temperature(tmp_path):
+    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL)
+    write_transient(tmp_path, "el", 10e3, electrode_admittance(10e3, 70.0))
+    done, figures = run_post("admittance", tmp_path, temp_c=70.0)
+    assert passed(done)
+    assert figures["magnitude_error_pct"] < 0.01 and figures["phase_error_deg"] < 0.01
+
+    done, figures = run_post("admittance", tmp_path, temp_c=27.0)
+    assert passed(done)
+    assert figures["phase_error_deg"] == pytest.approx(79.654 - 75.691, abs=0.01)
+
+
+def test_admittance_off_drift_reported(tmp_path):
+    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL)
+    shifted = (OFFSETS[0], OFFSETS[1], OFFSETS[2] + 6e-6, OFFSETS[3])
+    write_transient(tmp_path, "el", 10e3, electrode_admittance(10e3, 27.0), offsets=shifted)
+    done, figures = run_post("admittance", tmp_path)
+    assert passed(done)
+    assert figures["off_drift_uv"] == pytest.approx(6.0, abs=0.01)
+
+
+def test_admittance_off_drift_violation_fails(tmp_path):
+    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL)
+    shifted = (OFFSETS[0], OFFSETS[1], OFFSETS[2], OFFSETS[3] + 25e-6)
+    write_transient(tmp_path, "el", 10e3, electrode_admittance(10e3, 27.0), offsets=shifted)
+    done, _ = run_post("admittance", tmp_path)
+    assert failed(done, "off_drift_uv", "VQ")
+
+
+def test_admittance_missing_waveform_fails(admittance_run):
+    (admittance_run / "tran_el.txt").unlink()
+    done, _ = run_post("admittance", admittance_run)
+    assert failed(done, "tran_el.txt")
+
+
+def test_admittance_garbled_waveform_fails(admittance_run):
+    with open(admittance_run / "tran_cal.txt", "a") as handle:
+        handle.write(" 1.0e+00  nan  0  0  0\n")
+    done, _ = run_post("admittance", admittance_run)
+    assert failed(done, "tran_cal.txt", "NaN")
+
+
+def test_admittance_missing_plan_fails(admittance_run):
+    log = admittance_run / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True)
+                           if not line.startswith("el_on_start_s")))
+    done, _ = run_post("admittance", admittance_run)
+    assert failed(done, "el_on_start_s")
+
+
+def test_admittance_window_outside_data_fails(admittance_run):
+    with open(admittance_run / "run.log", "a") as log:
+        log.write("cal_cycles = 1.5000000000e+01\n")
+    done, _ = run_post("admittance", admittance_run)
+    assert failed(done, "cal_cycles")
+
+    log_text = (admittance_run / "run.log").read_text().replace(
+        "cal_cycles = 1.5000000000e+01\n", "")
+    log_text = log_text.replace("cal_on_start_s = 1.4000000000e-03", "cal_on_start_s = 1.6000000000e-03")
+    (admittance_run / "run.log").write_text(log_text)
+    done, _ = run_post("admittance", admittance_run)
+    assert failed(done, "'cal'", "not inside")
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_DIR", "SIGNOFF_TEMP"])
+def test_admittance_missing_environment_fails(admittance_run, missing):
+    done, _ = run_post("admittance", admittance_run, **{missing: None})
+    assert failed(done, missing)
+
+
+def test_admittance_empty_folder_fails(tmp_path):
+    done, _ = run_post("admittance", tmp_path)
+    assert failed(done, "run.log")
+
+
+# --------------------------------------------------------------------------
+# band
+# --------------------------------------------------------------------------
+
+def band_run(folder, low_error, high_error):
+    """Electrode errors (gain, degrees) at 100 Hz and 100 kHz."""
+    for edge, f, (gain, extra) in (("lo", 100.0, low_error), ("hi", 100e3, high_error)):
+        write_transient(folder, f"cal_{edge}", f, 1 / demod.R_CAL)
+        write_transient(folder, f"el_{edge}", f, electrode_admittance(f, 27.0, gain, extra), seed=3)
+    return folder
+
+
+@pytest.mark.parametrize("low, high", [
+    ((1.04, 0.5), (0.99, -2.5)),
+    ((0.99, -2.5), (1.04, 0.5)),
+])
+def test_band_worst_in_either_order(tmp_path, low, high):
+    done, figures = run_post("band", band_run(tmp_path, low, high))
+    assert passed(done)
+    assert figures["magnitude_error_pct"] == pytest.approx(4.0, abs=0.01)
+    assert figures["phase_error_deg"] == pytest.approx(2.5, abs=0.01)
+    assert figures["magnitude_error_100_pct"] == pytest.approx(abs(low[0] - 1) * 100, abs=0.01)
+    assert figures["phase_error_100_deg"] == pytest.approx(abs(low[1]), abs=0.01)
+    assert figures["magnitude_error_100k_pct"] == pytest.approx(abs(high[0] - 1) * 100, abs=0.01)
+    assert figures["phase_error_100k_deg"] == pytest.approx(abs(high[1]), abs=0.01)
+    analytic = electrode_admittance(100e3, 27.0)
+    assert figures["phase_100k_deg"] == pytest.approx(
+        math.degrees(cmath.phase(analytic)) + high[1], abs=0.01)
+
+
+def test_band_off_drift_violation_fails(tmp_path):
+    band_run(tmp_path, (1, 0), (1, 0))
+    shifted = (OFFSETS[0] - 11e-6, OFFSETS[1], OFFSETS[2], OFFSETS[3])
+    write_transient(tmp_path, "cal_hi", 100e3, 1 / demod.R_CAL, offsets=shifted)
+    done, _ = run_post("band", tmp_path)
+    assert failed(done, "off_drift_uv", "VI", "cal_hi")
+
+
+def test_band_wrong_frequency_fails(tmp_path):
+    for label in ("cal_lo", "el_lo"):
+        write_transient(tmp_path, label, 1e3, 1 / demod.R_CAL)
+    for label in ("cal_hi", "el_hi"):
+        write_transient(tmp_path, label, 100e3, 1 / demod.R_CAL)
+    done, _ = run_post("band", tmp_path)
+    assert failed(done, "1000 Hz", "not 100 Hz")
+
+
+def test_band_missing_transient_fails(tmp_path):
+    band_run(tmp_path, (1, 0), (1, 0))
+    (tmp_path / "tran_el_lo.txt").unlink()
+    done, _ = run_post("band", tmp_path)
+    assert failed(done, "tran_el_lo.txt")
+
+
+# --------------------------------------------------------------------------
+# testmode
+# --------------------------------------------------------------------------
+
+def reference_admittances(f=10e3):
+    omega = 2 * np.pi * f
+    return 1 / 200e3, 1 / (5e3 + 1 / (1j * omega * 40e-12))
+
+
+def test_testmode_positive_phase(tmp_path):
+    rref, cref = reference_admittances()
+    write_transient(tmp_path, "rref", 10e3, rref)
+    write_transient(tmp_path, "cref", 10e3, cref, seed=4)
+    done, figures = run_post("testmode", tmp_path)
+    assert passed(done)
+    expected = math.degrees(math.atan(1 / (2 * np.pi * 10e3 * 40e-12 * 5e3)))
+    assert expected == pytest.approx(89.28, abs=0.01)
+    assert figures["mim_minus_resistor_deg"] == pytest.approx(expected, abs=0.01)
+    assert figures["off_drift_uv"] < 0.01
+
+
+def test_testmode_off_drift_violation_fails(tmp_path):
+    rref, cref = reference_admittances()
+    write_transient(tmp_path, "rref", 10e3, rref)
+    shifted = (OFFSETS[0], OFFSETS[1] + 15e-6, OFFSETS[2], OFFSETS[3])
+    write_transient(tmp_path, "cref", 10e3, cref, offsets=shifted)
+    done, _ = run_post("testmode", tmp_path)
+    assert failed(done, "off_drift_uv")
+
+
+def test_testmode_missing_waveform_fails(tmp_path):
+    rref, _ = reference_admittances()
+    write_transient(tmp_path, "rref", 10e3, rref)
+    done, _ = run_post("testmode", tmp_path)
+    assert failed(done, "cref")
