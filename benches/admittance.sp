@@ -54,7 +54,8 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7
+* The default trtol of 7 lets the divider's flip-flops take wrong states
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1
 
 .control
 set wr_singlescale
@@ -80,14 +81,14 @@ alterparam rsw_el = 1e12
 alterparam rsw_cal = 1e-3
 reset
 tran $&t_max $&t_stop 0 $&t_max
-wrdata tran_cal.txt v(outip) v(outin) v(outqp) v(outqn)
+wrdata tran_cal.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
 
 * Electrode transient
 alterparam rsw_el = 1e-3
 alterparam rsw_cal = 1e12
 reset
 tran $&t_max $&t_stop 0 $&t_max
-wrdata tran_el.txt v(outip) v(outin) v(outqp) v(outqn)
+wrdata tran_el.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
 
 setplot const
 let cal_frequency_hz = frequency

@@ -1,91 +1,90 @@
-primereceiver compression bench
+compression: channel input amplitude at output 1 dB compression, 100 kHz
 * ==========================================================================
 * compression.sp   Channel 1 dB compression at 100 kHz
 * ==========================================================================
 
 .include cells/receiver.spice
 
-* --------------------------------------------------------------------------
-* Plan
-* --------------------------------------------------------------------------
+.param fexc=100k amp_ua=0.5 ton=0 trst=0
 
-.param f          = 100k
-.param t_release  = 5u
-.param t_off      = 20u
-.param cycles     = 2
-.param t_excite   = {t_off + cycles/f}
-.param t_on       = {t_excite + 1/f}
-.param t_stop     = {t_on + cycles/f}
-.param amp_ua     = 0.5
-.param r_pad      = 100k
-
-.csparam frequency = {f}
-.csparam off_start = {t_off}
-.csparam on_start  = {t_on}
-.csparam window    = {cycles}
-.csparam stop      = {t_stop}
+xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OUTQN receiver
 
 * --------------------------------------------------------------------------
-* Supply, bias and static pins
+* Supply, bias, static pins
 * --------------------------------------------------------------------------
 
-vdd      vdd      0  {vdd}
-ibias    vdd      ibias  1u
-vvcm     vcm_src  0  1.25
-rvcm     vcm_src  vcm  10k
-vvtest   vtest    0  1.25
-vtestpin test     0  0
-vtestcap testcap  0  0
+vdd    VDD   0 {vdd}
+ibias  VDD   IBIAS 1u
+vcm    VCMS  0 1.25
+rvcm   VCMS  VCMP 10k
+vtest  VTEST 0 1.25
+vsel   TEST  0 0
+vcap   TESTCAP 0 0
 
 * --------------------------------------------------------------------------
-* Reference clock and reset
+* Reference at 4f and divider reset
 * --------------------------------------------------------------------------
 
-vref     ref_src  0  dc {vdd/2} sin({vdd/2} 0.1 {4*f})
-rref     ref_src  refin  10k
-vreset   rst_src  0  pwl(0 0 {t_release} 0 {t_release + 10n} {vdd})
-rreset   rst_src  reset_n  1k
+vref   REFS  0 sin(0.9 0.1 {4*fexc})
+rref   REFS  REFIN 10k
+vrst   RSTS  0 pwl(0 0 {trst} 0 {trst+10n} {vdd})
+rrst   RSTS  RESET_N 1k
 
 * --------------------------------------------------------------------------
-* Pad current, amp_ua peak through 100 kOhm from VCM
+* Pad current of amp_ua peak, through 100 kOhm from VCM
 * --------------------------------------------------------------------------
 
-vpad     pad_src  0  dc 1.25 sin(1.25 {amp_ua*1e-6*r_pad} {f} {t_excite})
-rpad     pad_src  elec  {r_pad}
+vexc   EXC   0 sin(1.25 {amp_ua*0.1} {fexc} {ton})
+rexc   EXC   ELEC 100k
 
-* --------------------------------------------------------------------------
-* Channel and output loads
-* --------------------------------------------------------------------------
+cout1  OUTIP 0 2p
+cout2  OUTIN 0 2p
+cout3  OUTQP 0 2p
+cout4  OUTQN 0 2p
 
-xrx vdd 0 ibias vcm elec vtest test testcap refin reset_n outip outin outqp outqn receiver
-cip  outip  0  2p
-cin  outin  0  2p
-cqp  outqp  0  2p
-cqn  outqn  0  2p
+* With the default trtol of 7 the time step strides across CK4 edges and the
+* Johnson counter takes states it never has on silicon, so trtol is cut.
+.options trtol=0.1
 
 .control
 set wr_singlescale
 set wr_vecnames
 save outip outin outqp outqn
 
-* Transients of rising amplitude, uA peak
+* Plan, in periods of f: reset released midway between CK4 edges, excitation
+* off over [1, 2), on from 2, measured over [3, 4)
+let frequency = 100e3
+let period = 1/frequency
+let t_reset = 0.375*period
+let t_off = 1*period
+let t_on = 2*period
+let t_meas = 3*period
+let cycles = 1
+let t_stop = 4*period
+let t_max = period/500
+alterparam fexc = $&frequency
+alterparam ton = $&t_on
+alterparam trst = $&t_reset
+
+* Pad current amplitudes in uA peak. The top two overdrive the common-gate
+* branch, whose bias is 5 uA, so the 1 dB point is measured and not bounded.
 compose amplitudes values 0.5 2.5 4.0 5.5 7.0 8.5
 let index = 0
 foreach n 1 2 3 4 5 6
+  setplot const
   let amplitude = amplitudes[index]
-  alterparam amp_ua = $&amplitude
-  reset
-  tran 10n $&stop 0 10n
-  wrdata tran_a{$n}.txt v(outip) v(outin) v(outqp) v(outqn)
-
+  let index = index + 1
   let a{$n}_amplitude_ua = amplitude
   let a{$n}_frequency_hz = frequency
-  let a{$n}_off_start_s  = off_start
-  let a{$n}_on_start_s   = on_start
-  let a{$n}_cycles       = window
+  let a{$n}_off_start_s = t_off
+  let a{$n}_on_start_s = t_meas
+  let a{$n}_cycles = cycles
   print a{$n}_amplitude_ua a{$n}_frequency_hz a{$n}_off_start_s a{$n}_on_start_s a{$n}_cycles
-  let index = index + 1
+
+  alterparam amp_ua = $&amplitude
+  reset
+  tran $&t_max $&t_stop 0 $&t_max
+  wrdata tran_a{$n}.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
 end
 .endc
-
 .end

@@ -43,9 +43,10 @@ print zt_ohm
 
 noise v(outip,outin) vexc lin 1 10k 10k
 setplot noise1
-let output_noise_nv = 1e9*onoise_spectrum[0]
+let output_noise_nv = 1e9*onoise_spectrum
+print output_noise_nv
 setplot ac1
-let input_noise_pa = 1e12*noise1.onoise_spectrum[0]/zt_ohm[0]
-print output_noise_nv input_noise_pa
+let input_noise_pa = 1e12*noise1.onoise_spectrum/zt_ohm
+print input_noise_pa
 .endc
 .end

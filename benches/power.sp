@@ -35,13 +35,16 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
+* The default trtol of 7 lets the divider's flip-flops take wrong states
+.options trtol=1
+
 .control
 tran 25n 60u 0 25n
 
 * Average over 40 whole periods of f after start-up
-meas tran supply_current_ua avg i(vdd) from=20u to=60u
-let supply_power_uw = -1e6*supply_current_ua*v(vdd)[0]
-let supply_current_ua = -1e6*supply_current_ua
+meas tran idd_avg avg i(vdd) from=20u to=60u
+let supply_current_ua = -1e6*idd_avg
+let supply_power_uw = supply_current_ua*v(vdd)[0]
 print supply_power_uw supply_current_ua
 .endc
 .end

@@ -35,6 +35,9 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
+* The default trtol of 7 lets the divider's flip-flops take wrong states
+.options trtol=1
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -47,7 +47,8 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7
+* The default trtol of 7 lets the divider's flip-flops take wrong states
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1
 
 .control
 set wr_singlescale
@@ -72,13 +73,13 @@ alterparam trst = $&t_reset
 alterparam selcap = 0
 reset
 tran $&t_max $&t_stop 0 $&t_max
-wrdata tran_rref.txt v(outip) v(outin) v(outqp) v(outqn)
+wrdata tran_rref.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
 
 * C_REF selected
 alterparam selcap = 1
 reset
 tran $&t_max $&t_stop 0 $&t_max
-wrdata tran_cref.txt v(outip) v(outin) v(outqp) v(outqn)
+wrdata tran_cref.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
 
 setplot const
 let rref_frequency_hz = frequency

@@ -15,9 +15,10 @@ import numpy as np
 
 from primereceiver.waveforms import DataError
 
-R_CAL           = 50e3      # ohm, bench calibration resistor
-OFF_DRIFT_LIMIT = 10e-6     # V, excitation-off agreement between transients
-OUTPUTS         = ("v(outip)", "v(outin)", "v(outqp)", "v(outqn)")
+R_CAL                    = 50e3      # ohm, bench calibration resistor
+INPUT_OFFSET_DRIFT_LIMIT = 10e-6     # V, input offset agreement between transients
+OUTPUTS                  = ("v(outip)", "v(outin)", "v(outqp)", "v(outqn)")
+INPUT_OFFSET             = ("v(xdut.sense)", "v(vcmp)")
 
 # A window edge may overrun the data by this fraction of a period, which
 # covers rounding of the stop time. The overrun is clipped off.
@@ -27,7 +28,7 @@ MIN_POINTS_PER_CYCLE = 8
 
 
 class OffDriftError(ValueError):
-    """Excitation-off outputs moved between transients of one run."""
+    """Booster input offset moved between transients of one run."""
 
 
 # --------------------------------------------------------------------------
@@ -75,11 +76,15 @@ def cycle_average(t, x, f, t_start, cycles):
 # Complex output
 # --------------------------------------------------------------------------
 
-def demodulate(wave, f, t_start, cycles):
-    """Complex output VI - jVQ averaged over whole cycles."""
-    missing = [name for name in ("time",) + OUTPUTS if name not in wave]
+def require(wave, names):
+    missing = [name for name in ("time",) + tuple(names) if name not in wave]
     if missing:
         raise DataError(f"waveform lacks {', '.join(missing)}")
+
+
+def demodulate(wave, f, t_start, cycles):
+    """Complex output VI - jVQ averaged over whole cycles."""
+    require(wave, OUTPUTS)
     time = wave["time"]
     vi = cycle_average(time, wave["v(outip)"] - wave["v(outin)"], f, t_start, cycles)
     vq = cycle_average(time, wave["v(outqp)"] - wave["v(outqn)"], f, t_start, cycles)
@@ -104,6 +109,13 @@ def admittance(v_el, v_cal, v_off_el, v_off_cal=None, r_cal=R_CAL):
 # Excitation-off agreement
 # --------------------------------------------------------------------------
 
+def input_offset(wave, f, t_start, cycles):
+    """Booster input offset, sense minus vcmp, averaged over whole cycles."""
+    require(wave, INPUT_OFFSET)
+    sense, reference = INPUT_OFFSET
+    return cycle_average(wave["time"], wave[sense] - wave[reference], f, t_start, cycles)
+
+
 def off_drift(offsets):
     """Largest difference of VI or VQ between any two excitation-off results.
 
@@ -120,10 +132,31 @@ def off_drift(offsets):
     return worst
 
 
-def check_off_drift(offsets, limit=OFF_DRIFT_LIMIT):
-    """Return the off drift in V, raising OffDriftError above limit."""
-    drift, pair = off_drift(offsets)
+def input_offset_drift(offsets):
+    """Largest difference between the input offsets of any two transients.
+
+    offsets maps a transient's label to its input offset in V.
+    Returns (drift in V, description of the worst pair).
+    """
+    if len(offsets) < 2:
+        raise ValueError("input offset drift needs two transients or more")
+    worst = (-1.0, "")
+    for (first, a), (second, b) in itertools.combinations(offsets.items(), 2):
+        if abs(a - b) > worst[0]:
+            worst = (abs(a - b), f"'{first}' and '{second}'")
+    return worst
+
+
+def check_input_offset_drift(offsets, limit=INPUT_OFFSET_DRIFT_LIMIT):
+    """Return the input offset drift in V, raising OffDriftError above limit.
+
+    Mismatch alone sets the input offset, so it agrees between transients
+    of one mismatch sample whatever source is at the pad. The excitation-off
+    outputs do not, because the offset drives a DC current through a
+    resistive source and the LO duty error turns it into output.
+    """
+    drift, pair = input_offset_drift(offsets)
     if not drift <= limit:
-        raise OffDriftError(f"off_drift_uv = {drift * 1e6:.3f} is over the "
-                            f"{limit * 1e6:g} uV limit, excitation-off {pair} differ")
+        raise OffDriftError(f"input_offset_drift_uv = {drift * 1e6:.3f} is over the "
+                            f"{limit * 1e6:g} uV limit, input offsets of {pair} differ")
     return drift

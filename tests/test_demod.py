@@ -4,6 +4,7 @@
 
 import cmath
 import math
+import re
 
 import numpy as np
 import pytest
@@ -15,6 +16,7 @@ F_TEST    = 10e3
 R_LOAD    = 82e3
 EXCITE    = 20e-3
 COMMON    = 1.2
+VCM       = 1.25
 
 # LOI centred on the phase reference, so a current A cos(wt + phi) gives
 # V = (2/pi) R A exp(j phi) before calibration.
@@ -72,6 +74,21 @@ def mixer_outputs(t, f, current, lo_delay=CENTRED, offsets=(0, 0, 0, 0),
         "v(outin)": COMMON + offsets[1] - vi / 2,
         "v(outqp)": COMMON + offsets[2] + vq / 2,
         "v(outqn)": COMMON + offsets[3] - vq / 2,
+    }
+
+
+def booster_inputs(t, f, offset, excite_start=np.inf, excite_shift=0.2e-3):
+    """v(xdut.sense) and v(vcmp) of a booster with the given input offset.
+
+    Sense carries 30 uV of ripple at f, which only whole cycles remove, and
+    moves by excite_shift once the excitation starts, so an average over
+    the on window would read the wrong offset.
+    """
+    ripple = 30e-6 * np.sin(2 * np.pi * f * t + 0.7)
+    shift = np.where(t >= excite_start, excite_shift, 0.0)
+    return {
+        "v(xdut.sense)": VCM + offset + ripple + shift,
+        "v(vcmp)":       np.full_like(t, VCM),
     }
 
 
@@ -220,12 +237,71 @@ def test_zero_calibration_signal_raises():
 
 
 # --------------------------------------------------------------------------
+# Booster input offset
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset", [0.4e-3, -0.4e-3])
+def test_input_offset_known_answer(offset):
+    t = time_grid(F_TEST, 24 / F_TEST)
+    wave = {"time": t, **booster_inputs(t, F_TEST, offset, excite_start=12.5 / F_TEST)}
+    assert demod.input_offset(wave, F_TEST, 1 / F_TEST, 10) == pytest.approx(offset, abs=1e-9)
+    assert demod.input_offset(wave, F_TEST, 13 / F_TEST, 10) == pytest.approx(
+        offset + 0.2e-3, abs=1e-9)
+
+
+def test_input_offset_needs_whole_cycles():
+    t = time_grid(F_TEST, 12 / F_TEST)
+    wave = {"time": t, **booster_inputs(t, F_TEST, 0.4e-3)}
+    with pytest.raises(ValueError, match="whole"):
+        demod.input_offset(wave, F_TEST, 1 / F_TEST, 2.5)
+
+
+@pytest.mark.parametrize("column", ["v(xdut.sense)", "v(vcmp)"])
+def test_input_offset_missing_column_raises(column):
+    t = time_grid(F_TEST, 12 / F_TEST)
+    wave = {"time": t, **booster_inputs(t, F_TEST, 0.4e-3)}
+    del wave[column]
+    with pytest.raises(DataError, match=re.escape(column)):
+        demod.input_offset(wave, F_TEST, 1 / F_TEST, 10)
+
+
+# --------------------------------------------------------------------------
 # Excitation-off agreement
 # --------------------------------------------------------------------------
 
-def test_off_drift_within_limit():
+def test_input_offset_drift_within_limit():
+    offsets = {"cal": 0.4e-3, "el": 0.4e-3 + 8e-6}
+    assert demod.check_input_offset_drift(offsets) == pytest.approx(8e-6)
+
+
+@pytest.mark.parametrize("offsets, pair", [
+    ({"cal": 0.0, "el": 12e-6},                  "'cal' and 'el'"),
+    ({"cal": 12e-6, "el": 0.0},                  "'cal' and 'el'"),
+    ({"a": 0.0, "b": -4e-6, "c": 11e-6},         "'b' and 'c'"),
+    ({"c": 11e-6, "b": -4e-6, "a": 0.0},         "'c' and 'b'"),
+])
+def test_input_offset_drift_over_limit_raises(offsets, pair):
+    with pytest.raises(demod.OffDriftError,
+                       match=f"input_offset_drift_uv = 1[25].000 .*{pair}"):
+        demod.check_input_offset_drift(offsets)
+
+
+@pytest.mark.parametrize("offsets", [
+    {"x": 0.4e-3, "y": 0.4e-3 + 2e-6, "z": 0.4e-3 - 7e-6},
+    {"x": 0.4e-3 - 7e-6, "y": 0.4e-3 + 2e-6, "z": 0.4e-3},
+])
+def test_input_offset_drift_picks_largest_in_either_order(offsets):
+    assert demod.input_offset_drift(offsets)[0] == pytest.approx(9e-6)
+
+
+def test_input_offset_drift_needs_two_transients():
+    with pytest.raises(ValueError, match="two"):
+        demod.input_offset_drift({"el": 0.4e-3})
+
+
+def test_off_drift_value():
     offsets = {"cal": complex(1e-3, -2e-3), "el": complex(1e-3 + 8e-6, -2e-3)}
-    assert demod.check_off_drift(offsets) == pytest.approx(8e-6)
+    assert demod.off_drift(offsets) == (pytest.approx(8e-6), "VI of 'cal' and 'el'")
 
 
 @pytest.mark.parametrize("offsets, part, pair", [
@@ -234,9 +310,10 @@ def test_off_drift_within_limit():
     ({"a": 0j, "b": complex(4e-6, 0), "c": complex(15e-6, 0)}, "VI", "'a' and 'c'"),
     ({"c": complex(15e-6, 0), "b": complex(4e-6, 0), "a": 0j}, "VI", "'c' and 'a'"),
 ])
-def test_off_drift_over_limit_raises(offsets, part, pair):
-    with pytest.raises(demod.OffDriftError, match=f"off_drift_uv = 1[25].000.*{part} of {pair}"):
-        demod.check_off_drift(offsets)
+def test_off_drift_over_limit_is_reported(offsets, part, pair):
+    drift, worst = demod.off_drift(offsets)
+    assert drift == pytest.approx(12e-6 if len(offsets) == 2 else 15e-6)
+    assert worst == f"{part} of {pair}"
 
 
 @pytest.mark.parametrize("offsets", [

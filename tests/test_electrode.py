@@ -137,3 +137,33 @@ def test_ngspice_matches_python(tmp_path, temp_c):
         z = complex(electrode.impedance(freq, temp_c))
         assert figures[f"z_{tag}_ohm"] == pytest.approx(abs(z), rel=1e-4)
         assert figures[f"z_{tag}_deg"] == pytest.approx(degrees(z), rel=1e-4)
+
+
+# --------------------------------------------------------------------------
+# Temperature coefficients of the subcircuit
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("temp_c", [0.0, 27.0, 70.0])
+def test_fit_exact_at_corner_temperatures(temp_c):
+    exact, fit = electrode.elements(temp_c), electrode.fitted(temp_c)
+    for name in ("c_dl", "r_ct", "r_s"):
+        assert getattr(fit, name) == pytest.approx(getattr(exact, name), rel=1e-9)
+
+
+def test_fit_departure_between_corners_as_stated():
+    worst = {"c_dl": 0.0, "r_ct": 0.0, "r_s": 0.0}
+    for temp_c in range(0, 71):
+        exact, fit = electrode.elements(temp_c), electrode.fitted(temp_c)
+        for name in worst:
+            error = abs(getattr(fit, name) / getattr(exact, name) - 1)
+            worst[name] = max(worst[name], error)
+    assert worst["c_dl"] < 1e-5 and worst["r_ct"] < 1e-5
+    assert 0.10 < worst["r_s"] < 0.17
+
+
+def test_fit_catches_a_wrong_corner():
+    nominal, tc1, tc2 = electrode.temperature_coefficients(
+        lambda t: electrode.elements(t).r_s)
+    d = 0.0 - electrode.TNOM
+    assert nominal * (1 + tc1 * d + tc2 * d * d) == pytest.approx(16448.1, rel=1e-4)
+    assert nominal * (1 - tc1 * d + tc2 * d * d) != pytest.approx(16448.1, rel=0.1)

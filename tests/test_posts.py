@@ -13,23 +13,27 @@ import numpy as np
 import pytest
 
 from primereceiver import demod, electrode
-from test_demod import mixer_outputs, time_grid, tone
+from test_demod import booster_inputs, mixer_outputs, time_grid, tone
 
 ROOT = Path(__file__).resolve().parent.parent
 EXCITE = 20e-3
 CYCLES = 10
 
+NAMES = ["time", "v(outip)", "v(outin)", "v(outqp)", "v(outqn)", "v(xdut.sense)", "v(vcmp)"]
+
 # Channel gain and lag common to every transient, and the LO timing
-CHANNEL  = 0.91 * cmath.exp(-1j * math.radians(11.0))
-LO_DELAY = 0.29
-OFFSETS  = (1.1e-3, -0.6e-3, 0.4e-3, 1.7e-3)
+CHANNEL      = 0.91 * cmath.exp(-1j * math.radians(11.0))
+LO_DELAY     = 0.29
+OFFSETS      = (1.1e-3, -0.6e-3, 0.4e-3, 1.7e-3)
+INPUT_OFFSET = 0.4e-3
 
 
 # --------------------------------------------------------------------------
 # Synthetic run folder
 # --------------------------------------------------------------------------
 
-def write_transient(folder, label, f, admittance, offsets=OFFSETS, seed=1):
+def write_transient(folder, label, f, admittance, offsets=OFFSETS,
+                    input_offset=INPUT_OFFSET, seed=1, names=NAMES):
     """Write tran_LABEL.txt for a source of the given admittance and its plan lines."""
     period = 1 / f
     off_start, excite_start, on_start = 2 * period, 12.5 * period, 14 * period
@@ -40,7 +44,7 @@ def write_transient(folder, label, f, admittance, offsets=OFFSETS, seed=1):
     t = time_grid(f, t_stop, points_per_cycle=150, lo_delay=LO_DELAY, seed=seed)
     wave = mixer_outputs(t, f, tone(current, phase, f, start=excite_start),
                          lo_delay=LO_DELAY, offsets=offsets)
-    names = ["time", "v(outip)", "v(outin)", "v(outqp)", "v(outqn)"]
+    wave.update(booster_inputs(t, f, input_offset, excite_start))
     np.savetxt(folder / f"tran_{label}.txt", np.column_stack([wave[n] for n in names]),
                fmt="% .10e", header=" ".join(names), comments=" ")
 
@@ -109,6 +113,8 @@ def test_admittance_exact(admittance_run):
     assert figures["magnitude_us"] == pytest.approx(abs(analytic) * 1e6, rel=1e-4)
     assert figures["phase_deg"] == pytest.approx(75.69, abs=0.01)
     assert figures["off_drift_uv"] < 0.01
+    assert figures["input_offset_uv"] == pytest.approx(400.0, abs=0.01)
+    assert figures["input_offset_drift_uv"] < 0.01
 
 
 def test_admittance_known_error(tmp_path):
@@ -142,12 +148,49 @@ def test_admittance_off_drift_reported(tmp_path):
     assert figures["off_drift_uv"] == pytest.approx(6.0, abs=0.01)
 
 
-def test_admittance_off_drift_violation_fails(tmp_path):
+def test_admittance_output_off_drift_over_limit_is_reported(tmp_path):
     write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL)
     shifted = (OFFSETS[0], OFFSETS[1], OFFSETS[2], OFFSETS[3] + 25e-6)
     write_transient(tmp_path, "el", 10e3, electrode_admittance(10e3, 27.0), offsets=shifted)
+    done, figures = run_post("admittance", tmp_path)
+    assert passed(done)
+    assert figures["off_drift_uv"] == pytest.approx(25.0, abs=0.01)
+    assert figures["input_offset_drift_uv"] < 0.01
+    assert figures["magnitude_error_pct"] < 0.01 and figures["phase_error_deg"] < 0.01
+
+
+@pytest.mark.parametrize("cal_offset, el_offset, expected", [
+    ( 0.4e-3,   0.408e-3,  400.0),
+    ( 0.408e-3, 0.4e-3,    408.0),
+    (-0.4e-3,  -0.4e-3,   -400.0),
+])
+def test_admittance_input_offset_known_answer(tmp_path, cal_offset, el_offset, expected):
+    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL, input_offset=cal_offset)
+    write_transient(tmp_path, "el", 10e3, electrode_admittance(10e3, 27.0),
+                    input_offset=el_offset, seed=2)
+    done, figures = run_post("admittance", tmp_path)
+    assert passed(done)
+    assert figures["input_offset_uv"] == pytest.approx(expected, abs=0.01)
+    assert figures["input_offset_drift_uv"] == pytest.approx(
+        abs(el_offset - cal_offset) * 1e6, abs=0.01)
+
+
+@pytest.mark.parametrize("cal_offset, el_offset", [(0.4e-3, 0.415e-3), (0.415e-3, 0.4e-3)])
+def test_admittance_input_offset_drift_fails(tmp_path, cal_offset, el_offset):
+    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL, input_offset=cal_offset)
+    write_transient(tmp_path, "el", 10e3, electrode_admittance(10e3, 27.0),
+                    input_offset=el_offset, seed=2)
     done, _ = run_post("admittance", tmp_path)
-    assert failed(done, "off_drift_uv", "VQ")
+    assert failed(done, "input_offset_drift_uv = 15.000", "'cal' and 'el'")
+
+
+@pytest.mark.parametrize("column", ["v(xdut.sense)", "v(vcmp)"])
+def test_admittance_missing_input_column_fails(tmp_path, column):
+    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL)
+    write_transient(tmp_path, "el", 10e3, electrode_admittance(10e3, 27.0), seed=2,
+                    names=[name for name in NAMES if name != column])
+    done, _ = run_post("admittance", tmp_path)
+    assert failed(done, "tran_el.txt", column)
 
 
 def test_admittance_missing_waveform_fails(admittance_run):
@@ -158,7 +201,7 @@ def test_admittance_missing_waveform_fails(admittance_run):
 
 def test_admittance_garbled_waveform_fails(admittance_run):
     with open(admittance_run / "tran_cal.txt", "a") as handle:
-        handle.write(" 1.0e+00  nan  0  0  0\n")
+        handle.write(" 1.0e+00  nan  0  0  0  0  0\n")
     done, _ = run_post("admittance", admittance_run)
     assert failed(done, "tran_cal.txt", "NaN")
 
@@ -200,11 +243,17 @@ def test_admittance_empty_folder_fails(tmp_path):
 # band
 # --------------------------------------------------------------------------
 
-def band_run(folder, low_error, high_error):
-    """Electrode errors (gain, degrees) at 100 Hz and 100 kHz."""
+def band_run(folder, low_error, high_error, input_offsets=None):
+    """Electrode errors (gain, degrees) at 100 Hz and 100 kHz.
+
+    input_offsets maps a label to its own input offset.
+    """
+    input_offsets = input_offsets or {}
     for edge, f, (gain, extra) in (("lo", 100.0, low_error), ("hi", 100e3, high_error)):
-        write_transient(folder, f"cal_{edge}", f, 1 / demod.R_CAL)
-        write_transient(folder, f"el_{edge}", f, electrode_admittance(f, 27.0, gain, extra), seed=3)
+        write_transient(folder, f"cal_{edge}", f, 1 / demod.R_CAL,
+                        input_offset=input_offsets.get(f"cal_{edge}", INPUT_OFFSET))
+        write_transient(folder, f"el_{edge}", f, electrode_admittance(f, 27.0, gain, extra),
+                        input_offset=input_offsets.get(f"el_{edge}", INPUT_OFFSET), seed=3)
     return folder
 
 
@@ -224,14 +273,35 @@ def test_band_worst_in_either_order(tmp_path, low, high):
     analytic = electrode_admittance(100e3, 27.0)
     assert figures["phase_100k_deg"] == pytest.approx(
         math.degrees(cmath.phase(analytic)) + high[1], abs=0.01)
+    assert figures["off_drift_uv"] < 0.01
+    assert figures["input_offset_uv"] == pytest.approx(400.0, abs=0.01)
+    assert figures["input_offset_drift_uv"] < 0.01
 
 
-def test_band_off_drift_violation_fails(tmp_path):
+def test_band_output_off_drift_over_limit_is_reported(tmp_path):
     band_run(tmp_path, (1, 0), (1, 0))
     shifted = (OFFSETS[0] - 11e-6, OFFSETS[1], OFFSETS[2], OFFSETS[3])
     write_transient(tmp_path, "cal_hi", 100e3, 1 / demod.R_CAL, offsets=shifted)
+    done, figures = run_post("band", tmp_path)
+    assert passed(done)
+    assert figures["off_drift_uv"] == pytest.approx(11.0, abs=0.01)
+    assert figures["input_offset_drift_uv"] < 0.01
+    assert figures["magnitude_error_pct"] < 0.01 and figures["phase_error_deg"] < 0.01
+
+
+@pytest.mark.parametrize("steps_uv", [(0, 3, 6, 12), (12, 6, 3, 0)])
+def test_band_input_offset_drift_fails(tmp_path, steps_uv):
+    labels = ("cal_lo", "el_lo", "cal_hi", "el_hi")
+    offsets = {label: INPUT_OFFSET + step * 1e-6 for label, step in zip(labels, steps_uv)}
+    done, _ = run_post("band", band_run(tmp_path, (1, 0), (1, 0), offsets))
+    assert failed(done, "input_offset_drift_uv = 12.000", "'cal_lo' and 'el_hi'")
+
+
+def test_band_missing_input_column_fails(tmp_path):
+    band_run(tmp_path, (1, 0), (1, 0))
+    write_transient(tmp_path, "cal_hi", 100e3, 1 / demod.R_CAL, names=NAMES[:-1])
     done, _ = run_post("band", tmp_path)
-    assert failed(done, "off_drift_uv", "VI", "cal_hi")
+    assert failed(done, "tran_cal_hi.txt", "v(vcmp)")
 
 
 def test_band_wrong_frequency_fails(tmp_path):
@@ -269,15 +339,37 @@ def test_testmode_positive_phase(tmp_path):
     assert expected == pytest.approx(89.28, abs=0.01)
     assert figures["mim_minus_resistor_deg"] == pytest.approx(expected, abs=0.01)
     assert figures["off_drift_uv"] < 0.01
+    assert figures["input_offset_uv"] == pytest.approx(400.0, abs=0.01)
+    assert figures["input_offset_drift_uv"] < 0.01
 
 
-def test_testmode_off_drift_violation_fails(tmp_path):
+def test_testmode_output_off_drift_over_limit_is_reported(tmp_path):
     rref, cref = reference_admittances()
     write_transient(tmp_path, "rref", 10e3, rref)
     shifted = (OFFSETS[0], OFFSETS[1] + 15e-6, OFFSETS[2], OFFSETS[3])
     write_transient(tmp_path, "cref", 10e3, cref, offsets=shifted)
+    done, figures = run_post("testmode", tmp_path)
+    assert passed(done)
+    assert figures["off_drift_uv"] == pytest.approx(15.0, abs=0.01)
+    assert figures["input_offset_drift_uv"] < 0.01
+    assert figures["mim_minus_resistor_deg"] == pytest.approx(89.28, abs=0.01)
+
+
+@pytest.mark.parametrize("rref_offset, cref_offset", [(0.4e-3, 0.385e-3), (0.385e-3, 0.4e-3)])
+def test_testmode_input_offset_drift_fails(tmp_path, rref_offset, cref_offset):
+    rref, cref = reference_admittances()
+    write_transient(tmp_path, "rref", 10e3, rref, input_offset=rref_offset)
+    write_transient(tmp_path, "cref", 10e3, cref, input_offset=cref_offset, seed=4)
     done, _ = run_post("testmode", tmp_path)
-    assert failed(done, "off_drift_uv")
+    assert failed(done, "input_offset_drift_uv = 15.000", "'rref' and 'cref'")
+
+
+def test_testmode_missing_input_column_fails(tmp_path):
+    rref, cref = reference_admittances()
+    write_transient(tmp_path, "rref", 10e3, rref, names=NAMES[:-2] + NAMES[-1:])
+    write_transient(tmp_path, "cref", 10e3, cref, seed=4)
+    done, _ = run_post("testmode", tmp_path)
+    assert failed(done, "tran_rref.txt", "v(xdut.sense)")
 
 
 def test_testmode_missing_waveform_fails(tmp_path):

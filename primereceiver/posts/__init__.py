@@ -3,9 +3,10 @@
 # ==========================================================================
 """Shared steps of the bench post-processing scripts.
 
-A deck writes tran_LABEL.txt for each transient and prints its plan into
-run.log as LABEL_frequency_hz, LABEL_off_start_s, LABEL_on_start_s and
-LABEL_cycles. Both windows last LABEL_cycles periods.
+A deck writes tran_LABEL.txt for each transient, with the four outputs,
+v(xdut.sense) and v(vcmp), and prints its plan into run.log as
+LABEL_frequency_hz, LABEL_off_start_s, LABEL_on_start_s and LABEL_cycles.
+Both windows last LABEL_cycles periods.
 """
 
 import cmath
@@ -26,6 +27,7 @@ class Transient:
     frequency: float
     on: complex
     off: complex
+    input_offset: float
 
     @property
     def signal(self):
@@ -66,7 +68,10 @@ def temperature():
 # --------------------------------------------------------------------------
 
 def measure(directory, labels):
-    """Demodulate the off and on windows of each labelled transient."""
+    """Demodulate the off and on windows of each labelled transient.
+
+    The booster's input offset is averaged over the off window.
+    """
     names = [f"{label}_{item}" for label in labels for item in PLAN]
     plan = read_figures(directory / "run.log", names)
 
@@ -74,19 +79,33 @@ def measure(directory, labels):
     for label in labels:
         frequency = plan[f"{label}_frequency_hz"]
         cycles = demod.whole_cycles(plan[f"{label}_cycles"])
-        wave = read_wrdata(directory / f"tran_{label}.txt", ("time",) + demod.OUTPUTS)
+        wave = read_wrdata(directory / f"tran_{label}.txt",
+                           ("time",) + demod.OUTPUTS + demod.INPUT_OFFSET)
+        off_start = plan[f"{label}_off_start_s"]
         try:
-            off = demod.demodulate(wave, frequency, plan[f"{label}_off_start_s"], cycles)
+            off = demod.demodulate(wave, frequency, off_start, cycles)
             on = demod.demodulate(wave, frequency, plan[f"{label}_on_start_s"], cycles)
+            offset = demod.input_offset(wave, frequency, off_start, cycles)
         except ValueError as error:
             raise DataError(f"transient '{label}': {error}") from None
-        transients[label] = Transient(frequency, on, off)
+        transients[label] = Transient(frequency, on, off, offset)
     return transients
 
 
-def off_drift(transients):
-    """Check the excitation-off outputs of every transient agree, in V."""
-    return demod.check_off_drift({label: run.off for label, run in transients.items()})
+def off_figures(transients):
+    """Output off drift, input offset drift and first input offset, in uV.
+
+    OffDriftError is raised when two input offsets differ by more than the
+    limit. The output off drift is reported only.
+    """
+    offsets = {label: run.input_offset for label, run in transients.items()}
+    input_drift = demod.check_input_offset_drift(offsets)
+    output_drift, _ = demod.off_drift({label: run.off for label, run in transients.items()})
+    return [
+        ("off_drift_uv",          output_drift * 1e6),
+        ("input_offset_drift_uv", input_drift * 1e6),
+        ("input_offset_uv",       next(iter(offsets.values())) * 1e6),
+    ]
 
 
 def common_frequency(transients, expected=None):

@@ -13,7 +13,7 @@ def measure():
     directory = posts.run_directory()
     temp_c = posts.temperature()
     transients = posts.measure(directory, ("cal", "el"))
-    drift = posts.off_drift(transients)
+    off = posts.off_figures(transients)
     frequency = posts.common_frequency(transients)
 
     measured = posts.calibrated(transients["el"], transients["cal"])
@@ -27,7 +27,7 @@ def measure():
         ("phase_deg",              posts.degrees(measured)),
         ("analytic_magnitude_us",  abs(analytic) * 1e6),
         ("analytic_phase_deg",     posts.degrees(analytic)),
-        ("off_drift_uv",           drift * 1e6),
+        *off,
     ]
 
 

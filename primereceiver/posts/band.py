@@ -16,7 +16,7 @@ def measure():
     temp_c = posts.temperature()
     labels = [f"{kind}_{edge}" for edge, _, _ in EDGES for kind in ("cal", "el")]
     transients = posts.measure(directory, labels)
-    drift = posts.off_drift(transients)
+    off = posts.off_figures(transients)
 
     figures = []
     worst_magnitude = worst_phase = 0.0
@@ -39,7 +39,7 @@ def measure():
         ("magnitude_error_pct", worst_magnitude),
         ("phase_error_deg",     worst_phase),
         *figures,
-        ("off_drift_uv",        drift * 1e6),
+        *off,
     ]
 
 

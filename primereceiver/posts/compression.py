@@ -85,6 +85,9 @@ def labels(directory):
 
     if not planned:
         raise DataError(f"{log}: no line 'aN_amplitude_ua = ...'")
+    if len(planned) < 2:
+        raise DataError(f"{log}: compression needs two amplitudes or more, "
+                        f"got {len(planned)}")
     unplanned = sorted(written - set(planned))
     if unplanned:
         raise DataError(f"{log}: no amplitude for {', '.join(unplanned)}, "
@@ -98,7 +101,7 @@ def measure():
     amplitudes = read_figures(directory / "run.log",
                               [f"{label}_amplitude_ua" for label in names])
     transients = posts.measure(directory, names)
-    drift = posts.off_drift(transients)
+    off = posts.off_figures(transients)
     posts.common_frequency(transients, expected=FREQUENCY)
 
     amplitude = [amplitudes[f"{label}_amplitude_ua"] for label in names]
@@ -115,7 +118,7 @@ def measure():
         ("input_p1db_ua",          p1db),
         ("small_signal_gain_kohm", magnitude[small] / (amplitude[small] * 1e-6) / 1e3),
         ("largest_drop_db",        -float(gain_db[-1])),
-        ("off_drift_uv",           drift * 1e6),
+        *off,
     ]
 
 

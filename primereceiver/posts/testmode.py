@@ -13,7 +13,7 @@ from primereceiver import posts
 def measure():
     directory = posts.run_directory()
     transients = posts.measure(directory, ("rref", "cref"))
-    drift = posts.off_drift(transients)
+    off = posts.off_figures(transients)
     posts.common_frequency(transients)
 
     rref, cref = transients["rref"].signal, transients["cref"].signal
@@ -22,7 +22,7 @@ def measure():
 
     return [
         ("mim_minus_resistor_deg", posts.degrees(cref / rref)),
-        ("off_drift_uv",           drift * 1e6),
+        *off,
     ]
 
 

@@ -1,0 +1,101 @@
+.. ==========================================================================
+.. design_review.rst   Design review findings and their coverage
+.. ==========================================================================
+
+Design review
+=============
+
+1 Findings
+----------
+
+The plan was reviewed before circuit work, and a second reading of the plan
+against the specification added DR-9. Each finding is given below as the case
+that fails, with its severity, the fix carried into the design and the bench
+or test that covers it. Figures come from the runs named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With C_REF selected, a bare capacitor to the stiff VTEST pin pulls the
+       node-X pole below the loop crossover, and the tester's mode rings. The
+       locked stability row sees only the electrode.
+     - serious
+     - 5 kOhm of res_high_po in series with C_REF, outside the sense point.
+     - booster_loop prints the phase margin for the electrode, 50 kOhm, R_REF,
+       C_REF and an open pad; each has its own row of at least 45 degrees.
+   * - DR-2
+     - At ss, 1.62 V and 0 C the booster cannot pull CG low enough to carry
+       I_B through M_CG, the loop opens and the pad leaves VCM.
+     - serious
+     - VCM = 1.25 V, M_CG on pfet_01v8_lvt in its own well tied to X, with the
+       stack fixed from the devices bench (pfet_01v8 measured near 1 V of
+       threshold).
+     - devices bench at every corner; booster_loop dc_hold_mv row (pad within
+       5 mV of VCM); input_impedance at ss.
+   * - DR-3
+     - nfet_01v8 flicker noise was left out of the budget, and short NMOS
+       devices alone reach the 4 pA/rtHz limit.
+     - serious
+     - Diode and legs 30 um and longer in series stacks, replica gate and PB
+       filtered, booster pair sized against its fT.
+     - noise_front (.noise on input_select, tia, bias and mirror alone) and
+       noise, at every corner; budget against result in the noise note.
+   * - DR-4
+     - A 10 pF C_REF gives a test-mode signal comparable with mixer offset and
+       solver error, so the test-mode phase is numerical noise.
+     - serious
+     - C_REF = 40 pF, 1.41 um wide mixer loads, tolerances checked by a rerun
+       at ten times tighter.
+     - testmode and testmode_phase_10k_mismatch; the tolerance rerun in the
+       tolerance note.
+   * - DR-5
+     - The mixer headroom rule used nominal R_L, so at ss with R_L at its high
+       corner the outputs clip below 2.5 uA of input.
+     - serious
+     - R_L sized at its high corner and 0 C.
+     - compression_100k at ss.
+   * - DR-6
+     - A Zin of 1 kOhm meets its own row but gives 5.6 % and 3.6 degrees of
+       error against the 10.5 kOhm electrode at 100 kHz.
+     - moderate
+     - Zin budget of 300 Ohm at 100 kHz at typical, switch included, booster
+       GBW near 3 MHz.
+     - input_impedance_100k_stretch and the band rows at typical.
+   * - DR-7
+     - With LOQ lagging LOI, V = VI + jVQ conjugates every phase, and tests
+       written with the same convention would still pass.
+     - moderate
+     - V = VI - jVQ with the LO order stated, and tests built with the
+       divider's real clock order.
+     - test_demod known positive phase; testmode at typical reads about +89
+       degrees.
+   * - DR-8
+     - If the mismatch sample changed between the transients of one run, the
+       offset would not cancel and the mismatch rows would fail at about 20 %.
+     - moderate
+     - Every calibrating bench compares a quantity set by mismatch alone
+       between its transients and fails above 10 uV. The excitation-off
+       outputs are not such a quantity: the booster's offset drives a DC
+       current that depends on the source at the pad, and at tt sample 9 the
+       off outputs of the calibration and electrode transients differed by a
+       steady 10.5 uV. The check therefore compares the booster's input offset
+       (SENSE minus VCM) over each transient's excitation-off window, and the
+       output difference is printed as off_drift_uv.
+     - input_offset_drift_uv in the admittance, band, testmode, retune and
+       compression posts, with tests of both orders and of a missing column.
+   * - DR-9
+     - After a retune of the reference, the divider restarts in whichever of
+       its four states the last CK4 count left, so the measured phase can move
+       by a multiple of 90 degrees against the calibration. Every bench starts
+       from one reset, so no row sees it.
+     - serious
+     - RESET_N is pulsed after every start or retune of the reference and is
+       released midway between CK4 rising edges, as the datasheet states.
+     - retune bench (pending, see signoff/pending).
