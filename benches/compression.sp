@@ -49,6 +49,10 @@ cout4  OUTQN 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Fifteen digits, because steps of a picosecond at tens of milliseconds
+* repeat in the time column with signoff's ten
+set numdgt=15
 save outip outin outqp outqn
 
 * Plan, in periods of f: reset released midway between CK4 edges, excitation

@@ -35,8 +35,9 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* The default trtol of 7 lets the divider's flip-flops take wrong states
-.options trtol=1
+* The default trtol of 7 lets the divider's flip-flops take wrong states, and
+* trtol = 1 still does at 100 Hz, where the step grows to tens of microseconds
+.options trtol=0.1
 
 .control
 tran 25n 60u 0 25n

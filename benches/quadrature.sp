@@ -43,6 +43,10 @@ cout4  OUTQN 0 2p
 set wr_singlescale
 set wr_vecnames
 
+* Fifteen digits, because steps of a picosecond at tens of milliseconds
+* repeat in the time column with signoff's ten
+set numdgt=15
+
 * With the default trtol of 7 a CK4 edge and both flip-flops can settle
 * within one step, and the Johnson counter then skips a state. trtol = 0.1
 * cuts the step to under 0.1 ns on every edge, which also places the LO edges

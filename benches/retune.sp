@@ -53,12 +53,17 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* The default trtol of 7 lets the divider's flip-flops take wrong states
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1
+* The default trtol of 7 lets the divider's flip-flops take wrong states, and
+* trtol = 1 still does at 100 Hz, where the step grows to tens of microseconds
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Fifteen digits, because steps of a picosecond at tens of milliseconds
+* repeat in the time column with signoff's ten
+set numdgt=15
 
 * Plan in periods of f. Both transients release RESET_N 1/8 period after a
 * zero crossing of the excitation, midway between CK4 rising edges.

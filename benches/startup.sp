@@ -35,12 +35,17 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* The default trtol of 7 lets the divider's flip-flops take wrong states
-.options trtol=1
+* The default trtol of 7 lets the divider's flip-flops take wrong states, and
+* trtol = 1 still does at 100 Hz, where the step grows to tens of microseconds
+.options trtol=0.1
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Fifteen digits, because steps of a picosecond at tens of milliseconds
+* repeat in the time column with signoff's ten
+set numdgt=15
 tran 50n 1.5m 0 200n uic
 wrdata tran_startup.txt v(vdd) v(elec) v(xdut.loi) v(xdut.loq) v(xdut.loib) v(xdut.loqb)
 .endc

@@ -15,7 +15,7 @@ The bench current of 1 uA enters ``IBIAS`` and flows into an NMOS diode of
 one NB unit (nfet_01v8, W = 2 um, L = 8 um). A short res_high_po strip joins
 the diode to ``NB``, because the two ports are separate nets, and carries no
 current. One NB unit sinks 1 uA from a PMOS diode of one PB unit (pfet_01v8,
-W = 2 um, L = 4 um), whose gate is ``PB``.
+W = 8 um, L = 16 um), whose gate is ``PB``.
 
 ``VBC`` comes from a third branch. One PB unit sources 1 uA into a copy of the
 mirror cascode at one fifth of its width, stacked on a weak nfet whose gate is
@@ -27,14 +27,14 @@ drains of the mirror legs, near 0.48 V at every corner. The cell draws
 ~~~~~~~~~~
 
 Each of the four legs copies its diode at ratio 1. A leg is two nfet_01v8 of
-W = 8 um, L = 15 um in series, the same 30 um length as the diode in the TIA,
+W = 8 um, L = 20 um in series, the same 40 um length as the diode in the TIA,
 under a W = 8 um, L = 1 um cascode with gate ``VBC``. The signal legs ``ISI``
 and ``ISQ`` take their gate from ``D`` and the replica legs ``IRI`` and
 ``IRQ`` from ``DR``. Every device is a separate instance, so each leg draws
 its own mismatch.
 
-The diode sits at V_DS = V_GS (0.93 V) while a leg sits near 0.48 V. With a
-30 um channel this costs 0.6 % of gain, which is common to all four legs and is
+The diode sits at V_DS = V_GS (0.99 V) while a leg sits near 0.48 V. With a
+40 um channel this costs under 1 % of gain, which is common to all four legs and is
 removed by calibration.
 
 1.3 Mixer
@@ -55,11 +55,11 @@ The sizes and the reason for each are listed below.
 Cell        Devices                         W / L (um)        Reason
 ==========  ==============================  ================  ==========================================
 bias        NB diode and NB sink            2 / 8             NB unit of the interface
-bias        PB diode and VBC source         2 / 4             PB unit, saturated at V_SD = 0.37 V (3.1)
+bias        PB diode and VBC source         8 / 16            PB unit, saturated at V_SD = 0.37 V (3.1)
 bias        cascode copy                    1.6 / 1           mirror cascode at 1 uA instead of 5 uA
 bias        weak device under the copy      0.5 / 20          holds the leg drains at 0.47 to 0.50 V
 bias        NB link, res_high_po            1.41 / 5          joins two ports, no current
-mirror      leg devices, 2 per leg          8 / 15            30 um in all, as the TIA diode
+mirror      leg devices, 2 per leg          8 / 20            40 um in all, as the TIA diode
 mirror      cascodes                        8 / 1             V_DS,sat near 0.1 V, keeps the leg
                                                               saturated down to 0.7 V at the output
 mixer       switches                        4 / 0.15          0.12 V drop at 8.25 uA, 2.5 fF of gate
@@ -76,6 +76,13 @@ so each LO net carries about 5 fF of switch gate.
 
 3 Measured figures
 ------------------
+
+The block figures of this section were taken with the first sizes, a PB unit
+of W = 2 um, L = 4 um and legs of two 15 um devices. Both were lengthened
+afterwards for flicker noise (noise.rst): the PB unit is now W = 8 um,
+L = 16 um, with V_DS,sat of 0.200 V against the 0.37 V it sees at ss (devices
+bench, ss), and each leg is two 20 um devices. The channel figures in the
+README come from the final sizes.
 
 3.1 Bias and headroom
 ~~~~~~~~~~~~~~~~~~~~~
@@ -177,7 +184,8 @@ corner.
 The compression bench runs six transients of 0.5, 2.5, 4.0, 5.5, 7.0 and
 8.5 uA peak, so the 1 dB point is bracketed and not only bounded. Each
 transient has its own excitation-off window one period long, which is
-subtracted from its on window, and the off windows must agree within 10 uV.
+subtracted from its on window, and the booster's input offsets over the off
+windows must agree within 10 uV (failure_off_drift.rst).
 If the gain never falls by 1 dB, the post prints the largest amplitude as
 ``input_p1db_ua`` and states on stderr that it is a lower bound.
 

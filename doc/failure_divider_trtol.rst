@@ -24,6 +24,8 @@ maximum step alone (2 ns) did not cure it.
 3 Fix
 -----
 
-Every transient bench sets trtol = 1 (compression, offset and quadrature use
-0.1). The same 900 us run then gives LOI and LOQ at exactly four CK4 periods,
-in 65 s of one core against 107 s at trtol = 0.1.
+Every transient bench sets trtol = 0.1. At 10 kHz trtol = 1 was enough (LOI
+and LOQ at exactly four CK4 periods in 65 s of one core for 900 us, against
+107 s at 0.1), but at 100 Hz, where the step grows to 25 us between edges,
+trtol = 1 still gave LO periods of 1.1 to 5 ms where 10 ms was due. With
+trtol = 0.1 the 100 Hz run gives 10.01 ms periods, in 59 s for 60 ms.
