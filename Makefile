@@ -5,18 +5,18 @@
 CONFIG := signoff/primereceiver.toml
 PYTHON ?= python3
 
-.PHONY: setup test demo signoff electrode tolerance clean
+.PHONY: setup test demo signoff electrode clean
 
 # Python packages the measurement code and tests import
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Electrode admittance at 10 kHz, typical corner, against its analytic value
-demo:
-	signoff sim $(CONFIG) admittance --corner tt
+demo: setup
+	signoff sim $(CONFIG) admittance --corner tt --samples 0
 
 signoff:
 	signoff run $(CONFIG)

@@ -38,6 +38,7 @@ let mcg_drain_headroom_v = 1.25 - v(d)
 let source_unit_vsd_v = v(vdd) - 1.25
 let source_unit_vdsat_v = abs(@m.xpc.msky130_fd_pr__pfet_01v8[vdsat])
 print diode_vgs_v mcg_lvt_vsg_v mcg_std_vsg_v cg_level_v source_unit_vsg_v bias_unit_vgs_v mcg_drain_headroom_v
-print source_unit_vsd_v source_unit_vdsat_v
+let source_unit_margin_v = source_unit_vsd_v - source_unit_vdsat_v
+print source_unit_vsd_v source_unit_vdsat_v source_unit_margin_v
 .endc
 .end

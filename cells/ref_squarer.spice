@@ -54,10 +54,10 @@ xpor_n  POR   TIMER  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=19 ad=0.12
 
 * Hold TIMER low while the supply still rises, so a slow ramp cannot end
 * after the release and leave IN off the trip point. The 2 pF capacitor and
-* the 1:10 mirror hold it for ramps slower than 1 V/ms at tt.
+* the 1:30 mirror outweigh the timer current at ff for a 1 ms ramp.
 xcslew  SLEW  VDD    sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xslew_d SLEW  SLEW   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xslew_m TIMER SLEW   VSS    VSS  sky130_fd_pr__nfet_01v8     w=1.05 l=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xslew_m TIMER SLEW   VSS    VSS  sky130_fd_pr__nfet_01v8     w=3.15 l=1 ad=0.9135 as=0.9135 pd=6.88 ps=6.88
 
 * Latch TIMER high once POR falls, so the release is a single clean step
 xlatch  TIMER POR    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

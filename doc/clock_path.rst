@@ -36,6 +36,12 @@ When TIMER crosses the trip point of an inverter built like the first stage,
 POR falls, a pfet latches TIMER high, and the replica is switched off. The
 power-on circuit then draws no current.
 
+The trip point moves by about 0.35 V for each volt of supply. A release
+before the end of a slow supply ramp would leave IN below the final trip
+point, and the pseudo-resistor could not follow. A 2 pF capacitor from VDD
+into a diode-connected nfet therefore senses the supply slope, and a 1:30
+mirror of that diode holds TIMER at 0 V while the supply still rises.
+
 1.2 Divider
 ~~~~~~~~~~~
 

@@ -98,4 +98,6 @@ or test that covers it. Figures come from the runs named in the README.
      - serious
      - RESET_N is pulsed after every start or retune of the reference and is
        released midway between CK4 rising edges, as the datasheet states.
-     - retune bench (pending, see signoff/pending).
+     - retune bench: calibrates, retunes the reference to 7 kHz, returns,
+       pulses RESET_N and measures the electrode; project row
+       retune_phase_10k at tt.

@@ -29,7 +29,15 @@ unaffected (0.27 % and 0.006 degrees for sample 1, the worst).
 -----
 
 The DR-8 check now compares the booster's input offset, the average of SENSE
-minus VCM over each excitation-off window, which mismatch alone sets and which
-agrees within nanovolts between sources. The output difference is still
-printed as off_drift_uv. A run whose second transient draws a new mismatch
-sample (a setseed between the transients) fails the check.
+minus VCM over each excitation-off window, which mismatch alone sets. Between
+the calibration and electrode transients of one sample it agreed within
+0.54 uV over the ten samples and three corners of the admittance bench
+(signoff run, schematic). The output difference is still printed as
+off_drift_uv.
+
+The check was tried once with two mismatch samples: the calibration transient
+of sample 1 and the electrode transient of sample 2 of that run, put in one
+run folder, made the admittance post fail with input_offset_drift_uv =
+8173 uV. A setseed command between the transients of one ngspice run does not
+draw a new sample (the input offsets still agreed within 0.55 uV), so it
+cannot serve as that trial.

@@ -31,11 +31,84 @@ resistor at the pad in the same run scales the result,
 Y = (V_el - V_off) / (V_cal - V_off) / 50 kOhm, with V = VI - jVQ because LOQ
 lags LOI by 90 degrees.
 
-## 2 Results
+## 2 Pins
 
-RESULTS_TABLE
+The pins of `receiver` are listed below.
 
-## 3 Use
+| Pin | Kind | Use |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| IBIAS | bias input | 1.0 uA sourced from VDD into the pin |
+| VCM | analog input | electrode DC potential, 1.25 V |
+| ELEC | analog input | electrode pad, held at VCM |
+| VTEST | analog input | test excitation, VCM plus the test signal |
+| TEST, TESTCAP | static logic | TEST = 1 selects an on-chip reference, TESTCAP = 1 selects C_REF (40 pF with 5 kOhm) over R_REF (200 kOhm) |
+| REFIN | analog input | 4f reference sinusoid, 100 mV peak or more, AC coupled inside |
+| RESET_N | logic | divider reset, see below |
+| OUTIP, OUTIN, OUTQP, OUTQN | analog output | mixer outputs with DC content, for a 2 pF load each |
+
+The divider starts in a fixed state only when RESET_N is released, and after
+a retune of the reference it is left in whichever of its four states the last
+CK4 count gave, which would turn a calibrated phase by a multiple of 90
+degrees. RESET_N must therefore be pulsed low after every start or retune of
+the reference, and released one eighth of a period of f after a rising zero
+crossing of the excitation, midway between two rising CK4 edges. Calibration
+and measurement must use the same release phase. The retune bench checks this
+sequence.
+
+## 3 Results
+
+The figures below come from one `signoff run signoff/primereceiver.toml` on
+the schematic netlists (no layout is drawn yet), at tt (1.8 V, 27 C), ss
+(1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 70 C, low), with
+fixed-seed mismatch samples where the row asks for them. Each figure is the
+worst over the corners or samples named. The whole run took 24 minutes on
+seven cores.
+
+| Row | Limit | Result | Worst at |
+|---|---|---|---|
+| Admittance magnitude error, 10 kHz | 3 % | 0.095 % | ff |
+| Admittance phase error, 10 kHz | 3 deg | 0.024 deg | ff |
+| Admittance magnitude error, 10 kHz, 10 mismatch samples | 3 % | 0.38 % | tt, sample 10 |
+| Admittance phase error, 10 kHz, 10 mismatch samples | 3 deg | 0.057 deg | tt, sample 9 |
+| Band magnitude error, 100 Hz and 100 kHz | 3 % | 1.04 % | tt, 100 kHz |
+| Band phase error, 100 Hz and 100 kHz | 3 deg | 1.50 deg | tt, 100 kHz |
+| Test mode, C_REF minus R_REF phase, 10 kHz | 88 to 92 deg | 89.11 to 89.45 deg | ss, ff |
+| Test mode, 10 mismatch samples | 88 to 92 deg | 89.29 to 89.30 deg | tt |
+| Input impedance, 100 kHz | 1000 Ohm | 376 Ohm | ff |
+| Input impedance, 100 kHz, stretch | 300 Ohm | 376 Ohm, missed | ff |
+| Booster phase margin, electrode at the pad | 45 deg | 84.0 deg | ff |
+| Input noise, 10 kHz (.noise estimate, mixers in one phase) | 4 pA/rtHz | 2.52 pA/rtHz | ff |
+| Input noise, stretch | 2 pA/rtHz | 2.52 pA/rtHz, missed | ff |
+| Input 1 dB compression, 100 kHz | 2.5 uA | 6.71 uA | ff |
+| Quadrature error, 100 kHz | 1 deg | 0.0035 deg | ff |
+| Quadrature error, 10 mismatch samples | 1 deg | 0.0020 deg | tt, sample 3 |
+| Supply power, 100 kHz | 90 uW | 65.7 uW | tt |
+| Start-up to running clocks and settled pad | 1000 us | 323 us | tt |
+| Mixer output offset, one sigma of 20 samples (reported) | none | 0.54 mV | tt |
+| Model against transistors, raw phase at 10 kHz | 1 deg | not built | |
+| Divider bench, reset test and flow | 0 | not built | |
+
+The project's own rows, from the design review, hold as follows.
+
+| Row | Limit | Result | Worst at |
+|---|---|---|---|
+| Booster phase margin, 50 kOhm at the pad | 45 deg | 62.7 deg | ff |
+| Booster phase margin, R_REF | 45 deg | 68.1 deg | ff |
+| Booster phase margin, C_REF | 45 deg | 62.7 deg | ff |
+| Booster phase margin, open pad | 45 deg | 52.3 deg | ff |
+| Pad DC potential from VCM | 5 mV | 0.20 mV | ff |
+| Pad DC potential from VCM, 10 mismatch samples (reported) | 5 mV | 6.65 mV, missed | tt, sample 1 |
+| Electrode phase after a retune and a RESET_N pulse | 3 deg | 0.032 deg | tt |
+
+The channel's main job at typical (`make demo`, admittance bench at tt,
+schematic) reads 15.472 uS at 75.71 degrees for the electrode at 10 kHz,
+against 15.459 uS at 75.69 degrees from the analytic Randles cell.
+
+Every row that is not met, and every part of the specification that is not
+built yet, is listed in `signoff/pending`, which CI prints.
+
+## 4 Use
 
 The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with
 the packages of `requirements.txt`, and `signoff`, the sign-off tool that runs
@@ -54,7 +127,7 @@ make test     # unit tests of the measurement code
 `analytic_magnitude_us` and `analytic_phase_deg`. `make signoff` runs the whole
 sign-off, as CI does.
 
-## 4 Layout of the repository
+## 5 Layout of the repository
 
 The folders hold the following.
 
