@@ -35,4 +35,9 @@ xnbc  VBC   VBC   NBC   VSS  sky130_fd_pr__nfet_01v8   w=1.6 l=1  ad=0.464 as=0.
 * saturation edge of the 40 um legs.
 xnbt  NBC   VBC   VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.5 l=20 ad=0.145 as=0.145 pd=1.58  ps=1.58
 
+* Wire loads (estimates, before layout)
+cw_nb   NB   VSS 20f
+cw_pb   PB   VSS 20f
+cw_vbc  VBC  VSS 20f
+
 .ends bias

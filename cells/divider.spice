@@ -28,4 +28,10 @@ xdrv_ib Q_N_I VSS VSS VDD VDD LOIB sky130_fd_sc_hd__clkbuf_2
 xdrv_q  Q_Q   VSS VSS VDD VDD LOQ  sky130_fd_sc_hd__clkbuf_2
 xdrv_qb Q_N_Q VSS VSS VDD VDD LOQB sky130_fd_sc_hd__clkbuf_2
 
+* Wire loads (estimates, before layout), equal on the I and Q sides
+cw_qi   Q_I   VSS 5f
+cw_qni  Q_N_I VSS 5f
+cw_qq   Q_Q   VSS 5f
+cw_qnq  Q_N_Q VSS 5f
+
 .ends divider

@@ -33,4 +33,10 @@ xbirq irqm  DR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.3
 xtirq irqx  DR   irqm  VSS  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58
 xcirq IRQ   VBC  irqx  VSS  sky130_fd_pr__nfet_01v8 w=8    l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58
 
+* Wire loads (estimates, before layout)
+cw_isix isix VSS 5f
+cw_isqx isqx VSS 5f
+cw_irix irix VSS 5f
+cw_irqx irqx VSS 5f
+
 .ends mirror

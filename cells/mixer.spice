@@ -24,4 +24,8 @@ xrp   OUTP  LOB  IR   VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 xlp   VDD   OUTP VSS       sky130_fd_pr__res_high_po w=1.41 l=354.8
 xln   VDD   OUTN VSS       sky130_fd_pr__res_high_po w=1.41 l=354.8
 
+* Wire loads (estimates, before layout)
+cw_outp OUTP VSS 20f
+cw_outn OUTN VSS 20f
+
 .ends mixer

@@ -8,8 +8,9 @@
 * Coupling capacitor
 * --------------------------------------------------------------------------
 
-* 1.6 pF keeps 85 % of REFIN at IN against the gate load, and at 400 Hz its
-* 0.4 nA of signal current is ten times what the pseudo-resistor carries at ff.
+* 1.6 pF keeps about 90 % of REFIN at IN against the gate load, and at 400 Hz
+* its 0.4 nA of signal current is ten times what the pseudo-resistor carries
+* at ff.
 xcin  IN     REFIN  sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * --------------------------------------------------------------------------
@@ -35,7 +36,7 @@ xfb_amp MID  MID    AMP    MID  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218
 
 * The pseudo-resistor would take tens of milliseconds to charge xcin, so POR
 * shorts IN to AMP after a supply ramp and opens once TIMER reaches the trip
-* point, 10 to 90 us after a fast ramp. The replica sets the timer current
+* point, 40 to 310 us after a 10 us ramp. The replica sets the timer current
 * from the same devices as the inverter and is switched off with POR.
 xrep_p  REP   REP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrep_n  REP   REP    REP_S  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -95,5 +96,10 @@ xst_nf  VDD   TRIG   ST_N   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.121
 * One inversion, so CK4 rises as REFIN rises through its mean
 xout_p  CK4   TRIG   VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xout_n  CK4   TRIG   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Wire loads (estimates, before layout)
+cw_amp  AMP  VSS 3f
+cw_gain GAIN VSS 3f
+cw_trig TRIG VSS 3f
 
 .ends ref_squarer

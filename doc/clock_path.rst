@@ -67,12 +67,15 @@ MOS carries drain and source junction areas.
 ==================  ======================  ================  ==================================================
 Instances           Device                  W / L (um)        Reason
 ==================  ======================  ================  ==================================================
-xcin                cap_mim_m3_1            28 x 28           85 % of REFIN reaches IN against the gate load
+xcin                cap_mim_m3_1            28 x 28           about 90 % of REFIN reaches IN past the gate load
 xamp_p, xamp_n      pfet_01v8_lvt, nfet     0.42 / 20, 19     0.15 uA of crowbar current at tt
 xfb_in, xfb_amp     pfet_01v8_lvt           0.42 / 8          current saturates at 1 pA (tt) to 45 pA (ff)
 xrep_p, xrep_n      as xamp                 0.42 / 20, 19     replica of the first stage
 xtim1 to xtim4      pfet_01v8_lvt           0.42 / 20         about a quarter of the replica current
-xctim               cap_mim_m3_1            25 x 25           POR falls 10 to 90 us after a 10 us ramp
+xctim               cap_mim_m3_1            25 x 25           POR falls 40 to 310 us after a 10 us ramp
+xcslew              cap_mim_m3_1            32 x 32           senses the supply slope
+xslew_d             nfet_01v8               0.42 / 4          diode of the slope sensor
+xslew_m             nfet_01v8               3.15 / 1          30 times xslew_d, holds TIMER in a 1 ms ramp at ff
 xpor_p, xpor_n      as xamp                 0.42 / 20, 19     POR trip point tracks the first stage
 xgain_p, xgain_n    pfet_01v8_lvt, nfet     0.42 / 1          light load on AMP for gain at 400 kHz
 xst_p1, p2, n1, n2  pfet_01v8_lvt, nfet     0.42 / 2          limits the Schmitt crowbar current
@@ -91,27 +94,29 @@ All figures below are from schematic simulation. The quadrature error comes
 from the quadrature bench, which runs the whole receiver from its operating
 point, releases RESET_N at 6.25 us and measures the phase of each LO
 fundamental at the mixer gates over two periods of f = 100 kHz from 8.75 us.
+A run takes about 30 s on one core.
 
-======================================  ==========  ===========  =================================================================
-Figure                                  Corner      Value        Command
-======================================  ==========  ===========  =================================================================
-quadrature error                        tt          0.0002 deg   ``signoff sim signoff/primereceiver.toml quadrature --corner tt``
-quadrature error, 10 mismatch samples   tt          0.0019 deg   the same command, worst sample
-quadrature error                        ss          0.0001 deg   ``signoff sim signoff/primereceiver.toml quadrature --corner ss``
-quadrature error                        ff          0.0038 deg   ``signoff sim signoff/primereceiver.toml quadrature --corner ff``
-======================================  ==========  ===========  =================================================================
+======================================  ======  ===========  =================================================================
+Figure                                  Corner  Value        Command
+======================================  ======  ===========  =================================================================
+quadrature error                        tt      0.0002 deg   ``signoff sim signoff/primereceiver.toml quadrature --corner tt``
+quadrature error, 10 mismatch samples   tt      0.0023 deg   the same command, worst sample
+quadrature error                        ss      0.0004 deg   ``signoff sim signoff/primereceiver.toml quadrature --corner ss``
+quadrature error                        ff      0.0037 deg   ``signoff sim signoff/primereceiver.toml quadrature --corner ff``
+======================================  ======  ===========  =================================================================
 
 The squarer and divider were also simulated alone, each from its own supply
 source, with CK4 loaded by 10 fF of wire and each LO output by 30 fF. REFIN
 was a 400 kHz or 400 Hz sinusoid of 100 mV or 0.9 V peak about 0.9 V through
-10 kOhm. These testbenches are not part of the sign-off configuration. Every
-run gave exactly one rising CK4 edge per REFIN cycle, with no edge at 30 % or
-70 % of the supply that was missing at 50 %, and no CK4 pulse shorter than
-0.24 of a REFIN period. That holds at tt, ss and ff, at 400 Hz and
-400 kHz, with 100 mV and 0.9 V, and from supply ramps of 1, 10 and 100 us at
-400 kHz. It also holds at the crossings ff at 1.62 V and 70 C, ss at 1.62 V
-and 70 C, ss at 1.98 V and 0 C, and ff at 1.98 V and 0 C, with 100 mV at
-400 Hz and 400 kHz from a 10 us ramp.
+10 kOhm, and the supply started from 0 V. These testbenches are not part of
+the sign-off configuration, and they ran with the same trtol as the
+quadrature bench. After start-up every run gave exactly one rising CK4 edge
+per REFIN cycle, no edge at 30 % or 70 % of the supply that was missing at
+50 %, and no CK4 pulse shorter than 0.24 of a REFIN period. That holds at
+tt, ss and ff for both frequencies and both amplitudes from a 10 us ramp, and
+at 400 kHz and 100 mV from ramps of 1 us, 100 us and 1 ms. It also holds at
+four crossings (ss and ff, each at 1.62 V and 70 C and at 1.98 V and 0 C)
+with 100 mV at both frequencies from a 10 us ramp.
 
 The supply currents are averaged at 400 kHz with 100 mV peak, over ten REFIN
 periods for the squarer and over two LO periods for the running divider.
@@ -123,25 +128,26 @@ Corner     Squarer     Divider
 =========  ==========  =========
 tt         0.30 uA     0.043 uA
 ss         0.11 uA     0.037 uA
-ff         0.83 uA     0.051 uA
+ff         0.79 uA     0.051 uA
 =========  ==========  =========
 
 Start-up is timed from the start of the supply ramp to the first rising CK4
 edge after which every CK4 period is within 1 % of the REFIN period, at
-400 kHz and 100 mV. It includes the power-on interval.
+400 kHz and 100 mV. It includes the power-on interval, which ends when the
+supply stops rising and the timer has run.
 
-=========  =============  ==============  ===============
-Corner     1 us ramp      10 us ramp      100 us ramp
-=========  =============  ==============  ===============
-tt         30 us          38 us           115 us
-ss         90 us          100 us          180 us
-ff         13 us          22 us           100 us
-=========  =============  ==============  ===============
+=========  =========  ==========  ===========  =========
+Corner     1 us       10 us       100 us       1 ms
+=========  =========  ==========  ===========  =========
+tt         93 us      103 us      190 us       1065 us
+ss         315 us     323 us      410 us       1285 us
+ff         42 us      50 us       138 us       908 us
+=========  =========  ==========  ===========  =========
 
-At 400 Hz the first periodic CK4 edge comes one REFIN period after the
-power-on interval, near 2.5 ms, because the input must first cross the trip
-point. Supply ramps longer than about 100 us end after the power-on interval
-and leave IN off the trip point, so start-up then waits on the pseudo-resistor.
+At 400 Hz the same test is met between 2.5 and 5.0 ms after a 10 us ramp.
+REFIN must first cross its mean after the power-on interval, each period
+lasts 2.5 ms, and at ff the first period after the release is more than 1 %
+short while the pseudo-resistor trims the bias.
 
 4 Simulation settings
 ---------------------

@@ -21,14 +21,14 @@ abstol and vntol ten times tighter (1e-5, 1e-14 A, 1e-8 V), on the same
 schematic netlists, and measured by the same posts. No figure moved by more
 than the allowed 0.2 degrees or 0.2 %.
 
-===========================  ===============  ===============  ===========
+===========================  ===============  =================  ===========
 Figure                       Bench settings   Ten times tighter  Change
-===========================  ===============  ===============  ===========
-admittance magnitude error   0.08586 %        0.08550 %        0.0004 %
-admittance phase error       0.02145 deg      0.02151 deg      0.0001 deg
-testmode phase difference    89.28888 deg     89.28886 deg     0.00002 deg
-===========================  ===============  ===============  ===========
+===========================  ===============  =================  ===========
+admittance magnitude error   0.08586 %        0.08550 %          0.0004 %
+admittance phase error       0.02145 deg      0.02151 deg        0.0001 deg
+testmode phase difference    89.28888 deg     89.28886 deg       0.00002 deg
+===========================  ===============  =================  ===========
 
 The band and retune benches were not rerun. The compression and offset
-benches were rerun by their designers with reltol ten times tighter and the
+benches were rerun once with reltol ten times tighter and the
 step four times shorter (current_path.rst).

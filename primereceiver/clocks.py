@@ -13,17 +13,14 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from primereceiver.demod import whole_cycles, window
+
 COLUMNS = {
     "loi":  "v(xdut.loi)",
     "loq":  "v(xdut.loq)",
     "loib": "v(xdut.loib)",
     "loqb": "v(xdut.loqb)",
 }
-
-# A window edge may overrun the data by this fraction of a period, which
-# covers rounding of the stop time. The overrun is clipped off.
-EDGE_SLACK = 1e-6
-
 
 @dataclass(frozen=True)
 class Quadrature:
@@ -40,54 +37,13 @@ class Quadrature:
 # Window
 # --------------------------------------------------------------------------
 
-def whole_cycles(cycles):
-    count = round(cycles)
-    if count < 1 or abs(cycles - count) > 1e-9:
-        raise ValueError(f"window of {cycles} cycles is not a positive whole number")
-    return int(count)
-
-
-def _window(time, signal, frequency, t_start, cycles):
-    """Samples inside exactly `cycles` periods from t_start, ends interpolated."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise ValueError("time and signal must be equal 1-D arrays of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise ValueError("time or signal holds NaN or infinite values")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time does not increase")
-    if not (math.isfinite(frequency) and frequency > 0):
-        raise ValueError(f"frequency {frequency} is not positive")
-    count = whole_cycles(cycles)
-
-    period = 1 / frequency
-    t_end = t_start + count * period
-    slack = EDGE_SLACK * period
-    if t_start < time[0] - slack or t_end > time[-1] + slack:
-        raise ValueError(f"window {t_start:.6g} s to {t_end:.6g} s is not inside "
-                         f"the data ({time[0]:.6g} s to {time[-1]:.6g} s)")
-    t_start = max(t_start, time[0])
-    t_end = min(t_end, time[-1])
-
-    inside = (time > t_start) & (time < t_end)
-    times = np.concatenate(([t_start], time[inside], [t_end]))
-    values = np.concatenate(([np.interp(t_start, time, signal)], signal[inside],
-                             [np.interp(t_end, time, signal)]))
-    return times, values, count
-
-
-# --------------------------------------------------------------------------
-# Fundamental
-# --------------------------------------------------------------------------
-
 def fundamental(time, signal, frequency, t_start, cycles):
     """Complex amplitude at frequency over whole cycles from t_start.
 
     The signal is linear between samples, which may be unevenly spaced, and
     the integral over each piece is exact. A cos(wt + phi) gives A exp(j phi).
     """
-    times, values, count = _window(time, signal, frequency, t_start, cycles)
+    times, values, count = window(time, signal, frequency, t_start, cycles)
     omega = 2 * math.pi * frequency
 
     # For x linear on each step, the integral of x exp(-jwt) is
@@ -106,7 +62,7 @@ def fundamental(time, signal, frequency, t_start, cycles):
 
 def count_edges(time, signal, frequency, t_start, cycles):
     """Rising and falling crossings of the mid level inside the window."""
-    times, values, _ = _window(time, signal, frequency, t_start, cycles)
+    times, values, _ = window(time, signal, frequency, t_start, cycles)
     middle = (values.max() + values.min()) / 2
     high = values > middle
     rising = int(np.count_nonzero(~high[:-1] & high[1:]))

@@ -42,12 +42,17 @@ def whole_cycles(cycles):
     return int(count)
 
 
-def cycle_average(t, x, f, t_start, cycles):
-    """Mean of x over exactly `cycles` periods of f from t_start."""
+def window(t, x, f, t_start, cycles):
+    """Samples of x inside exactly `cycles` periods of f from t_start, with
+    both ends interpolated. Returns (times, values, whole cycle count)."""
     t = np.asarray(t, dtype=float)
     x = np.asarray(x, dtype=float)
     if t.ndim != 1 or t.shape != x.shape or t.size < 2:
         raise ValueError("time and signal must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise ValueError("time or signal holds NaN or infinite values")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time does not increase")
     if not (math.isfinite(f) and f > 0):
         raise ValueError(f"frequency {f} is not positive")
     count = whole_cycles(cycles)
@@ -68,8 +73,14 @@ def cycle_average(t, x, f, t_start, cycles):
     times = np.concatenate(([t_start], t[inside], [t_end]))
     values = np.concatenate(([np.interp(t_start, t, x)], x[inside],
                              [np.interp(t_end, t, x)]))
+    return times, values, count
+
+
+def cycle_average(t, x, f, t_start, cycles):
+    """Mean of x over exactly `cycles` periods of f from t_start."""
+    times, values, _ = window(t, x, f, t_start, cycles)
     area = np.sum(np.diff(times) * (values[1:] + values[:-1])) / 2
-    return float(area / (t_end - t_start))
+    return float(area / (times[-1] - times[0]))
 
 
 # --------------------------------------------------------------------------

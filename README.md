@@ -89,7 +89,9 @@ seven cores.
 | Model against transistors, raw phase at 10 kHz | 1 deg | not built | |
 | Divider bench, reset test and flow | 0 | not built | |
 
-The project's own rows, from the design review, hold as follows.
+The project's own rows, from the design review, hold as follows. The band,
+power, headroom and front-end rows were run with `signoff sim` at each corner
+after the whole run, on the same netlists.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
@@ -100,6 +102,12 @@ The project's own rows, from the design review, hold as follows.
 | Pad DC potential from VCM | 5 mV | 0.20 mV | ff |
 | Pad DC potential from VCM, 10 mismatch samples (reported) | 5 mV | 6.65 mV, missed | tt, sample 1 |
 | Electrode phase after a retune and a RESET_N pulse | 3 deg | 0.032 deg | tt |
+| Band magnitude error at every corner (reported) | 3 % | 1.93 % | ff, 100 kHz |
+| Band phase error at every corner (reported) | 3 deg | 1.64 deg | ff, 100 kHz |
+| Supply power at every corner (reported) | 90 uW | 74.0 uW | ff |
+| Current-source headroom above V_DS,sat | 0.05 V | 0.17 V | ss |
+| M_CG gate level above the booster's floor | 0.3 V | 0.75 V | ss |
+| Front-end input noise, tia and mirror alone (reported) | 4 pA/rtHz | 2.40 pA/rtHz | ff |
 
 The channel's main job at typical (`make demo`, admittance bench at tt,
 schematic) reads 15.472 uS at 75.71 degrees for the electrode at 10 kHz,
