@@ -5,10 +5,12 @@ electrochemical impedance spectroscopy patch, in SKY130 on the 1.8 V devices.
 It holds an electrode pad at a fixed potential, converts the electrode current
 in a gain-boosted common-gate transimpedance stage, copies it through cascoded
 mirrors into two double-balanced Gilbert mixers, and delivers the in-phase and
-quadrature components as differential DC outputs. It works from 100 Hz to
-100 kHz, 1.62 to 1.98 V and 0 to 70 C, within 90 uW. A test mode replaces the
-electrode with an on-chip resistor or MIM capacitor driven from a test pin, so
-a production tester can check the channel with no liquid on the die.
+quadrature components as differential DC outputs. It is designed for 100 Hz
+to 100 kHz, 1.62 to 1.98 V and 0 to 70 C, within 90 uW. Section 3 gives its
+simulated figures, which are schematic figures until the layout is drawn. A
+test mode replaces the electrode with an on-chip resistor or MIM capacitor
+driven from a test pin, so a production tester can check the channel with no
+liquid on the die.
 
 ## 1 Block diagram
 
@@ -24,7 +26,10 @@ The signal path and the clock path are shown below.
 ```
 
 Each block is one hand-written SPICE subcircuit in `cells/`, and `receiver`
-only wires them. The admittance is computed off the IP from the demodulated
+only wires them. The reference squarer's pseudo-resistor is too weak to bias
+its inverter within a millisecond of power-up, so a power-on circuit inside the
+squarer shorts the inverter to its trip point until the supply has settled
+(doc/clock_path.rst). The admittance is computed off the IP from the demodulated
 outputs: both outputs are averaged over whole cycles of the excitation, the
 excitation-off result is subtracted, and one calibration against a 50 kOhm
 resistor at the pad in the same run scales the result,
@@ -58,40 +63,38 @@ sequence.
 
 ## 3 Results
 
-The figures below come from one `signoff run signoff/primereceiver.toml` on
-the schematic netlists (no layout is drawn yet), at tt (1.8 V, 27 C), ss
-(1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 70 C, low), with
-fixed-seed mismatch samples where the row asks for them. Each figure is the
-worst over the corners or samples named. The whole run took 24 minutes on
-seven cores.
+The figures below come from one `signoff run signoff/primereceiver.toml`, run
+by `.ci/run` in a clean clone on eight cores, on the schematic netlists (no
+layout is drawn yet). The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C,
+resistors and capacitors high) and ff (1.98 V, 70 C, low), with fixed-seed
+mismatch samples where a row asks for them. Each figure is the worst over the
+corners or samples named. The whole `.ci/run` took 23 minutes.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
 | Admittance magnitude error, 10 kHz | 3 % | 0.095 % | ff |
 | Admittance phase error, 10 kHz | 3 deg | 0.024 deg | ff |
 | Admittance magnitude error, 10 kHz, 10 mismatch samples | 3 % | 0.38 % | tt, sample 10 |
-| Admittance phase error, 10 kHz, 10 mismatch samples | 3 deg | 0.057 deg | tt, sample 9 |
+| Admittance phase error, 10 kHz, 10 mismatch samples | 3 deg | 0.055 deg | tt, sample 9 |
 | Band magnitude error, 100 Hz and 100 kHz | 3 % | 1.04 % | tt, 100 kHz |
-| Band phase error, 100 Hz and 100 kHz | 3 deg | 1.50 deg | tt, 100 kHz |
-| Test mode, C_REF minus R_REF phase, 10 kHz | 88 to 92 deg | 89.11 to 89.45 deg | ss, ff |
-| Test mode, 10 mismatch samples | 88 to 92 deg | 89.29 to 89.30 deg | tt |
+| Band phase error, 100 Hz and 100 kHz | 3 deg | 1.49 deg | tt, 100 kHz |
+| Test mode, C_REF minus R_REF phase, 10 kHz | 88 to 92 deg | 89.11 deg | ss |
+| Test mode, 10 mismatch samples | 88 to 92 deg | 89.28 deg | tt, sample 9 |
 | Input impedance, 100 kHz | 1000 Ohm | 376 Ohm | ff |
 | Input impedance, 100 kHz, stretch | 300 Ohm | 376 Ohm, missed | ff |
 | Booster phase margin, electrode at the pad | 45 deg | 84.0 deg | ff |
 | Input noise, 10 kHz (.noise estimate, mixers in one phase) | 4 pA/rtHz | 2.52 pA/rtHz | ff |
 | Input noise, stretch | 2 pA/rtHz | 2.52 pA/rtHz, missed | ff |
-| Input 1 dB compression, 100 kHz | 2.5 uA | 6.71 uA | ff |
-| Quadrature error, 100 kHz | 1 deg | 0.0035 deg | ff |
+| Input 1 dB compression, 100 kHz | 2.5 uA | 6.74 uA | ff |
+| Quadrature error, 100 kHz | 1 deg | 0.0025 deg | ff |
 | Quadrature error, 10 mismatch samples | 1 deg | 0.0020 deg | tt, sample 3 |
 | Supply power, 100 kHz | 90 uW | 65.7 uW | tt |
-| Start-up to running clocks and settled pad | 1000 us | 323 us | tt |
+| Start-up to running clocks and settled pad | 1000 us | 472 us | ss |
 | Mixer output offset, one sigma of 20 samples (reported) | none | 0.54 mV | tt |
 | Model against transistors, raw phase at 10 kHz | 1 deg | not built | |
 | Divider bench, reset test and flow | 0 | not built | |
 
-The project's own rows, from the design review, hold as follows. The band,
-power, headroom and front-end rows were run with `signoff sim` at each corner
-after the whole run, on the same netlists.
+The project's own rows, from the design review, come from the same run.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
@@ -101,17 +104,17 @@ after the whole run, on the same netlists.
 | Booster phase margin, open pad | 45 deg | 52.3 deg | ff |
 | Pad DC potential from VCM | 5 mV | 0.20 mV | ff |
 | Pad DC potential from VCM, 10 mismatch samples (reported) | 5 mV | 6.65 mV, missed | tt, sample 1 |
-| Electrode phase after a retune and a RESET_N pulse | 3 deg | 0.032 deg | tt |
-| Band magnitude error at every corner (reported) | 3 % | 1.93 % | ff, 100 kHz |
+| Electrode phase after a retune and a RESET_N pulse | 3 deg | 0.031 deg | tt |
+| Band magnitude error at every corner (reported) | 3 % | 1.95 % | ff, 100 kHz |
 | Band phase error at every corner (reported) | 3 deg | 1.64 deg | ff, 100 kHz |
-| Supply power at every corner (reported) | 90 uW | 74.0 uW | ff |
+| Supply power at every corner (reported) | 90 uW | 74.1 uW | ff |
 | Current-source headroom above V_DS,sat | 0.05 V | 0.17 V | ss |
 | M_CG gate level above the booster's floor | 0.3 V | 0.75 V | ss |
-| Front-end input noise, tia and mirror alone (reported) | 4 pA/rtHz | 2.40 pA/rtHz | ff |
+| Front-end input noise, tia and mirror alone (reported) | 4 pA/rtHz | 2.41 pA/rtHz | ff |
 
-The channel's main job at typical (`make demo`, admittance bench at tt,
-schematic) reads 15.472 uS at 75.71 degrees for the electrode at 10 kHz,
-against 15.459 uS at 75.69 degrees from the analytic Randles cell.
+The channel's main job at typical (the admittance bench at tt in the same run,
+which `make demo` repeats) reads 15.472 uS at 75.71 degrees for the electrode
+at 10 kHz, against 15.459 uS at 75.69 degrees from the analytic Randles cell.
 
 Every row that is not met, and every part of the specification that is not
 built yet, is listed in `signoff/pending`, which CI prints.
