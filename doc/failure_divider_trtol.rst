@@ -8,7 +8,8 @@ Divider took false states in transient analysis
 1 Failure
 ---------
 
-The first admittance run at tt gave outputs whose phase jumped by tens of
+The first admittance run at tt (signoff sim signoff/primereceiver.toml
+admittance --corner tt, schematic) gave outputs whose phase jumped by tens of
 degrees from one cycle to the next. Probing the clocks showed a clean CK4 of
 25 us period, but LOI and LOQ toggled at half CK4 periods and LOI rose at the
 release of RESET_N with no CK4 edge.
