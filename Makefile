@@ -5,7 +5,7 @@
 CONFIG := signoff/primereceiver.toml
 PYTHON ?= python3
 
-.PHONY: setup test demo signoff electrode clean
+.PHONY: setup test demo signoff electrode layout clean
 
 # Python packages the measurement code and tests import
 setup:
@@ -18,8 +18,24 @@ test: setup
 demo: setup
 	signoff sim $(CONFIG) admittance --corner tt --samples 0
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+
+# --------------------------------------------------------------------------
+# Layout from the Magic scripts, GDS under build/layout
+# --------------------------------------------------------------------------
+
+MAGICRC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_BLOCKS := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
+	  || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "no GDS written for $*"; exit 1; }
 
 # Regenerate the bench's Randles cell from the Python constants
 electrode:
