@@ -11,11 +11,11 @@ booster_loop: booster loop gain and phase margin for every input source
 
 .subckt front ELEC TEST TESTCAP BST CG VDD
 xsel    ELEC VTEST TEST TESTCAP X SENSE VDD 0           input_select
-xtia    X SENSE VCMP BST CG D DR PB NB VDD 0              tia
+xtia    X SENSE VCMP BST CG D DR PB NB PON VDD 0          tia
 xmirror D DR VBC ISI IRI ISQ IRQ 0                        mirror
 xmixi   ISI IRI VDD 0 OUTIP OUTIN VDD 0                   mixer
 xmixq   ISQ IRQ VDD 0 OUTQP OUTQN VDD 0                   mixer
-xbias   IBIAS PB NB VBC VDD 0                             bias
+xbias   IBIAS PB NB VBC PON VDD 0                         bias
 ibias   VDD IBIAS 1u
 vcm     VCMS 0 1.25
 rvcm    VCMS VCMP 10k

@@ -1,10 +1,9 @@
-startup: supply ramp to running quadrature clocks and a settled input node
+startup: supply ramp to running clocks, settled bias, supply current and pad
 * ==========================================================================
 * startup.sp   Start-up from a supply ramp
 * ==========================================================================
 
 .include cells/receiver.spice
-.include benches/electrode.sp
 
 xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OUTQN receiver
 
@@ -24,10 +23,10 @@ rref   REFS REFIN 10k
 vrst   RSTS 0 pwl(0 0 20u 0 20.01u {vdd})
 rrst   RSTS RESET_N 1k
 
-* Electrode at the pad, excitation off
-vre    RES  0 pwl(0 0 10u 1.25)
-rre    RES  RE 10
-xel    ELEC RE electrode
+* Pad fed through 50 kOhm from 10 mV above VCM, so the booster loop and not
+* the source must bring it to VCM
+vpad   PADS 0 pwl(0 0 10u 1.26)
+rpad   PADS ELEC 50k
 cpad   ELEC 0 1p
 
 cout1  OUTIP 0 2p
@@ -46,7 +45,13 @@ set wr_vecnames
 * Fifteen digits, because steps of a picosecond at tens of milliseconds
 * repeat in the time column with signoff's ten
 set numdgt=15
-tran 50n 1.5m 0 200n uic
-wrdata tran_startup.txt v(vdd) v(elec) v(xdut.loi) v(xdut.loq) v(xdut.loib) v(xdut.loqb)
+save v(elec) v(xdut.xtia.pbf) v(xdut.dr) i(vdd) v(xdut.loi) v(xdut.loq) v(xdut.loib) v(xdut.loqb)
+tran 50n 2m 0 200n uic
+wrdata tran_startup.txt v(elec) v(xdut.xtia.pbf) v(xdut.dr) i(vdd) v(xdut.loi) v(xdut.loq) v(xdut.loib) v(xdut.loqb)
+
+* Supply current is judged over whole periods of f
+setplot const
+let startup_frequency_hz = 10e3
+print startup_frequency_hz
 .endc
 .end

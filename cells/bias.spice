@@ -2,7 +2,7 @@
 * bias.spice   Current-source and cascode bias from IBIAS
 * ==========================================================================
 
-.subckt bias IBIAS PB NB VBC VDD VSS
+.subckt bias IBIAS PB NB VBC PON VDD VSS
 
 * --------------------------------------------------------------------------
 * NB reference
@@ -34,6 +34,31 @@ xnbc  VBC   VBC   NBC   VSS  sky130_fd_pr__nfet_01v8   w=1.6 l=1  ad=0.464 as=0.
 * under the cascodes, at 0.47 to 0.50 V over the corners, above the
 * saturation edge of the 40 um legs.
 xnbt  NBC   VBC   VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.5 l=20 ad=0.145 as=0.145 pd=1.58  ps=1.58
+
+* --------------------------------------------------------------------------
+* Power-on bypass timer
+* --------------------------------------------------------------------------
+
+* PON is high for about 200 us after the supply ramp and shorts the tia's
+* bias filters, which would otherwise need 1.5 ms to settle through 6 MOhm.
+* TIMER starts at VDD through its capacitor and is discharged by a 20 nA NB
+* copy, so the delay follows IBIAS and not the supply ramp.
+xctim1  TIMER VDD          sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xctim2  TIMER VDD          sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xctim3  TIMER VDD          sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xtsk1   TIMER NB    TS1 VSS sky130_fd_pr__nfet_01v8   w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsk2   TS1   NB    TS2 VSS sky130_fd_pr__nfet_01v8   w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsk3   TS2   NB    TS3 VSS sky130_fd_pr__nfet_01v8   w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsk4   TS3   NB    VSS VSS sky130_fd_pr__nfet_01v8   w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Long first inverter to hold the crowbar current while TIMER crosses slowly
+xponbp  PONB  TIMER VDD VDD sky130_fd_pr__pfet_01v8   w=0.42 l=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xponbn  PONB  TIMER VSS VSS sky130_fd_pr__nfet_01v8   w=0.42 l=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xponp   PON   PONB  VDD VDD sky130_fd_pr__pfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xponn   PON   PONB  VSS VSS sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Pull TIMER to ground once PON falls, so the release is one clean step
+xtlat   TIMER PONB  VSS VSS sky130_fd_pr__nfet_01v8   w=0.42 l=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Wire loads (estimates, before layout)
 cw_nb   NB   VSS 20f

@@ -7,7 +7,7 @@
 
 * Input selection and transimpedance stage
 xsel    ELEC VTEST TEST TESTCAP X SENSE VDD VSS            input_select
-xtia    X SENSE VCM CG CG D DR PB NB VDD VSS                 tia
+xtia    X SENSE VCM CG CG D DR PB NB PON VDD VSS             tia
 
 * Current copies and mixers
 xmirror D DR VBC ISI IRI ISQ IRQ VSS                         mirror
@@ -19,7 +19,7 @@ xsquare REFIN CK4 VDD VSS                                    ref_squarer
 xdiv    CK4 RESET_N LOI LOIB LOQ LOQB VDD VSS                divider
 
 * Bias
-xbias   IBIAS PB NB VBC VDD VSS                              bias
+xbias   IBIAS PB NB VBC PON VDD VSS                          bias
 
 * Wire loads between blocks (estimates, before layout)
 cw_x     X     VSS 50f

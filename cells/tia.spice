@@ -2,7 +2,7 @@
 * tia.spice   Gain-boosted common-gate transimpedance stage
 * ==========================================================================
 
-.subckt tia X SENSE VCM BST CG D DR PB NB VDD VSS
+.subckt tia X SENSE VCM BST CG D DR PB NB PON VDD VSS
 
 * --------------------------------------------------------------------------
 * Input branch
@@ -50,6 +50,11 @@ xrf6  RF5 DR  VSS sky130_fd_pr__res_high_po     w=0.35 l=1000
 xcf1  DR  VSS     sky130_fd_pr__cap_mim_m3_1    w=70.5 l=70.5
 xcf2  DR  VSS     sky130_fd_pr__cap_mim_m3_1    w=70.5 l=70.5
 xcf3  DR  VSS     sky130_fd_pr__cap_mim_m3_1    w=70.5 l=70.5
+
+* Power-on bypass of the filter while PON is high; minimum size, so the
+* charge that each gate leaves on 30 pF at release is under 0.1 mV
+xsdrn DRD PON  DR  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsdrp DRD PONB DR  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * --------------------------------------------------------------------------
 * Booster: NMOS pair, lvt mirror, lvt common-source output
@@ -100,4 +105,12 @@ xcp1  PBF VDD     sky130_fd_pr__cap_mim_m3_1    w=70.5 l=70.5
 xcp2  PBF VDD     sky130_fd_pr__cap_mim_m3_1    w=70.5 l=70.5
 xcp3  PBF VDD     sky130_fd_pr__cap_mim_m3_1    w=70.5 l=70.5
 xcp4  PBF VDD     sky130_fd_pr__cap_mim_m3_1    w=70.5 l=70.5
+
+* Power-on bypass, as for the replica filter
+xspbn PB  PON  PBF VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xspbp PB  PONB PBF VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Bypass gate inverter
+xponp PONB PON VDD VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xponn PONB PON VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends tia

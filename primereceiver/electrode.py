@@ -97,6 +97,20 @@ def _number(value):
     return f"{value:.12g}"
 
 
+# The fit leaves floating-point residue (about 1e-20 on R_CT's tc2, which is
+# zero because R_CT is linear in T) that differs between machines and numpy
+# builds. Each coefficient is rounded to a step far below what it changes over
+# the 0 to 70 C range (under 1e-12 of the value), so the file is the same
+# everywhere.
+TC1_STEP = 1e-15
+TC2_STEP = 1e-17
+
+
+def _rounded(value, step):
+    value = round(value / step) * step
+    return 0.0 if value == 0 else value
+
+
 # The simulator turns any value expression that holds temper into a
 # behavioural source, which for C_DL cuts the time step tenfold. The elements
 # are therefore plain, with tc1 and tc2 about TNOM fitted to the exact values
@@ -112,7 +126,7 @@ def temperature_coefficients(values):
     rows = [[t - TNOM, (t - TNOM) ** 2] for t in FIT_POINTS]
     ratios = [values(t) / nominal - 1 for t in FIT_POINTS]
     tc1, tc2 = np.linalg.solve(np.array(rows), np.array(ratios))
-    return nominal, float(tc1), float(tc2)
+    return nominal, _rounded(float(tc1), TC1_STEP), _rounded(float(tc2), TC2_STEP)
 
 
 def fitted(temp_c):

@@ -1,12 +1,14 @@
 # ==========================================================================
 # startup.py   Start-up time from a supply ramp
 # ==========================================================================
-"""Time from the start of the supply ramp until the quadrature clocks run and
-the electrode node has settled."""
+"""Time from the start of the supply ramp until the quadrature clocks run, the
+bias and pad nodes have settled and the supply current has reached its final
+value."""
 
 import numpy as np
 
 SETTLE_V = 1e-3
+SETTLE_CURRENT = 0.01
 CLOCK_EDGES = 2
 
 
@@ -33,7 +35,7 @@ def settled(t, x, tail_s, tolerance=SETTLE_V):
     """Last time x lies outside tolerance of its mean over the final tail_s."""
     if t[-1] - t[0] <= 2 * tail_s:
         raise ValueError("record too short to judge settling")
-    final = x[t >= t[-1] - tail_s].mean()
+    final = time_average(t, x, t[-1] - tail_s, t[-1])
     outside = np.nonzero(np.abs(x - final) > tolerance)[0]
     if len(outside) == 0:
         return float(t[0])
@@ -41,3 +43,48 @@ def settled(t, x, tail_s, tolerance=SETTLE_V):
     if t[last] >= t[-1] - tail_s:
         raise ValueError("node still moves within the final window")
     return float(t[last + 1])
+
+
+def _area(t, x):
+    return np.concatenate(([0.0], np.cumsum(0.5 * (x[1:] + x[:-1]) * np.diff(t))))
+
+
+def time_average(t, x, start, stop):
+    """Time-weighted mean of x over [start, stop]; the steps are uneven."""
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window [{start}, {stop}] s lies outside the record")
+    area = _area(t, x)
+    return float((np.interp(stop, t, area) - np.interp(start, t, area)) / (stop - start))
+
+
+def window_averages(t, x, window):
+    """Mean of x over [end - window, end] for window ends one tenth of a
+    window apart, from t[0] + window to the end of the record."""
+    if window <= 0:
+        raise ValueError(f"averaging window {window} s must be positive")
+    if t[-1] - t[0] < 2 * window:
+        raise ValueError("record too short for two averaging windows")
+    area = _area(t, x)
+    ends = np.arange(t[0] + window, t[-1] + 1e-3 * window, window / 10)
+    ends[-1] = min(ends[-1], t[-1])
+    starts = ends - window
+    averages = (np.interp(ends, t, area) - np.interp(starts, t, area)) / window
+    return ends, averages
+
+
+def current_settled(t, current, window, tail_s, tolerance=SETTLE_CURRENT):
+    """First window end after which every mean of current over one window lies
+    within tolerance (relative) of its mean over the final tail_s."""
+    if t[-1] - t[0] <= 2 * tail_s:
+        raise ValueError("record too short to judge settling")
+    final = time_average(t, current, t[-1] - tail_s, t[-1])
+    if final == 0 or not np.isfinite(final):
+        raise ValueError(f"final supply current {final} A cannot be a reference")
+    ends, averages = window_averages(t, current, window)
+    outside = np.nonzero(np.abs(averages / final - 1) > tolerance)[0]
+    if len(outside) == 0:
+        return float(ends[0])
+    last = outside[-1]
+    if ends[last] >= t[-1] - tail_s:
+        raise ValueError("supply current still moves within the final window")
+    return float(ends[last + 1])

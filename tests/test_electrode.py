@@ -167,3 +167,15 @@ def test_fit_catches_a_wrong_corner():
     d = 0.0 - electrode.TNOM
     assert nominal * (1 + tc1 * d + tc2 * d * d) == pytest.approx(16448.1, rel=1e-4)
     assert nominal * (1 - tc1 * d + tc2 * d * d) != pytest.approx(16448.1, rel=0.1)
+
+
+def test_fit_residue_is_written_as_zero():
+    # R_CT is linear in T, so its tc2 must not carry the fit's residue
+    assert electrode._rounded(-6.1e-20, electrode.TC2_STEP) == 0
+    assert electrode._rounded(5.9e-20, electrode.TC2_STEP) == 0
+    assert "tc2=0\n" in electrode.subcircuit().split("Rct", 1)[1]
+
+
+def test_rounding_keeps_real_coefficients():
+    assert electrode._rounded(-3.15057986277e-07, electrode.TC2_STEP) == pytest.approx(-3.15057986277e-07, rel=1e-9)
+    assert electrode._rounded(0.00333166749958, electrode.TC1_STEP) == pytest.approx(0.00333166749958, rel=1e-11)

@@ -53,6 +53,47 @@ def test_settling_not_reached_fails():
         startup.settled(t, x, 100e-6)
 
 
+def test_time_average_weights_uneven_steps():
+    t = np.concatenate((np.linspace(0, 1e-6, 1001), [10e-6]))
+    x = np.where(t < 1e-6, 2.0, 0.0)
+    x[1000] = 2.0
+    assert startup.time_average(t, x, 0, 10e-6) == pytest.approx(0.2 + 0.9, rel=1e-3)
+
+
+def rippled_current(t, tau, period):
+    """30 uA settling with tau, with a 50 % square ripple at period."""
+    ripple = np.where(((t / period) % 1.0) < 0.25, 20e-6, -20e-6 / 3)
+    return 30e-6 * (1 - 0.5 * np.exp(-t / tau)) + ripple
+
+
+def test_current_settling_ignores_ripple_of_whole_periods():
+    period, tau = 100e-6, 100e-6
+    t = np.linspace(0, 3e-3, 300001)
+    ready = startup.current_settled(t, rippled_current(t, tau, period), period, 200e-6)
+    # window mean first within 1 % at end = tau*ln(50) + a fraction of the window
+    assert 400e-6 < ready < 520e-6
+
+
+def test_current_settling_scales_with_time_constant():
+    period = 100e-6
+    t = np.linspace(0, 4e-3, 400001)
+    fast = startup.current_settled(t, rippled_current(t, 100e-6, period), period, 200e-6)
+    slow = startup.current_settled(t, rippled_current(t, 200e-6, period), period, 200e-6)
+    assert slow == pytest.approx(2 * fast, rel=0.15)
+
+
+def test_current_still_moving_fails():
+    t = np.linspace(0, 1e-3, 100001)
+    with pytest.raises(ValueError, match="still moves"):
+        startup.current_settled(t, 30e-6 * (1 - np.exp(-t / 1e-3)) + 1e-6, 100e-6, 100e-6)
+
+
+def test_zero_current_fails():
+    t = np.linspace(0, 1e-3, 1001)
+    with pytest.raises(ValueError, match="reference"):
+        startup.current_settled(t, np.zeros_like(t), 100e-6, 100e-6)
+
+
 def test_post_fails_on_missing_waveform(tmp_path):
     result = subprocess.run(
         [sys.executable, "-m", "primereceiver.posts.startup"],
