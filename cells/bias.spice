@@ -42,14 +42,16 @@ xnbt  NBC   VBC   VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.5 l=20 ad=0.145 as=0.
 * PON is high for about 200 us after the supply ramp and shorts the tia's
 * bias filters, which would otherwise need 1.5 ms to settle through 6 MOhm.
 * TIMER starts at VDD through its capacitor and is discharged by a 20 nA NB
-* copy, so the delay follows IBIAS and not the supply ramp.
+* copy, so the delay follows IBIAS and not the supply ramp. The sinks are
+* 19 um long because the ss model fails its first time point at W = 0.42,
+* L = 20 with every node at 0 V.
 xctim1  TIMER VDD          sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xctim2  TIMER VDD          sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xctim3  TIMER VDD          sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xtsk1   TIMER NB    TS1 VSS sky130_fd_pr__nfet_01v8   w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtsk2   TS1   NB    TS2 VSS sky130_fd_pr__nfet_01v8   w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtsk3   TS2   NB    TS3 VSS sky130_fd_pr__nfet_01v8   w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtsk4   TS3   NB    VSS VSS sky130_fd_pr__nfet_01v8   w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsk1   TIMER NB    TS1 VSS sky130_fd_pr__nfet_01v8   w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsk2   TS1   NB    TS2 VSS sky130_fd_pr__nfet_01v8   w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsk3   TS2   NB    TS3 VSS sky130_fd_pr__nfet_01v8   w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsk4   TS3   NB    VSS VSS sky130_fd_pr__nfet_01v8   w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Long first inverter to hold the crowbar current while TIMER crosses slowly
 xponbp  PONB  TIMER VDD VDD sky130_fd_pr__pfet_01v8   w=0.42 l=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
