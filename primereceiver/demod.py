@@ -8,6 +8,7 @@ so LOQ lags LOI by 90 degrees. A pad current A cos(wt + phi) then gives
 VI ~ cos(phi) and VQ ~ -sin(phi), and V = VI - jVQ ~ exp(+j phi).
 """
 
+import cmath
 import itertools
 import math
 
@@ -171,3 +172,27 @@ def check_input_offset_drift(offsets, limit=INPUT_OFFSET_DRIFT_LIMIT):
         raise OffDriftError(f"input_offset_drift_uv = {drift * 1e6:.3f} is over the "
                             f"{limit * 1e6:g} uV limit, input offsets of {pair} differ")
     return drift
+
+
+# --------------------------------------------------------------------------
+# I/Q angle at the outputs
+# --------------------------------------------------------------------------
+
+def output_quadrature_error(signal, signal_lagging):
+    """Angle between the Q and I responses less 90 degrees, signed.
+
+    signal and signal_lagging are off-subtracted outputs VI - jVQ for the
+    same source with its excitation at phase 0 and lagging by 90 degrees.
+    Each channel's response to the excitation's phase is then the phasor
+    V(0) + j V(-90); with LOQ lagging LOI by exactly 90 degrees, Q's phasor
+    leads I's by 90 degrees and the error is zero.
+    """
+    values = (complex(signal), complex(signal_lagging))
+    if not all(cmath.isfinite(value) for value in values):
+        raise ValueError("output signals must be finite")
+    i_phasor = values[0].real + 1j * values[1].real
+    q_phasor = -values[0].imag - 1j * values[1].imag
+    if abs(i_phasor) == 0 or abs(q_phasor) == 0:
+        raise ValueError("an output channel shows no signal")
+    angle = math.degrees(cmath.phase(q_phasor / i_phasor)) - 90
+    return (angle + 180) % 360 - 180
