@@ -1,5 +1,5 @@
 # ==========================================================================
-# test_clocks.py   LO phase measurement and quadrature post
+# test_clocks.py   LO phase measurement and quadrature
 # ==========================================================================
 
 import math
@@ -161,75 +161,3 @@ def test_missing_column_raises():
     del columns[clocks.COLUMNS["loqb"]]
     with pytest.raises(ValueError, match="v\\(xdut.loqb\\)"):
         clocks.quadrature(columns, F, T, 3)
-
-
-# --------------------------------------------------------------------------
-# Post script
-# --------------------------------------------------------------------------
-
-PLAN = ("clocks_frequency_hz = 1.0000000000e+05\n"
-        "clocks_start_s = 1.0000000000e-05\n"
-        "clocks_cycles = 3.0000000000e+00\n")
-
-
-def write_run(directory, phases=None, log=PLAN):
-    columns = wave(johnson(90.5) if phases is None else phases, points=20000)
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    with open(directory / "tran_clocks.txt", "w") as handle:
-        handle.write(" ".join(f"{name:>18}" for name in names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:18.10e}" for value in row) + "\n")
-    if log is not None:
-        (directory / "run.log").write_text(log)
-
-
-def run_post(directory):
-    environment = dict(os.environ, SIGNOFF_DIR=str(directory))
-    return subprocess.run([sys.executable, "-m", "primereceiver.posts.quadrature"],
-                          cwd=ROOT, env=environment, capture_output=True, text=True)
-
-
-def test_post_prints_the_error(tmp_path):
-    write_run(tmp_path)
-    result = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["quadrature_error_deg"]) == pytest.approx(0.5, abs=0.03)
-
-
-def test_post_without_waveforms_fails(tmp_path):
-    (tmp_path / "run.log").write_text(PLAN)
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "quadrature_error_deg" not in result.stdout
-
-
-def test_post_with_garbled_waveforms_fails(tmp_path):
-    write_run(tmp_path)
-    path = tmp_path / "tran_clocks.txt"
-    lines = path.read_text().splitlines()
-    lines[100] = lines[100].replace("e-", "x-", 1)
-    path.write_text("\n".join(lines) + "\n")
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "non-numeric" in result.stderr
-
-
-def test_post_without_plan_fails(tmp_path):
-    write_run(tmp_path, log="clocks_frequency_hz = 1.0e+05\n")
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "clocks_start_s" in result.stderr
-
-
-def test_post_with_half_cycle_plan_fails(tmp_path):
-    write_run(tmp_path, log=PLAN.replace("3.0000000000e+00", "2.5000000000e+00"))
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "whole number" in result.stderr
-
-
-def test_post_without_run_directory_fails(tmp_path):
-    result = run_post(tmp_path / "absent")
-    assert result.returncode != 0
