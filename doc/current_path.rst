@@ -63,11 +63,14 @@ mirror      leg devices, 2 per leg          8 / 20            40 um in all, as t
 mirror      cascodes                        8 / 1             V_DS,sat near 0.1 V, keeps the leg
                                                               saturated down to 0.7 V at the output
 mixer       switches                        4 / 0.15          0.12 V drop at 8.25 uA, 2.5 fF of gate
-mixer       loads, res_high_po              1.41 / 354.8      82.0 kOhm at tt, 91.4 kOhm at ss
+mixer       loads, res_high_po              1.41 / 8 x 43.3   82.0 kOhm at tt, 91.4 kOhm at ss
 ==========  ==============================  ================  ==========================================
 
 The load length follows from the kit's resistance of a 1.41 um strip at tt,
-4.88 kOhm at 20 um and 230.3 Ohm for every further micrometre. The 1.41 um
+4.88 kOhm at 20 um and 230.3 Ohm for every further micrometre. The layout
+draws each load as eight 43.3 um strips in series (layout_mixer.rst), whose
+seven extra strip heads stand for the 8.4 um of body that one 354.8 um strip
+has more. The 1.41 um
 width keeps the load mismatch low, since the output offset is the load
 mismatch times the 5 uA mean leg current.
 
