@@ -42,7 +42,7 @@ cout4  OUTQN 0 2p
 .control
 tran 25n 60u 0 25n
 
-* Average over 40 whole periods of f after start-up
+* Average over four whole periods of f (40 us) after start-up
 meas tran idd_avg avg i(vdd) from=20u to=60u
 let supply_current_ua = -1e6*idd_avg
 let supply_power_uw = supply_current_ua*v(vdd)[0]
