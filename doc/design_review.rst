@@ -9,7 +9,9 @@ Design review
 ----------
 
 The plan was reviewed before circuit work, and a second reading of the plan
-against the specification added DR-9. Each finding is given below as the case
+against the specification added DR-9. A reading of the first whole channel,
+with short simulations of the schematic and a test run in a fresh clone,
+added DR-10 to DR-13, and a run at one crossing of the ranges added DR-14. Each finding is given below as the case
 that fails, with its severity, the fix carried into the design and the bench
 or test that covers it. Figures come from the runs named in the README.
 
@@ -101,3 +103,52 @@ or test that covers it. Figures come from the runs named in the README.
      - retune bench: calibrates, retunes the reference to 7 kHz, returns,
        pulses RESET_N and measures the electrode; project row
        retune_phase_10k at tt.
+   * - DR-10
+     - The start-up row passed while the front end was still unbiased. The PB
+       filter capacitors go to VDD, so the I_B sources start with no gate
+       drive and PBF and DR settle through 6 MOhm; at ss, at the reported
+       447 us, the supply current was 7.5 uA of 32.1 uA.
+     - serious
+     - A power-on timer in bias (PON, about 200 us) closes transmission
+       gates across both filter resistors during power-up
+       (doc/failure_startup_bias.rst).
+     - startup bench at every corner, now judged on the LO clocks, the pad
+       fed through 50 kOhm from 10 mV off VCM, PBF and DR within 1 mV, and
+       the supply current within 1 % over whole periods of f.
+   * - DR-11
+     - The squarer's decision level follows the supply, so a 0.1 V step moves
+       LOI by 4.8 degrees of f, and the power-on release stores REFIN's
+       instantaneous value, which then drifts for hundreds of milliseconds.
+     - serious
+     - See doc/failure_squarer_supply.rst.
+     - supply_step rows (calibrate, step the supply by 0.1 V, measure 0.5 ms
+       later, admittance limits) and lo_drift_phase (LOI phase from 1 ms to
+       200 ms after a ramp at 400 Hz), every corner.
+   * - DR-12
+     - The quadrature row measured only the LO gates, so LOQ and LOQB swapped
+       at the Q mixer left it at 0.0025 degrees.
+     - moderate
+     - The I/Q angle is taken at the demodulated outputs from two transients
+       with the excitation 90 degrees apart through 50 kOhm
+       (doc/failure_quadrature_gates.rst); the LO figure is printed beside
+       it.
+     - quadrature_100k and quadrature_100k_mismatch; tests with swapped Q
+       clocks reading 180 degrees.
+   * - DR-13
+     - CI failed in a fresh clone: the electrode generator wrote the fit's
+       floating-point residue as R_CT's tc2, which differs between numpy
+       builds.
+     - serious
+     - Coefficients rounded far below their effect, packages pinned
+       (doc/failure_generator_residue.rst).
+     - test_fit_residue_is_written_as_zero; .ci/run in a fresh clone with an
+       empty HOME.
+   * - DR-14
+     - At ss devices, 1.62 V and 70 C, Zin at 100 kHz rises to 489 Ohm while
+       the electrode falls to 7.8 kOhm, and the 100 kHz band point reads
+       4.23 % and 2.10 degrees. Every sign-off corner passes.
+     - moderate
+     - Not fixed. More booster bandwidth costs open-pad phase margin at ff,
+       and the gm of M_CG and the pair fall with temperature at the fixed
+       IBIAS. The case is listed in signoff/pending.
+     - band at that crossing, recorded in doc/crossings.rst.
