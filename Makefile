@@ -5,7 +5,7 @@
 CONFIG := signoff/primereceiver.toml
 PYTHON ?= python3
 
-.PHONY: setup test demo signoff electrode layout clean
+.PHONY: setup test demo signoff electrode layout plots clean
 
 # Python packages the measurement code and tests import
 setup:
@@ -36,6 +36,13 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
 	  || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "no GDS written for $*"; exit 1; }
+
+# Layout pictures for the datasheet, committed with their script
+plots: layout
+	for block in $(LAYOUT_BLOCKS); do \
+	  klayout -zz -rd gds=build/layout/$$block.gds -rd png=doc/plots/layout_$$block.png \
+	    -r doc/plots/layout_png.py || exit 1; \
+	done
 
 # Regenerate the bench's Randles cell from the Python constants
 electrode:
