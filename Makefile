@@ -5,7 +5,7 @@
 CONFIG := signoff/primereceiver.toml
 PYTHON ?= python3
 
-.PHONY: setup test demo signoff electrode layout clean
+.PHONY: setup test demo signoff electrode layout crossings tolerance clean
 
 # Python packages the measurement code and tests import
 setup:
@@ -36,6 +36,50 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
 	  || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "no GDS written for $*"; exit 1; }
+
+# --------------------------------------------------------------------------
+# Crossings of the ranges, outside CI, runs under build/crossings
+# --------------------------------------------------------------------------
+
+CROSSINGS := ss_hot,ff_hot_low_supply,ff_cold,ss_passives_low,ff_passives_high
+SKEWED    := sf_cold,sf_hot,fs_cold,fs_hot
+SIM       := signoff sim --samples 0 -j 2
+
+# Every group runs even after a failure, and the target fails at the end if
+# any group did, so one record holds every crossing.
+crossings: layout
+	@status=0; \
+	$(SIM) crossings/primereceiver.toml booster_loop input_impedance quadrature startup admittance \
+	  --corner $(CROSSINGS),$(SKEWED) --out build/crossings/channel || status=1; \
+	$(SIM) crossings/primereceiver.toml devices compression \
+	  --corner $(CROSSINGS) --out build/crossings/current_path || status=1; \
+	$(SIM) crossings/primereceiver.toml band \
+	  --corner ss_hot,ff_hot_low_supply --out build/crossings/band || status=1; \
+	$(SIM) crossings/mirror.toml mirror_compression \
+	  --corner $(CROSSINGS) --out build/crossings/mirror || status=1; \
+	$(SIM) crossings/mixer.toml mixer_compression \
+	  --corner $(CROSSINGS) --out build/crossings/mixer || status=1; \
+	exit $$status
+
+# --------------------------------------------------------------------------
+# Band and retune at ten times tighter tolerances, runs under build/tolerance
+# --------------------------------------------------------------------------
+
+TIGHT_DECKS := build/tolerance/band.sp build/tolerance/retune.sp
+
+# The copy must hold the tighter settings and none of the bench's own, to
+# avoid a silent rerun at the committed tolerances.
+build/tolerance/%.sp: benches/%.sp
+	@mkdir -p build/tolerance
+	sed -e 's/reltol=1e-4 abstol=1e-13 vntol=1e-7/reltol=1e-5 abstol=1e-14 vntol=1e-8/' \
+	    -e 's|^let t_max = period/400$$|let t_max = period/4000|' $< > $@
+	@grep -q 'reltol=1e-5 abstol=1e-14 vntol=1e-8' $@ && grep -q 'period/4000$$' $@ \
+	  && ! grep -q -e 'reltol=1e-4' -e 'period/400$$' $@ \
+	  || { rm -f $@; echo "tighter tolerances not applied to $<"; exit 1; }
+
+tolerance: layout $(TIGHT_DECKS)
+	$(SIM) tolerance/primereceiver.toml band retune band_tight retune_tight \
+	  --corner tt --out build/tolerance/runs
 
 # Regenerate the bench's Randles cell from the Python constants
 electrode:
