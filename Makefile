@@ -1,5 +1,5 @@
 # ==========================================================================
-# Makefile   Tests, typical-corner demonstration and sign-off
+# Makefile   Tests, demonstration, sign-off and corner records
 # ==========================================================================
 
 CONFIG := signoff/primereceiver.toml
@@ -54,7 +54,7 @@ crossings: layout
 	$(SIM) crossings/primereceiver.toml devices compression \
 	  --corner $(CROSSINGS) --out build/crossings/current_path || status=1; \
 	$(SIM) crossings/primereceiver.toml band \
-	  --corner ss_hot,ff_hot_low_supply --out build/crossings/band || status=1; \
+	  --corner ss_hot,ff_hot_low_supply,ff_passives_high --out build/crossings/band || status=1; \
 	$(SIM) crossings/mirror.toml mirror_compression \
 	  --corner $(CROSSINGS) --out build/crossings/mirror || status=1; \
 	$(SIM) crossings/mixer.toml mixer_compression \

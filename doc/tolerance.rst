@@ -29,6 +29,36 @@ admittance phase error       0.02145 deg      0.02151 deg        0.0001 deg
 testmode phase difference    89.28888 deg     89.28886 deg       0.00002 deg
 ===========================  ===============  =================  ===========
 
-The band and retune benches were not rerun. The compression and offset
-benches were rerun once with reltol ten times tighter and the
-step four times shorter (current_path.rst).
+The band and retune benches were rerun at the typical corner with the same
+three tolerances and with the largest time step also ten times shorter
+(period/4000 of the excitation in place of period/400). ``make tolerance``
+writes the tightened copies of both decks under build/tolerance, stops if a
+copy still holds a committed setting, and runs
+``signoff sim tolerance/primereceiver.toml band retune band_tight retune_tight
+--corner tt --samples 0 -j 2``. The netlists are the schematics with the
+mirror and mixer extracted from build/layout. No figure moved by more than
+0.002 degrees or 0.002 %.
+
+==================================  ===============  =================  ===========
+Figure                              Bench settings   Ten times tighter  Change
+==================================  ===============  =================  ===========
+band magnitude error, 100 kHz       1.03633 %        1.03569 %          0.0006 %
+band phase error, 100 kHz           1.49615 deg      1.49597 deg        0.0002 deg
+band magnitude error, 100 Hz        0.06003 %        0.06006 %          0.00003 %
+band phase error, 100 Hz            0.00143 deg      0.00139 deg        0.00004 deg
+retune magnitude error              0.08576 %        0.08415 %          0.0016 %
+retune phase error                  0.03132 deg      0.03293 deg        0.0016 deg
+==================================  ===============  =================  ===========
+
+The tighter settings cost about three times the run time. One run took the
+following wall-clock time on one core of a shared machine.
+
+=======  ===============  =================
+Bench    Bench settings   Ten times tighter
+=======  ===============  =================
+band     5.0 min          13.8 min
+retune   3.1 min          8.5 min
+=======  ===============  =================
+
+The compression and offset benches were rerun once with reltol ten times
+tighter and the step four times shorter (current_path.rst).
