@@ -144,11 +144,13 @@ or test that covers it. Figures come from the runs named in the README.
      - test_fit_residue_is_written_as_zero; .ci/run in a fresh clone with an
        empty HOME.
    * - DR-14
-     - At ss devices, 1.62 V and 70 C, Zin at 100 kHz rises to 489 Ohm while
-       the electrode falls to 7.8 kOhm, and the 100 kHz band point reads
-       4.23 % and 2.10 degrees. Every sign-off corner passes.
+     - At ss devices, 1.62 V and 70 C with high resistors and capacitors, Zin
+       at 100 kHz rises to 489 Ohm while the electrode falls to 8.1 kOhm, and
+       the 100 kHz band point reads 4.21 % (limit 3 %) and 2.11 degrees. No
+       sign-off corner sees it.
      - moderate
-     - Not fixed. More booster bandwidth costs open-pad phase margin at ff,
-       and the gm of M_CG and the pair fall with temperature at the fixed
-       IBIAS. The case is listed in signoff/pending.
-     - band at that crossing, recorded in doc/crossings.rst.
+     - Not fixed, listed in signoff/pending. More booster bandwidth costs
+       open-pad phase margin (48.6 degrees at ss with low passives), and the
+       gm of M_CG and the pair fall with temperature at the fixed IBIAS.
+     - band at ss_hot, ff_hot_low_supply and ff_passives_high in make
+       crossings (doc/crossings.rst).
