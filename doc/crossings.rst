@@ -263,6 +263,7 @@ would gain from the same fix.
 
 The sf and fs crossings were not run on the devices, mirror, mixer,
 compression or band benches. No mismatch samples were drawn at any crossing.
-The tia is not drawn yet, so its benches give schematic figures. The divider
+These runs were made before the tia was drawn, so its benches give schematic
+figures. The divider
 has no bench of its own at the crossings, and quadrature and startup
 exercise it in the channel.
