@@ -15,34 +15,75 @@ quadrature clocks LOI, LOIB, LOQ and LOQB that switch the two mixers.
 1.1 Squarer
 ~~~~~~~~~~~
 
-REFIN is AC coupled by a 1.6 pF cap_mim_m3_1 onto IN, the input of a
-self-biased inverter (pfet_01v8_lvt and nfet_01v8, 0.42 um wide and about
-20 um long). A pseudo-resistor of two diode-connected pfets in series, with
-their wells on the middle node, feeds AMP back to IN and holds IN at the trip
-point. A second, short-channel inverter (GAIN) and a six-transistor Schmitt
-trigger follow, and one inverter drives CK4. CK4 rises as REFIN rises through
-its mean.
+REFIN is AC coupled by a 1.6 pF cap_mim_m3_1 onto IN, the input of the
+signal inverter (xamp). A second, short-channel inverter (GAIN), a
+six-transistor Schmitt trigger and one inverter follow and drive CK4, which
+rises as REFIN rises through its mean.
 
-The pseudo-resistor carries at most the V_SG = 0 leakage of one device,
-about 1 pA at tt and 45 pA at ff. At 400 Hz AMP swings rail to rail, and a
-stronger element would pull IN onto the trip point and stop the toggling, so
-the element must stay below the 0.4 nA that the coupling capacitor passes at
-400 Hz and 100 mV. That element would need tens of milliseconds to charge the
-coupling capacitor after power-up, so a power-on circuit sets the bias
-instead. Its node POR is high after a supply ramp and shorts IN to AMP
-through an nfet, which biases the inverter exactly at its trip point. A
-replica inverter sets a current that charges a 1.25 pF capacitor (TIMER).
-When TIMER crosses the trip point of an inverter built like the first stage,
-POR falls, a pfet latches TIMER high, and the replica is switched off. The
-power-on circuit then draws no current.
+The decision level is the trip point of the signal inverter. Its pfet is fed
+through a header from PBIAS, so the inverter is starved and its trip point is
+the V_GS of its nfet at the header current. A replica inverter (xrpl) of the
+same devices and header is diode connected, and its output VB equals that
+trip point. Both headers take their current from a beta multiplier (xbm),
+about 70 nA set by 1 MOhm of res_high_po and the 8:1 ratio of its nfets. This
+current is PTAT and nearly free of VDD, so a supply step is common to the
+signal inverter and its replica and moves both trip points by about 1 mV.
 
-The trip point moves by about 0.35 V for each volt of supply. A release
-before the end of a slow supply ramp would leave IN below the final trip
-point, and the pseudo-resistor could not follow. A 2 pF capacitor from VDD
-into a diode-connected nfet therefore senses the supply slope, and a 1:30
-mirror of that diode holds TIMER at 0 V while the supply still rises.
+A transconductor (xgm) holds the mean of IN on VB. It is a subthreshold
+nfet pair whose output is tied to its own input at IN, a conductance of about
+5 nS. Its tail copies the multiplier's nfet at 1/200, so the conductance is a
+PTAT current over V_T and varies little with temperature and process. With
+the 1.75 pF on IN it settles an offset of the mean within about 2 ms, and the
+squarer decides at the mean of REFIN whatever REFIN's DC level. Because it
+senses IN against VB and not the inverter's output, it cannot pull IN onto
+the trip point, as a feedback element from AMP of that strength would at
+400 Hz. Its output saturates at the tail current, about 0.35 nA at tt. Two
+anti-parallel nfet diodes from IN to VB (xclamp) stay off within a few
+hundred millivolts of VB. For a large REFIN they clip both peaks of IN alike,
+so the mean of IN then settles as fast as at 100 mV instead of at the
+transconductor's current limit.
 
-1.2 Divider
+The transconductor and the coupling capacitor form a high-pass, which leads
+CK4 against REFIN. The lead is 35 to 60 degrees at 400 Hz of REFIN (9 to 15
+degrees of f at f = 100 Hz) and falls inversely with frequency. It is fixed
+for a given corner and temperature, so the calibration removes it. At
+f = 100 Hz the LO phase changes by about 0.07 degree of f for each percent of
+change in the conductance.
+
+1.2 Power-on bias
+~~~~~~~~~~~~~~~~~
+
+A power-on circuit shorts IN to VB (POR high) after a supply ramp and
+releases it once a timer capacitor (TIMER), charged from a replica inverter,
+crosses an inverter's trip point. The release comes 48 to 322 us after a
+10 us ramp. A 2 pF capacitor from VDD into a diode-connected nfet senses the
+supply slope, and a 1:30 mirror of that diode holds TIMER at 0 V while the
+supply still rises, so a slow ramp cannot end after the release. Once POR
+falls, a pfet latches TIMER high, the timer replica is switched off, and the
+circuit draws no current.
+
+The beta multiplier also has a zero-current state. A 1:1 mirror of the slope
+sensor's diode (xbm_kick) draws current from PBIAS while the supply rises,
+which starts the multiplier. The kick ends with the ramp, so the multiplier
+has settled again before the release.
+
+Supply ramps of 1 us and 1 ms were also tried at ss and ff in a scratch
+testbench of the squarer alone (CK4 loaded by 10 fF, REFIN at 400 kHz and
+100 mV through 10 kOhm), outside the sign-off configuration. The squarer
+started in every case, and after a 1 ms ramp the release came at 907 us (ff)
+and 1285 us (ss) from the start of the ramp.
+
+The release stores REFIN's instantaneous value on the coupling capacitor.
+Released on a peak of REFIN, the mean of IN starts a full amplitude away from
+VB, and the transconductor brings it back before the first LO edge that
+follows the RESET_N release. During the power-on interval the short to VB
+leaves the inverter's gain in place, so at high reference frequencies CK4
+can already toggle, with a phase set by the switch and not by the mean of
+REFIN (the startup bench at ss sees running LO clocks at 123 us, before the
+release at about 320 us). The phase is right only after the release, which
+is one reason why RESET_N must be released after start-up.
+
+1.3 Divider
 ~~~~~~~~~~~
 
 Two sky130_fd_sc_hd__dfrbp_1 form a Johnson counter, both clocked by CK4 with
@@ -64,90 +105,111 @@ the I and Q sides have equal delays.
 The squarer's devices and the reason for each size are listed below. Every
 MOS carries drain and source junction areas.
 
-==================  ======================  ================  ==================================================
-Instances           Device                  W / L (um)        Reason
-==================  ======================  ================  ==================================================
-xcin                cap_mim_m3_1            28 x 28           about 90 % of REFIN reaches IN past the gate load
-xamp_p, xamp_n      pfet_01v8_lvt, nfet     0.42 / 20, 19     0.15 uA of crowbar current at tt
-xfb_in, xfb_amp     pfet_01v8_lvt           0.42 / 8          current saturates at 1 pA (tt) to 45 pA (ff)
-xrep_p, xrep_n      as xamp                 0.42 / 20, 19     replica of the first stage
-xtim1 to xtim4      pfet_01v8_lvt           0.42 / 20         about a quarter of the replica current
-xctim               cap_mim_m3_1            25 x 25           POR falls 40 to 310 us after a 10 us ramp
-xcslew              cap_mim_m3_1            32 x 32           senses the supply slope
-xslew_d             nfet_01v8               0.42 / 4          diode of the slope sensor
-xslew_m             nfet_01v8               3.15 / 1          30 times xslew_d, holds TIMER in a 1 ms ramp at ff
-xpor_p, xpor_n      as xamp                 0.42 / 20, 19     POR trip point tracks the first stage
-xgain_p, xgain_n    pfet_01v8_lvt, nfet     0.42 / 1          light load on AMP for gain at 400 kHz
-xst_p1, p2, n1, n2  pfet_01v8_lvt, nfet     0.42 / 2          limits the Schmitt crowbar current
-xst_pf, xst_nf      pfet_01v8_lvt, nfet     0.42 / 1          hysteresis feedback
-xout_p, xout_n      pfet_01v8, nfet         1.0, 0.5 / 0.15   drives CK4, the wire and two clock pins
-==================  ======================  ================  ==================================================
+====================  ======================  ================  ====================================================
+Instances             Device                  W / L (um)        Reason
+====================  ======================  ================  ====================================================
+xcin                  cap_mim_m3_1            28 x 28           about 90 % of REFIN reaches IN past the gate load
+xbm_p1, xbm_p2        pfet_01v8_lvt           4 / 20            weak inversion, so the headers stay saturated at ss
+xbm_n1, xbm_n2        nfet_01v8               8 / 1, 64 / 1     8:1 ratio, wide for the 1/200 tail copy
+xbm_r1 to xbm_r4      res_high_po             0.35 x 250 each   1 MOhm in four drawn segments
+xbm_kick              nfet_01v8               0.42 / 4          1:1 copy of the slope sensor's diode
+xamp_h, xrpl_h        pfet_01v8_lvt           4 / 20            headers, copies of xbm_p1
+xamp_p, xrpl_p        pfet_01v8_lvt           1 / 1             low V_SG, headroom for the header at 1.62 V
+xamp_n, xrpl_n        nfet_01v8               0.42 / 19         VB near 0.7 V at every corner
+xgm_a, xgm_b          nfet_01v8               1 / 4             subthreshold pair, 4 um against DIBL offset
+xgm_pa, xgm_pb        pfet_01v8_lvt           0.42 / 20         mirror load
+xgm_t1, xgm_t2        nfet_01v8               0.42 / 19 each    tail at 1/200 of xbm_n1, about 0.35 nA at tt
+xclamp_u, xclamp_d    nfet_01v8               0.42 / 4          diodes that clip a large swing at IN symmetrically
+xrep_p, xrep_n        pfet_01v8_lvt, nfet     0.42 / 20, 19     timer replica
+xtim1 to xtim4        pfet_01v8_lvt           0.42 / 20         about a quarter of the replica current
+xctim                 cap_mim_m3_1            25 x 25           release 48 to 322 us after a 10 us ramp
+xcslew                cap_mim_m3_1            32 x 32           senses the supply slope
+xslew_d               nfet_01v8               0.42 / 4          diode of the slope sensor
+xslew_m               nfet_01v8               3.15 / 1          30 times xslew_d, holds TIMER in a 1 ms ramp at ff
+xpor_p, xpor_n        as xrep                 0.42 / 20, 19     POR trip point
+xbias                 nfet_01v8               0.42 / 0.5        short from IN to VB, 0.5 um to cut leakage
+xgain_p, xgain_n      pfet_01v8_lvt, nfet     0.42 / 1          light load on AMP for gain at 400 kHz
+xst_p1, p2, n1, n2    pfet_01v8_lvt, nfet     0.42 / 2          limits the Schmitt crowbar current
+xst_pf, xst_nf        pfet_01v8_lvt, nfet     0.42 / 1          hysteresis feedback
+xout_p, xout_n        pfet_01v8, nfet         1.0, 0.5 / 0.15   drives CK4, the wire and two clock pins
+====================  ======================  ================  ====================================================
 
-The first-stage nfets are 19 um long rather than 20 um because the ss model
-of nfet_01v8 at W = 0.42 um, L = 20 um fails its operating point with every
-node at 0 V, which is the state before a supply ramp.
+The ss model of nfet_01v8 at W = 0.42 um, L = 20 um fails its parameter
+check, and a transient started with every node at 0 V then stops at its
+first point. No nfet of that size is used, which is why the long nfets are
+19 um and the tail is two of them in series.
 
 3 Measured figures
 ------------------
 
-All figures below are from schematic simulation. The quadrature error comes
-from the quadrature bench, which runs the whole receiver from its operating
-point, releases RESET_N at 6.25 us and measures the phase of each LO
-fundamental at the mixer gates over two periods of f = 100 kHz from 8.75 us.
-A run takes about 30 s on one core.
+All figures below are from schematic simulation, each from ``signoff sim
+signoff/primereceiver.toml BENCH --corner C`` with the bench and corner
+given.
 
-======================================  ======  ===========  =================================================================
-Figure                                  Corner  Value        Command
-======================================  ======  ===========  =================================================================
-quadrature error                        tt      0.0002 deg   ``signoff sim signoff/primereceiver.toml quadrature --corner tt``
-quadrature error, 10 mismatch samples   tt      0.0023 deg   the same command, worst sample
-quadrature error                        ss      0.0004 deg   ``signoff sim signoff/primereceiver.toml quadrature --corner ss``
-quadrature error                        ff      0.0037 deg   ``signoff sim signoff/primereceiver.toml quadrature --corner ff``
-======================================  ======  ===========  =================================================================
+3.1 Benches
+~~~~~~~~~~~
 
-The squarer and divider were also simulated alone, each from its own supply
-source, with CK4 loaded by 10 fF of wire and each LO output by 30 fF. REFIN
-was a 400 kHz or 400 Hz sinusoid of 100 mV or 0.9 V peak about 0.9 V through
-10 kOhm, and the supply started from 0 V. These testbenches are not part of
-the sign-off configuration, and they ran with the same trtol as the
-quadrature bench. After start-up every run gave exactly one rising CK4 edge
-per REFIN cycle, no edge at 30 % or 70 % of the supply that was missing at
-50 %, and no CK4 pulse shorter than 0.24 of a REFIN period. That holds at
-tt, ss and ff for both frequencies and both amplitudes from a 10 us ramp, and
-at 400 kHz and 100 mV from ramps of 1 us, 100 us and 1 ms. It also holds at
-four crossings (ss and ff, each at 1.62 V and 70 C and at 1.98 V and 0 C)
-with 100 mV at both frequencies from a 10 us ramp.
+The quadrature bench runs the whole receiver from its operating point,
+releases RESET_N at 6.25 us and measures the phase of each LO fundamental at
+the mixer gates over two periods of f = 100 kHz from 8.75 us.
 
-The supply currents are averaged at 400 kHz with 100 mV peak, over ten REFIN
-periods for the squarer and over two LO periods for the running divider.
-The budgets are 2.0 uA for the squarer and 0.5 uA for the divider and LO
-buffers, both at tt.
+The supply_step bench runs the whole receiver at 10 kHz as the admittance
+bench does, with windows of one period. It calibrates against 50 kOhm at the
+corner's supply, then steps the supply by 0.1 V in 1 us in the electrode
+transient (up at tt and ss, down at ff) and measures the electrode 0.5 ms
+after the step. The booster's input offset is compared between the two
+transients before the step, because the step itself moves it by 25 to 33 uV
+through the booster's supply rejection.
 
-=========  ==========  =========
-Corner     Squarer     Divider
-=========  ==========  =========
-tt         0.30 uA     0.043 uA
-ss         0.11 uA     0.037 uA
-ff         0.79 uA     0.051 uA
-=========  ==========  =========
+The lo_drift bench runs the squarer and divider alone, each LO net loaded by
+two mixer switch gates and 15 fF of wire, with the reference at 400 Hz
+(f = 100 Hz). The supply ramps from 0 V in 10 us. A first short run finds the
+power-on release, and the reference phase is then chosen so that the release
+falls on the negative peak of REFIN, which settled more slowly than the
+positive one in short runs at every corner. RESET_N is released at the first
+falling crossing of REFIN after 1 ms, and the phase of LOI against an ideal
+LOI is taken over one period of f from there and again 200 ms later.
 
-Start-up is timed from the start of the supply ramp to the first rising CK4
-edge after which every CK4 period is within 1 % of the REFIN period, at
-400 kHz and 100 mV. It includes the power-on interval, which ends when the
-supply stops rising and the timer has run.
+3.2 Results
+~~~~~~~~~~~
 
-=========  =========  ==========  ===========  =========
-Corner     1 us       10 us       100 us       1 ms
-=========  =========  ==========  ===========  =========
-tt         93 us      103 us      190 us       1065 us
-ss         315 us     323 us      410 us       1285 us
-ff         42 us      50 us       138 us       908 us
-=========  =========  ==========  ===========  =========
+The figures of the clock path at each corner are listed below.
 
-At 400 Hz the same test is met between 2.5 and 5.0 ms after a 10 us ramp.
-REFIN must first cross its mean after the power-on interval, each period
-lasts 2.5 ms, and at ff the first period after the release is more than 1 %
-short while the pseudo-resistor trims the bias.
+==========================================  ==========  ==========  ==========  ==========
+Figure                                      tt          ss          ff          Limit
+==========================================  ==========  ==========  ==========  ==========
+quadrature error (deg)                      0.0078      0.0050      0.0064      1
+supply_step phase error (deg)               0.27        0.38        0.11        3
+supply_step magnitude error (%)             0.081       0.009       0.078       3
+lo_drift LOI phase drift (deg of f)         0.019       0.10        0.006       1
+lo_drift LOI lead at start-up (deg of f)    11.80       9.22        14.74
+power-on release (us)                       101         322         48
+squarer supply current at 400 Hz (uA)       0.28        0.22        0.43        2.0 at tt
+start-up to ready clocks and pad (us)       323         275         251         1000
+==========================================  ==========  ==========  ==========  ==========
+
+The quadrature error under mismatch at tt is at most 0.0077 degree over 10
+samples. The supply current is averaged over the last period of f of the
+lo_drift run and includes the power-on circuit, which draws nothing once
+released. The start-up time comes from the startup bench, which runs the
+whole receiver.
+
+With REFIN at 0.9 V peak (``signoff sim signoff/primereceiver.toml lo_drift
+--corner tt --at aref=0.9``) the clamps hold the LOI drift to 0.0007 degree
+of f, with a lead of 9.15 degrees of f.
+
+3.3 Run time
+~~~~~~~~~~~~
+
+Each run is one ngspice process on one core, timed on a shared eight-core
+machine.
+
+===========  ==========  ==========  ==========
+Bench        tt          ss          ff
+===========  ==========  ==========  ==========
+supply_step  110 s       121 s       104 s
+lo_drift     165 s       106 s       110 s
+===========  ==========  ==========  ==========
 
 4 Simulation settings
 ---------------------
@@ -157,4 +219,6 @@ flip-flops settle within one step of 1 ns or more, and the Johnson counter
 then skips or repeats a state (seen at tt with a 1 ns step limit in the whole
 receiver). The quadrature bench sets trtol = 0.1, which cuts the step below
 0.1 ns on every edge, and limits the step to 5 ns. Any bench whose figures
-depend on the LO sequence needs the same setting.
+depend on the LO sequence needs the same setting. At 400 Hz of REFIN the
+lo_drift bench also needs the tolerances of the admittance bench (reltol =
+1e-4, abstol = 1e-13, vntol = 1e-7), as failure_divider_reltol.rst records.

@@ -9,9 +9,11 @@ Design review
 ----------
 
 The plan was reviewed before circuit work, and a second reading of the plan
-against the specification added DR-9. Each finding is given below as the case
-that fails, with its severity, the fix carried into the design and the bench
-or test that covers it. Figures come from the runs named in the README.
+against the specification added DR-9. A review of the first whole channel
+added DR-10 to DR-14, of which DR-11 is closed and listed here. Each finding
+is given below as the case that fails, with its severity, the fix carried
+into the design and the bench or test that covers it. Figures come from the
+runs named in the README and in the notes it points to.
 
 .. list-table::
    :header-rows: 1
@@ -101,3 +103,18 @@ or test that covers it. Figures come from the runs named in the README.
      - retune bench: calibrates, retunes the reference to 7 kHz, returns,
        pulses RESET_N and measures the electrode; project row
        retune_phase_10k at tt.
+   * - DR-11
+     - The squarer decided at an inverter trip point that moved with the
+       supply while the mean of IN stayed on the coupling capacitor, so a
+       0.1 V supply step turned the LO phase, and a power-on release left
+       REFIN's instantaneous value on the capacitor to drift away over
+       hundreds of milliseconds.
+     - serious
+     - Signal inverter and a diode-connected replica starved from one beta
+       multiplier, so the decision level VB barely follows VDD, and a 5 nS
+       transconductor that holds the mean of IN on VB
+       (failure_squarer_supply.rst).
+     - supply_step bench (calibrate, step the supply by 0.1 V, measure) and
+       lo_drift bench (LOI phase from start-up to 200 ms later, release on a
+       REFIN peak); rows supply_step_magnitude, supply_step_phase and
+       lo_drift_phase at every corner.

@@ -31,6 +31,8 @@ input off the final trip point.
 A power-on circuit shorts the inverter's input to its output until a
 replica-driven timer releases it, and a supply-slope sensor (2 pF and a 1:30
 mirror) holds the timer while the supply still rises. Ramps of 1 us to 1 ms
-then start the clock at every corner (clock_path.rst, section 3). The startup
-bench of the clean-clone CI run gives 251 to 472 us to running clocks and a
-settled pad.
+then started the clock at every corner, and the startup bench of the
+clean-clone CI run gave 251 to 472 us to running clocks and a settled pad.
+The squarer that replaced the pseudo-resistor (failure_squarer_supply.rst)
+keeps this power-on circuit, with IN now shorted to the replica level VB
+(clock_path.rst, section 1.2).

@@ -80,6 +80,16 @@ def lo_phase(time, signal, frequency, t_start, cycles):
     return math.degrees(np.angle(fundamental(time, signal, frequency, t_start, count)))
 
 
+def lead_degrees(time, signal, frequency, t_start, cycles, t_edge):
+    """Phase of a clock against an ideal one that rises at t_edge, in degrees.
+
+    Positive means that the clock leads. The result is wrapped to [-180, 180).
+    """
+    measured = lo_phase(time, signal, frequency, t_start, cycles)
+    ideal = -360 * frequency * t_edge - 90
+    return wrap_degrees(measured - ideal)
+
+
 # --------------------------------------------------------------------------
 # Quadrature
 # --------------------------------------------------------------------------

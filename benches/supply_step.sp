@@ -1,0 +1,131 @@
+supply_step: electrode admittance at 10 kHz after a 0.1 V supply step
+* ==========================================================================
+* supply_step.sp   Admittance after a supply step, 10 kHz
+* ==========================================================================
+
+.include cells/receiver.spice
+.include benches/electrode.sp
+
+.param fexc=10k aexc=20m ton=0 trst=0 tstep=1 rsw_el=1e12 rsw_cal=1e-3
+
+* Up by 0.1 V from the low and typical supplies, down from the high one
+.param vstep={vdd < 1.89 ? 0.1 : -0.1}
+
+xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OUTQN receiver
+
+* --------------------------------------------------------------------------
+* Supply, bias, static pins
+* --------------------------------------------------------------------------
+
+vdd    VDD  0 pwl(0 {vdd} {tstep} {vdd} {tstep+1u} {vdd+vstep})
+ibias  VDD  IBIAS 1u
+vcm    VCMS 0 1.25
+rvcm   VCMS VCMP 10k
+vtest  VTS  0 1.25
+rtest  VTS  VTEST 10
+vsel   TESTS 0 0
+rsel   TESTS TEST 1k
+vcap   CAPS 0 0
+rcap   CAPS TESTCAP 1k
+
+* --------------------------------------------------------------------------
+* Reference at 4f and divider reset
+* --------------------------------------------------------------------------
+
+vref   REFS 0 sin(0.9 0.1 {4*fexc})
+rref   REFS REFIN 10k
+vrst   RSTS 0 pwl(0 0 {trst} 0 {trst+10n} {vdd})
+rrst   RSTS RESET_N 1k
+
+* --------------------------------------------------------------------------
+* Excitation: electrode or 50 kOhm calibration resistor at the pad
+* --------------------------------------------------------------------------
+
+* The excitation starts at a zero crossing after a whole number of periods, so
+* it stays coherent with the reference. Bench resistors of 1 mOhm or 1 TOhm
+* connect the electrode or the calibration resistor, as swapping them would.
+vexc   EXC  0 sin(1.25 {aexc} {fexc} {ton})
+rexc   EXC  RE 10
+xel    WE   RE electrode
+rswel  WE   ELEC {rsw_el}
+rcal   RE   CALN 50k
+rswcal CALN ELEC {rsw_cal}
+cpad   ELEC 0 1p
+
+cout1  OUTIP 0 2p
+cout2  OUTIN 0 2p
+cout3  OUTQP 0 2p
+cout4  OUTQN 0 2p
+
+* The default trtol of 7 lets the divider's flip-flops take wrong states, and
+* trtol = 1 still does at 100 Hz, where the step grows to tens of microseconds
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Fifteen digits, because steps of a picosecond at tens of milliseconds
+* repeat in the time column with signoff's ten
+set numdgt=15
+
+* Plan, in periods of f, with windows of one period: RESET_N released
+* midway between CK4 edges at 0.125. The calibration has its excitation off
+* over [1, 2), on from 2 and measured over [3, 4). The electrode transient
+* has one off window before the step over [1, 2), the step at 2, a second off
+* window 0.5 ms later over [7, 8), the excitation on from 8 and the
+* measurement over [9, 10).
+let frequency = 10e3
+let period = 1/frequency
+let t_reset = 0.125*period
+let cycles = 1
+let t_max = period/400
+let never = 1
+alterparam fexc = $&frequency
+alterparam trst = $&t_reset
+
+* Calibration transient at the corner's supply
+let cal_off = period
+let t_on = 2*period
+let cal_meas = 3*period
+let t_stop = 4*period
+alterparam ton = $&t_on
+alterparam tstep = $&never
+alterparam rsw_el = 1e12
+alterparam rsw_cal = 1e-3
+reset
+tran $&t_max $&t_stop 0 $&t_max
+wrdata tran_cal.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
+
+* Electrode transient with the supply step
+setplot const
+let el_before = period
+let t_step = 2*period
+let el_off = t_step + 0.5e-3
+let t_on = el_off + period
+let el_meas = t_on + period
+let t_stop = el_meas + period
+alterparam ton = $&t_on
+alterparam tstep = $&t_step
+alterparam rsw_el = 1e-3
+alterparam rsw_cal = 1e12
+reset
+tran $&t_max $&t_stop 0 $&t_max
+wrdata tran_el.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
+
+setplot const
+let cal_frequency_hz = frequency
+let cal_off_start_s = cal_off
+let cal_on_start_s = cal_meas
+let cal_cycles = cycles
+let el_frequency_hz = frequency
+let el_off_start_s = el_off
+let el_on_start_s = el_meas
+let el_cycles = cycles
+let el_before_start_s = el_before
+let step_s = t_step
+print cal_frequency_hz cal_off_start_s cal_on_start_s cal_cycles
+print el_frequency_hz el_off_start_s el_on_start_s el_cycles
+print el_before_start_s step_s
+.endc
+.end
