@@ -11,8 +11,8 @@ Design review
 The plan was reviewed before circuit work, and a second reading of the plan
 against the specification added DR-9. A reading of the first whole channel,
 with short simulations of the schematic and a test run in a fresh clone,
-added DR-10 to DR-13, and a run at one crossing of the ranges added DR-14. Each finding is given below as the case
-that fails, with its severity, the fix carried into the design and the bench
+added DR-10 to DR-13, and a run at one crossing of the ranges added DR-14.
+Each finding is given below as the case that fails, with its severity, the fix carried into the design and the bench
 or test that covers it. Figures come from the runs named in the README.
 
 .. list-table::
@@ -116,14 +116,20 @@ or test that covers it. Figures come from the runs named in the README.
        fed through 50 kOhm from 10 mV off VCM, PBF and DR within 1 mV, and
        the supply current within 1 % over whole periods of f.
    * - DR-11
-     - The squarer's decision level follows the supply, so a 0.1 V step moves
-       LOI by 4.8 degrees of f, and the power-on release stores REFIN's
-       instantaneous value, which then drifts for hundreds of milliseconds.
+     - The squarer decided at an inverter trip point that moved with the
+       supply while the mean of IN stayed on the coupling capacitor, so a
+       0.1 V supply step turned the LO phase, and a power-on release left
+       REFIN's instantaneous value on the capacitor to drift away over
+       hundreds of milliseconds.
      - serious
-     - See doc/failure_squarer_supply.rst.
-     - supply_step rows (calibrate, step the supply by 0.1 V, measure 0.5 ms
-       later, admittance limits) and lo_drift_phase (LOI phase from 1 ms to
-       200 ms after a ramp at 400 Hz), every corner.
+     - Signal inverter and a diode-connected replica starved from one beta
+       multiplier, so the decision level VB barely follows VDD, and a 5 nS
+       transconductor that holds the mean of IN on VB
+       (doc/failure_squarer_supply.rst).
+     - supply_step bench (calibrate, step the supply by 0.1 V, measure) and
+       lo_drift bench (LOI phase from start-up to 200 ms later, release on a
+       REFIN peak); rows supply_step_magnitude, supply_step_phase and
+       lo_drift_phase at every corner.
    * - DR-12
      - The quadrature row measured only the LO gates, so LOQ and LOQB swapped
        at the Q mixer left it at 0.0025 degrees.
