@@ -12,8 +12,8 @@ The plan was reviewed before circuit work, and a second reading of the plan
 against the specification added DR-9. A reading of the first whole channel,
 with short simulations of the schematic and a test run in a fresh clone,
 added DR-10 to DR-13, and a run at one crossing of the ranges added DR-14.
-Each finding is given below as the case that fails, with its severity, the fix carried into the design and the bench
-or test that covers it. Figures come from the runs named in the README.
+Each finding is given below as the case that fails, with its severity, the
+fix carried into the design and the bench or test that covers it. Figures come from the runs named in the README.
 
 .. list-table::
    :header-rows: 1
