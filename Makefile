@@ -15,7 +15,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Electrode admittance at 10 kHz, typical corner, against its analytic value
-demo: setup
+demo: setup layout
 	signoff sim $(CONFIG) admittance --corner tt --samples 0
 
 signoff: layout

@@ -6,8 +6,9 @@ It holds an electrode pad at a fixed potential, converts the electrode current
 in a gain-boosted common-gate transimpedance stage, copies it through cascoded
 mirrors into two double-balanced Gilbert mixers, and delivers the in-phase and
 quadrature components as differential DC outputs. It is designed for 100 Hz
-to 100 kHz, 1.62 to 1.98 V and 0 to 70 C, within 90 uW. Section 3 gives its
-simulated figures, which are schematic figures until the layout is drawn. A
+to 100 kHz, 1.62 to 1.98 V and 0 to 70 C, within 90 uW. The transimpedance
+stage, the mirrors and the mixers are drawn, and section 3 gives the channel's
+figures with those three blocks extracted and the rest on the schematic. A
 test mode replaces the electrode with an on-chip resistor or MIM capacitor
 driven from a test pin, so a production tester can check the channel with no
 liquid on the die.
@@ -17,22 +18,26 @@ liquid on the die.
 The signal path and the clock path are shown below.
 
 ```
- REFIN --||-- self-biased inverter -- Schmitt -- CK4 -- Johnson /4 -- LOI, LOIB, LOQ, LOQB
-                                                                          |
- ELEC --+                                                                 v
+ REFIN --||-- starved inverter vs replica VB -- Schmitt -- CK4 -- Johnson /4 -- LOI, LOIB, LOQ, LOQB
+                                                                                    |
+ ELEC --+                                                                           v
         +-- input_select -- X -- tia (booster + common gate) -- D, DR -- mirror --+-- mixer I -- OUTIP, OUTIN
  VTEST -+    (R_REF, C_REF)     ^                                                 +-- mixer Q -- OUTQP, OUTQN
                                VCM
 ```
 
 Each block is one hand-written SPICE subcircuit in `cells/`, and `receiver`
-only wires them. The reference squarer's pseudo-resistor is too weak to bias
-its inverter within a millisecond of power-up, so a power-on circuit inside the
-squarer shorts the inverter to its trip point until the supply has settled
-(doc/clock_path.rst). The admittance is computed off the IP from the demodulated
-outputs: both outputs are averaged over whole cycles of the excitation, the
-excitation-off result is subtracted, and one calibration against a 50 kOhm
-resistor at the pad in the same run scales the result,
+only wires them. The reference squarer decides against a replica level VB
+that a supply-independent bias sets for both its signal inverter and a
+diode-connected copy, and a 5 nS transconductor holds the mean of the
+AC-coupled input on VB, so a supply step or a change of the reference's DC
+level does not move the LO phase (doc/clock_path.rst). A power-on timer in
+`bias` shorts the tia's two bias filters for about 200 us after the supply
+ramp, so the front end is biased well within the start-up time
+(doc/failure_startup_bias.rst). The admittance is computed off the IP from
+the demodulated outputs: both outputs are averaged over whole cycles of the
+excitation, the excitation-off result is subtracted, and one calibration
+against a 50 kOhm resistor at the pad in the same run scales the result,
 Y = (V_el - V_off) / (V_cal - V_off) / 50 kOhm, with V = VI - jVQ because LOQ
 lags LOI by 90 degrees.
 
@@ -63,34 +68,38 @@ sequence.
 
 ## 3 Results
 
-The figures below come from one `signoff run signoff/primereceiver.toml`, run
-by `.ci/run` in a clean clone on eight cores, on the schematic netlists (no
-layout is drawn yet). The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C,
+The figures below come from one `signoff run signoff/primereceiver.toml`,
+run by `.ci/run` in a clean clone on eight cores (commit b77e096). The
+netlists are the extracted tia, mirror and mixer (`make layout`, Magic
+extraction of capacitance only) with input_select, ref_squarer, divider and
+bias on the schematic. Note that signoff's own report words every row of this
+configuration as "on the schematic" whatever its netlists are (listed in
+signoff/pending). The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C,
 resistors and capacitors high) and ff (1.98 V, 70 C, low), with fixed-seed
 mismatch samples where a row asks for them. Each figure is the worst over the
-corners or samples named. The whole `.ci/run` took 23 minutes.
+corners or samples named. The whole `.ci/run` took 25 minutes.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
-| Admittance magnitude error, 10 kHz | 3 % | 0.095 % | ff |
-| Admittance phase error, 10 kHz | 3 deg | 0.024 deg | ff |
-| Admittance magnitude error, 10 kHz, 10 mismatch samples | 3 % | 0.38 % | tt, sample 10 |
-| Admittance phase error, 10 kHz, 10 mismatch samples | 3 deg | 0.055 deg | tt, sample 9 |
-| Band magnitude error, 100 Hz and 100 kHz | 3 % | 1.04 % | tt, 100 kHz |
-| Band phase error, 100 Hz and 100 kHz | 3 deg | 1.49 deg | tt, 100 kHz |
+| Admittance magnitude error, 10 kHz | 3 % | 0.098 % | ff |
+| Admittance phase error, 10 kHz | 3 deg | 0.027 deg | ff |
+| Admittance magnitude error, 10 kHz, 10 mismatch samples | 3 % | 0.50 % | tt, sample 3 |
+| Admittance phase error, 10 kHz, 10 mismatch samples | 3 deg | 0.058 deg | tt, sample 3 |
+| Band magnitude error, 100 Hz and 100 kHz | 3 % | 1.15 % | tt, 100 kHz |
+| Band phase error, 100 Hz and 100 kHz | 3 deg | 1.53 deg | tt, 100 kHz |
 | Test mode, C_REF minus R_REF phase, 10 kHz | 88 to 92 deg | 89.11 deg | ss |
-| Test mode, 10 mismatch samples | 88 to 92 deg | 89.28 deg | tt, sample 9 |
-| Input impedance, 100 kHz | 1000 Ohm | 376 Ohm | ff |
-| Input impedance, 100 kHz, stretch | 300 Ohm | 376 Ohm, missed | ff |
-| Booster phase margin, electrode at the pad | 45 deg | 84.0 deg | ff |
-| Input noise, 10 kHz (.noise estimate, mixers in one phase) | 4 pA/rtHz | 2.52 pA/rtHz | ff |
-| Input noise, stretch | 2 pA/rtHz | 2.52 pA/rtHz, missed | ff |
-| Input 1 dB compression, 100 kHz | 2.5 uA | 6.74 uA | ff |
-| Quadrature error, 100 kHz | 1 deg | 0.0025 deg | ff |
-| Quadrature error, 10 mismatch samples | 1 deg | 0.0020 deg | tt, sample 3 |
-| Supply power, 100 kHz | 90 uW | 65.7 uW | tt |
-| Start-up to running clocks and settled pad | 1000 us | 472 us | ss |
-| Mixer output offset, one sigma of 20 samples (reported) | none | 0.54 mV | tt |
+| Test mode, 10 mismatch samples | 88 to 92 deg | 89.28 to 89.30 deg | tt |
+| Input impedance, 100 kHz (extracted tia) | 1000 Ohm | 396 Ohm | ff |
+| Input impedance, 100 kHz, stretch | 300 Ohm | 396 Ohm, missed | ff |
+| Booster phase margin, electrode at the pad (extracted tia) | 45 deg | 82.8 deg | ff |
+| Input noise, 10 kHz (.noise estimate, mixers in one phase, extracted) | 4 pA/rtHz | 2.50 pA/rtHz | ff |
+| Input noise, stretch | 2 pA/rtHz | 2.50 pA/rtHz, missed | ff |
+| Input 1 dB compression, 100 kHz | 2.5 uA | 6.88 uA | ff |
+| Quadrature error at the outputs, 100 kHz | 1 deg | 0.0075 deg | ff |
+| Quadrature error, 10 mismatch samples | 1 deg | 0.015 deg | tt, sample 5 |
+| Supply power, 100 kHz | 90 uW | 66.1 uW | tt |
+| Start-up: clocks, pad, bias nodes and supply current settled | 1000 us | 252 us | ff |
+| Mixer output offset, one sigma of 20 samples (reported) | none | 0.49 mV | tt |
 | Model against transistors, raw phase at 10 kHz | 1 deg | not built | |
 | Divider bench, reset test and flow | 0 | not built | |
 
@@ -98,32 +107,55 @@ The project's own rows, from the design review, come from the same run.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
-| Booster phase margin, 50 kOhm at the pad | 45 deg | 62.7 deg | ff |
-| Booster phase margin, R_REF | 45 deg | 68.1 deg | ff |
-| Booster phase margin, C_REF | 45 deg | 62.7 deg | ff |
-| Booster phase margin, open pad | 45 deg | 52.3 deg | ff |
+| Booster phase margin, 50 kOhm at the pad | 45 deg | 59.8 deg | ff |
+| Booster phase margin, R_REF | 45 deg | 63.7 deg | ff |
+| Booster phase margin, C_REF | 45 deg | 60.7 deg | ff |
+| Booster phase margin, open pad | 45 deg | 48.7 deg | ff |
 | Pad DC potential from VCM | 5 mV | 0.20 mV | ff |
-| Pad DC potential from VCM, 10 mismatch samples (reported) | 5 mV | 6.65 mV, missed | tt, sample 1 |
-| Electrode phase after a retune and a RESET_N pulse | 3 deg | 0.031 deg | tt |
-| Band magnitude error at every corner (reported) | 3 % | 1.95 % | ff, 100 kHz |
-| Band phase error at every corner (reported) | 3 deg | 1.64 deg | ff, 100 kHz |
-| Supply power at every corner (reported) | 90 uW | 74.1 uW | ff |
+| Pad DC potential from VCM, 10 mismatch samples (reported) | 5 mV | 6.13 mV, missed | tt, sample 9 |
+| Electrode phase after a retune and a RESET_N pulse | 3 deg | 0.010 deg | tt |
+| Electrode magnitude error 0.5 ms after a 0.1 V supply step | 3 % | 0.082 % | ff |
+| Electrode phase error 0.5 ms after a 0.1 V supply step | 3 deg | 0.39 deg | ss |
+| LOI phase drift from 1 ms to 200 ms after power-up, 400 Hz reference | 1 deg | 0.10 deg | ss |
+| Band magnitude error at every corner (reported) | 3 % | 2.40 % | ff, 100 kHz |
+| Band phase error at every corner (reported) | 3 deg | 1.69 deg | ff, 100 kHz |
+| Supply power at every corner (reported) | 90 uW | 74.6 uW | ff |
 | Current-source headroom above V_DS,sat | 0.05 V | 0.17 V | ss |
 | M_CG gate level above the booster's floor | 0.3 V | 0.75 V | ss |
-| Front-end input noise, tia and mirror alone (reported) | 4 pA/rtHz | 2.41 pA/rtHz | ff |
+| Front-end input noise, tia and mirror alone (reported) | 4 pA/rtHz | 2.39 pA/rtHz | ff |
 
-The channel's main job at typical (the admittance bench at tt in the same run,
-which `make demo` repeats) reads 15.472 uS at 75.71 degrees for the electrode
-at 10 kHz, against 15.459 uS at 75.69 degrees from the analytic Randles cell.
+The quadrature bench also prints the LO-gate figure (lo_quadrature_error_deg),
+and the start-up bench the time of each of its four criteria. The channel's
+main job at typical (the admittance bench at tt in the same run, which
+`make demo` repeats) reads 15.473 uS at 75.71 degrees for the electrode at
+10 kHz, against 15.459 uS at 75.69 degrees from the analytic Randles cell.
+
+The drawn blocks are signed off on their own in configurations of kind
+analog, each with one row on the extracted block alone, in the same CI run.
+
+| Block | Area | DRC (KLayout and Magic) | LVS | Row | tt | ss | ff |
+|---|---|---|---|---|---|---|---|
+| tia | 46356 um^2 | 0 | match | Zin at 100 kHz, at most 1000 Ohm | 355 | 354 | 381 |
+| mirror | 4746 um^2 | 0 | match | 1 dB compression, at least 2.5 uA | 6.79 | 7.01 | 6.58 |
+| mixer | 2537 um^2 | 0 | match | 1 dB compression, at least 2.5 uA | 6.69 | 6.87 | 6.52 |
+
+The mixer's planted layout fault (a load segment on the wrong net,
+tests/faults/mixer_load_segment.patch) is caught by LVS in the same run. The
+layouts are described in doc/layout_tia.rst, doc/layout_mirror.rst and
+doc/layout_mixer.rst, and pictured in doc/plots (drawn by `make plots` with
+doc/plots/layout_png.py). The crossings of the ranges outside the sign-off
+corners are recorded in doc/crossings.rst (`make crossings`), and the
+tolerance reruns in doc/tolerance.rst (`make tolerance`).
 
 Every row that is not met, and every part of the specification that is not
 built yet, is listed in `signoff/pending`, which CI prints.
 
 ## 4 Use
 
-The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with
-the packages of `requirements.txt`, and `signoff`, the sign-off tool that runs
-the benches at every corner and holds each figure to the specification. Only a
+The project needs ngspice 45, Magic 8.3, KLayout, the sky130A PDK under
+`$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and `signoff`,
+the sign-off tool that runs the benches at every corner, checks the drawn
+blocks' DRC and LVS, and holds each figure to the specification. Only a
 `signoff run` whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that every failing item is listed in `signoff/pending`.
 
@@ -135,8 +167,16 @@ make test     # unit tests of the measurement code
 ```
 
 `make demo` prints the measured `magnitude_us` and `phase_deg` beside
-`analytic_magnitude_us` and `analytic_phase_deg`. `make signoff` runs the whole
-sign-off, as CI does.
+`analytic_magnitude_us` and `analytic_phase_deg`. The further targets are
+listed below.
+
+| Target | Does |
+|---|---|
+| `make layout` | runs the Magic scripts in `layout/` and writes build/layout/BLOCK.gds, which every configuration reads |
+| `make signoff` | draws the layout and runs the channel's sign-off; CI runs every configuration in `signoff/` |
+| `make plots` | draws the layout pictures in doc/plots |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges (about 40 minutes on two cores) |
+| `make tolerance` | reruns band and retune at ten times tighter tolerances |
 
 ## 5 Layout of the repository
 
@@ -148,5 +188,8 @@ The folders hold the following.
 | `benches/` | plain ngspice testbenches, one a group of rows, and the generated electrode model |
 | `primereceiver/` | electrode model, demodulation and the measurement scripts that the benches run |
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | interfaces, design review, design notes and failure notes |
+| `layout/` | one Magic script a drawn block, from the kit's device generators |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `crossings/`, `tolerance/` | configurations for the records outside CI |
+| `tests/faults/` | the planted faults, each a patch applied to a copy |
+| `doc/` | interfaces, design review, layout, design notes and failure notes; layout pictures in `doc/plots` |
