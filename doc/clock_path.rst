@@ -44,7 +44,7 @@ so the mean of IN then settles as fast as at 100 mV instead of at the
 transconductor's current limit.
 
 The transconductor and the coupling capacitor form a high-pass, which leads
-CK4 against REFIN. The lead is 35 to 60 degrees at 400 Hz of REFIN (9 to 15
+CK4 against REFIN. This phase lead is 35 to 60 degrees at 400 Hz of REFIN (9 to 15
 degrees of f at f = 100 Hz) and falls inversely with frequency. It is fixed
 for a given corner and temperature, so the calibration removes it. At
 f = 100 Hz the LO phase changes by about 0.07 degree of f for each percent of

@@ -16,7 +16,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from primereceiver import demod
+from primereceiver import demod, electrode
 from primereceiver.waveforms import DataError, read_figures, read_wrdata
 
 PLAN = ("frequency_hz", "off_start_s", "on_start_s", "cycles")
@@ -125,6 +125,22 @@ def degrees(value):
 
 def calibrated(electrode, calibration):
     return demod.admittance(electrode.on, calibration.on, electrode.off, calibration.off)
+
+
+def electrode_figures(transients, temp_c):
+    """Calibrated electrode admittance of transients el and cal against the
+    analytic Randles cell at temp_c, as the figures that benches print."""
+    measured = calibrated(transients["el"], transients["cal"])
+    analytic = complex(electrode.admittance(transients["el"].frequency, temp_c))
+    magnitude_error, phase_error = errors(measured, analytic)
+    return [
+        ("magnitude_error_pct",    magnitude_error),
+        ("phase_error_deg",        phase_error),
+        ("magnitude_us",           abs(measured) * 1e6),
+        ("phase_deg",              degrees(measured)),
+        ("analytic_magnitude_us",  abs(analytic) * 1e6),
+        ("analytic_phase_deg",     degrees(analytic)),
+    ]
 
 
 def errors(measured, analytic):

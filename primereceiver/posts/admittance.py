@@ -6,7 +6,7 @@
 Transients: cal (50 kOhm bench resistor at the pad) and el (electrode).
 """
 
-from primereceiver import electrode, posts
+from primereceiver import posts
 
 
 def measure():
@@ -14,21 +14,8 @@ def measure():
     temp_c = posts.temperature()
     transients = posts.measure(directory, ("cal", "el"))
     off = posts.off_figures(transients)
-    frequency = posts.common_frequency(transients)
-
-    measured = posts.calibrated(transients["el"], transients["cal"])
-    analytic = complex(electrode.admittance(frequency, temp_c))
-    magnitude_error, phase_error = posts.errors(measured, analytic)
-
-    return [
-        ("magnitude_error_pct",    magnitude_error),
-        ("phase_error_deg",        phase_error),
-        ("magnitude_us",           abs(measured) * 1e6),
-        ("phase_deg",              posts.degrees(measured)),
-        ("analytic_magnitude_us",  abs(analytic) * 1e6),
-        ("analytic_phase_deg",     posts.degrees(analytic)),
-        *off,
-    ]
+    posts.common_frequency(transients)
+    return posts.electrode_figures(transients, temp_c) + off
 
 
 if __name__ == "__main__":

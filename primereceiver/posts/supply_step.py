@@ -12,7 +12,7 @@ because the step itself moves the input offset through the booster's supply
 rejection.
 """
 
-from primereceiver import demod, electrode, posts
+from primereceiver import demod, posts
 from primereceiver.waveforms import DataError, read_figures, read_wrdata
 
 
@@ -39,17 +39,7 @@ def measure():
     output_drift, _ = demod.off_drift({label: run.off for label, run in transients.items()})
     step_shift = transients["el"].input_offset - before
 
-    measured = posts.calibrated(transients["el"], transients["cal"])
-    analytic = complex(electrode.admittance(frequency, temp_c))
-    magnitude_error, phase_error = posts.errors(measured, analytic)
-
-    return [
-        ("magnitude_error_pct",     magnitude_error),
-        ("phase_error_deg",         phase_error),
-        ("magnitude_us",            abs(measured) * 1e6),
-        ("phase_deg",               posts.degrees(measured)),
-        ("analytic_magnitude_us",   abs(analytic) * 1e6),
-        ("analytic_phase_deg",      posts.degrees(analytic)),
+    return posts.electrode_figures(transients, temp_c) + [
         ("off_drift_uv",            output_drift * 1e6),
         ("input_offset_drift_uv",   input_drift * 1e6),
         ("input_offset_uv",         calibration * 1e6),
