@@ -56,7 +56,7 @@ SIM       := signoff sim --samples 0 -j 2
 # any group did, so one record holds every crossing.
 crossings: layout
 	@status=0; \
-	$(SIM) crossings/primereceiver.toml booster_loop input_impedance quadrature startup admittance \
+	$(SIM) crossings/primereceiver.toml booster_loop input_impedance quadrature startup admittance lo_drift supply_step \
 	  --corner $(CROSSINGS),$(SKEWED) --out build/crossings/channel || status=1; \
 	$(SIM) crossings/primereceiver.toml devices compression \
 	  --corner $(CROSSINGS) --out build/crossings/current_path || status=1; \

@@ -55,6 +55,8 @@ C    ``crossings/primereceiver.toml band --corner                           as A
 D    ``crossings/mirror.toml mirror_compression --corner`` the first five   mirror extracted, bias schematic
 E    ``crossings/mixer.toml mixer_compression --corner`` the first five     mixer extracted, mirror and bias schematic
 F    ``crossings/primereceiver.toml band --corner ff_passives_high``        as A
+G    ``crossings/primereceiver.toml quadrature startup lo_drift             tia, mirror and mixer extracted, the rest
+     supply_step --corner`` all nine crossings, with ``-j 6``               schematic, revised squarer
 ===  =====================================================================  ==========================================
 
 Runs A to E took 36 min 49 s of wall-clock time and 70 min of CPU on a
@@ -64,8 +66,10 @@ miss, took 4.5 min of one core, and is now part of the band command of
 resistor and capacitor model files, the ``.temp`` line and the supply of its
 crossing, and every log for ngspice's analysis temperature. The runs were made from the tree of commit
 e3e4bbf, in which cells/ref_squarer.spice is the version of commit 08f6176.
-A revised squarer needs quadrature and startup repeated at the crossings
-(run A).
+Run G repeated the clock-path benches with the revised squarer
+(doc/clock_path.rst) and the drawn tia, and added the supply-step and LO
+drift rows; its figures replace run A's for quadrature and startup. It took
+16 minutes on six cores.
 
 ``make crossings`` ends with an error while any row is missed, which at
 present is the band magnitude at ss_hot.
@@ -169,24 +173,51 @@ compression         input_p1db_ua          ff_hot_low_supply  6.46 uA       at l
 compression         input_p1db_ua          ff_cold            6.89 uA       at least 2.5 uA   met     B
 compression         input_p1db_ua          ss_passives_low    6.92 uA       at least 2.5 uA   met     B
 compression         input_p1db_ua          ff_passives_high   6.74 uA       at least 2.5 uA   met     B
-quadrature          quadrature_error_deg   ss_hot             0.0003 deg    at most 1 deg     met     A
-quadrature          quadrature_error_deg   ff_hot_low_supply  0.0006 deg    at most 1 deg     met     A
-quadrature          quadrature_error_deg   ff_cold            0.0004 deg    at most 1 deg     met     A
-quadrature          quadrature_error_deg   ss_passives_low    0.0001 deg    at most 1 deg     met     A
-quadrature          quadrature_error_deg   ff_passives_high   0.0014 deg    at most 1 deg     met     A
-quadrature          quadrature_error_deg   sf_cold            0.0001 deg    at most 1 deg     met     A
-quadrature          quadrature_error_deg   sf_hot             < 0.0001 deg  at most 1 deg     met     A
-quadrature          quadrature_error_deg   fs_cold            0.0003 deg    at most 1 deg     met     A
-quadrature          quadrature_error_deg   fs_hot             0.0023 deg    at most 1 deg     met     A
-startup             ready_us               ss_hot             372 us        at most 1000 us   met     A
-startup             ready_us               ff_hot_low_supply  207 us        at most 1000 us   met     A
-startup             ready_us               ff_cold            242 us        at most 1000 us   met     A
-startup             ready_us               ss_passives_low    381 us        at most 1000 us   met     A
-startup             ready_us               ff_passives_high   360 us        at most 1000 us   met     A
-startup             ready_us               sf_cold            300 us        at most 1000 us   met     A
-startup             ready_us               sf_hot             230 us        at most 1000 us   met     A
-startup             ready_us               fs_cold            280 us        at most 1000 us   met     A
-startup             ready_us               fs_hot             248 us        at most 1000 us   met     A
+quadrature          quadrature_error_deg   ss_hot             0.0055 deg    at most 1 deg     met     G
+quadrature          quadrature_error_deg   ff_hot_low_supply  0.0067 deg    at most 1 deg     met     G
+quadrature          quadrature_error_deg   ff_cold            0.0089 deg    at most 1 deg     met     G
+quadrature          quadrature_error_deg   ss_passives_low    0.0092 deg    at most 1 deg     met     G
+quadrature          quadrature_error_deg   ff_passives_high   0.0057 deg    at most 1 deg     met     G
+quadrature          quadrature_error_deg   sf_cold            0.0073 deg    at most 1 deg     met     G
+quadrature          quadrature_error_deg   sf_hot             0.0057 deg    at most 1 deg     met     G
+quadrature          quadrature_error_deg   fs_cold            0.0078 deg    at most 1 deg     met     G
+quadrature          quadrature_error_deg   fs_hot             0.0056 deg    at most 1 deg     met     G
+startup             ready_us               ss_hot             180 us        at most 1000 us   met     G
+startup             ready_us               ff_hot_low_supply  207 us        at most 1000 us   met     G
+startup             ready_us               ff_cold            242 us        at most 1000 us   met     G
+startup             ready_us               ss_passives_low    180 us        at most 1000 us   met     G
+startup             ready_us               ff_passives_high   319 us        at most 1000 us   met     G
+startup             ready_us               sf_cold            180 us        at most 1000 us   met     G
+startup             ready_us               sf_hot             180 us        at most 1000 us   met     G
+startup             ready_us               fs_cold            170 us        at most 1000 us   met     G
+startup             ready_us               fs_hot             170 us        at most 1000 us   met     G
+supply_step         magnitude_error_pct    ss_hot             0.061 %       at most 3 %       met     G
+supply_step         magnitude_error_pct    ff_hot_low_supply  0.058 %       at most 3 %       met     G
+supply_step         magnitude_error_pct    ff_cold            0.066 %       at most 3 %       met     G
+supply_step         magnitude_error_pct    ss_passives_low    0.007 %       at most 3 %       met     G
+supply_step         magnitude_error_pct    ff_passives_high   0.105 %       at most 3 %       met     G
+supply_step         magnitude_error_pct    sf_cold            0.010 %       at most 3 %       met     G
+supply_step         magnitude_error_pct    sf_hot             0.048 %       at most 3 %       met     G
+supply_step         magnitude_error_pct    fs_cold            0.012 %       at most 3 %       met     G
+supply_step         magnitude_error_pct    fs_hot             0.069 %       at most 3 %       met     G
+supply_step         phase_error_deg        ss_hot             0.42 deg      at most 3 deg     met     G
+supply_step         phase_error_deg        ff_hot_low_supply  0.21 deg      at most 3 deg     met     G
+supply_step         phase_error_deg        ff_cold            0.12 deg      at most 3 deg     met     G
+supply_step         phase_error_deg        ss_passives_low    0.26 deg      at most 3 deg     met     G
+supply_step         phase_error_deg        ff_passives_high   0.13 deg      at most 3 deg     met     G
+supply_step         phase_error_deg        sf_cold            0.24 deg      at most 3 deg     met     G
+supply_step         phase_error_deg        sf_hot             0.28 deg      at most 3 deg     met     G
+supply_step         phase_error_deg        fs_cold            0.36 deg      at most 3 deg     met     G
+supply_step         phase_error_deg        fs_hot             0.24 deg      at most 3 deg     met     G
+lo_drift            lo_drift_phase_deg     ss_hot             0.181 deg     at most 1 deg     met     G
+lo_drift            lo_drift_phase_deg     ff_hot_low_supply  0.005 deg     at most 1 deg     met     G
+lo_drift            lo_drift_phase_deg     ff_cold            0.004 deg     at most 1 deg     met     G
+lo_drift            lo_drift_phase_deg     ss_passives_low    0.006 deg     at most 1 deg     met     G
+lo_drift            lo_drift_phase_deg     ff_passives_high   0.054 deg     at most 1 deg     met     G
+lo_drift            lo_drift_phase_deg     sf_cold            0.005 deg     at most 1 deg     met     G
+lo_drift            lo_drift_phase_deg     sf_hot             0.010 deg     at most 1 deg     met     G
+lo_drift            lo_drift_phase_deg     fs_cold            0.084 deg     at most 1 deg     met     G
+lo_drift            lo_drift_phase_deg     fs_hot             0.136 deg     at most 1 deg     met     G
 admittance          magnitude_error_pct    ss_hot             0.111 %       at most 3 %       met     A
 admittance          magnitude_error_pct    ff_hot_low_supply  0.108 %       at most 3 %       met     A
 admittance          magnitude_error_pct    ff_cold            0.067 %       at most 3 %       met     A
