@@ -21,19 +21,22 @@ DR-3).
 ---------
 
 The figures below come from the clean-clone CI run of `signoff run
-signoff/primereceiver.toml` on the schematic netlists.
+signoff/primereceiver.toml` named in the README, with the tia, mirror and
+mixer extracted and input_select and bias on the schematic. The schematic
+figures of the run before the layout are given for comparison.
 
-=============  ==========  ==========  ==========  =====================
-Bench          tt          ss          ff          Limit (stretch)
-=============  ==========  ==========  ==========  =====================
-noise_front    2.29        2.19        2.41        pA/rtHz, front end
-noise          2.38        2.27        2.52        4 (2) pA/rtHz
-=============  ==========  ==========  ==========  =====================
+=====================  ==========  ==========  ==========  =====================
+Bench                  tt          ss          ff          Limit (stretch)
+=====================  ==========  ==========  ==========  =====================
+noise_front            2.28        2.18        2.39        pA/rtHz, front end
+noise, extracted       2.37        2.26        2.50        4 (2) pA/rtHz
+noise, schematic       2.38        2.27        2.52        4 (2) pA/rtHz
+=====================  ==========  ==========  ==========  =====================
 
 3 Budget against result
 -----------------------
 
-The contributions at ff, the worst corner, come from the device terms of a
+The contributions at ff, the worst corner, come from the schematic and from the device terms of a
 .noise run of the noise deck at ff before the cells' wire-load estimates were
 added (2.51 pA/rtHz in all), referred to the input by the transimpedance. The
 plan's budget is given beside them.
@@ -59,6 +62,7 @@ The diode and legs come out near the plan's figures once they are 40 um long.
 The booster carries more than its budget because its input pair is limited to
 160 um^2 by the loop's stability (failure_booster_stability.rst), and the
 filters of PB and of the replica gate add their resistors' thermal noise. The
-row of 4 pA/rtHz is met at every corner with 1.4 pA/rtHz to spare. The stretch
+row of 4 pA/rtHz is met at every corner with 1.5 pA/rtHz to spare on the
+extracted netlists. The stretch
 goal of 2 pA/rtHz is not met. Reaching it needs a larger booster pair at more
 current, or a lower-noise bias reference with smaller filter resistors.
