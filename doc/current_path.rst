@@ -153,8 +153,7 @@ of the diode current at every corner.
 
 The channel figures come from the benches benches/compression.sp and
 benches/offset.sp on cells/receiver.spice with every block as transistors, on
-the schematic netlists before the layout and the wire-load estimates of the
-first channel. The README gives the sign-off figures with tia, mirror and
+the schematic netlists of an earlier revision of the channel. The README gives the sign-off figures with tia, mirror and
 mixer extracted (compression 6.88 uA at ff, offset sigma 0.49 mV). The
 commands were run from the project root. The figures marked as without
 mismatch come from offset.sp listed as a plain bench, with no mismatch row, in
