@@ -279,9 +279,12 @@ ff_passives_high, where Zin is 479 Ohm with the same electrode. It reads
 2.90 % and 2.11 degrees. The phase error follows Zin, and the magnitude error
 at ss_hot is 1.3 % larger than at ff_passives_high for nearly the same Zin.
 That part comes with slow devices at the low supply and was not separated
-by these probes. Whether it depends on the 2.5 uA peak electrode current
-(against 0.4 uA in calibration) can be seen from band at ss_hot with half the
-excitation.
+by these probes. A third probe repeated band at ss_hot once the tia was
+drawn, with the extracted tia, mirror and mixer (``signoff sim
+crossings/primereceiver.toml band --corner ss_hot --samples 0``), and read
+4.55 % and 2.20 degrees at 100 kHz. With half the excitation (``--at
+aexc=0.01``, 1.2 uA peak from the electrode) it read 4.87 % and 1.99 degrees,
+so the excess is no compression of the 2.5 uA peak electrode current.
 
 No circuit was changed. The case is listed as open, and a fix must lower Zin
 at 70 C with high resistors and capacitors (booster gain-bandwidth, M_CG's
@@ -294,7 +297,6 @@ would gain from the same fix.
 
 The sf and fs crossings were not run on the devices, mirror, mixer,
 compression or band benches. No mismatch samples were drawn at any crossing.
-These runs were made before the tia was drawn, so its benches give schematic
-figures. The divider
-has no bench of its own at the crossings, and quadrature and startup
-exercise it in the channel.
+Runs A to F were made before the tia was drawn, so their figures are on the
+schematic tia. The divider has no bench of its own at the crossings, and
+quadrature and startup exercise it in the channel.

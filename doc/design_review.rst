@@ -152,7 +152,8 @@ fix carried into the design and the bench or test that covers it. Figures come f
    * - DR-14
      - At ss devices, 1.62 V and 70 C with high resistors and capacitors, Zin
        at 100 kHz rises to 489 Ohm while the electrode falls to 8.1 kOhm, and
-       the 100 kHz band point reads 4.21 % (limit 3 %) and 2.11 degrees. No
+       the 100 kHz band point reads 4.21 % (limit 3 %) and 2.11 degrees on the
+       schematic, 4.55 % and 2.20 degrees with the drawn blocks extracted. No
        sign-off corner sees it.
      - moderate
      - Not fixed, listed in signoff/pending. More booster bandwidth costs
