@@ -69,7 +69,8 @@ sequence.
 ## 3 Results
 
 The figures below come from one `signoff run signoff/primereceiver.toml`,
-run by `.ci/run` in a clean clone on eight cores (commit b77e096). The
+run by `.ci/run` in a clean clone on eight cores (commit 6e089f3; the run
+on b77e096 gave the same figures). The
 netlists are the extracted tia, mirror and mixer (`make layout`, Magic
 extraction of capacitance only) with input_select, ref_squarer, divider and
 bias on the schematic. Note that signoff's own report words every row of this
@@ -77,7 +78,7 @@ configuration as "on the schematic" whatever its netlists are (listed in
 signoff/pending). The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C,
 resistors and capacitors high) and ff (1.98 V, 70 C, low), with fixed-seed
 mismatch samples where a row asks for them. Each figure is the worst over the
-corners or samples named. The whole `.ci/run` took 25 minutes.
+corners or samples named. The whole `.ci/run` took 23 minutes (25 minutes on b77e096).
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
