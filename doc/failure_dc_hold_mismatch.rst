@@ -11,7 +11,10 @@ Pad offset from VCM under mismatch
 The pad sits 0.09 to 0.20 mV from VCM at the three corners, but 2.7 to 7.0 mV
 over ten mismatch samples at tt, three of them beyond the 5 mV goal (reported
 row dc_hold_mismatch, `signoff sim signoff/primereceiver.toml booster_loop
---corner tt --samples 10`, schematic). The failure is not fixed.
+--corner tt --samples 10`, schematic). With the tia extracted, the clean-clone
+CI run named in the README reads 1.1 to 6.1 mV, two samples beyond 5 mV. The
+mismatch draws follow the order of devices in the netlist, so the extracted
+samples differ from the schematic ones. The failure is not fixed.
 
 2 Cause
 -------

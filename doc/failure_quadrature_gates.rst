@@ -28,6 +28,9 @@ cycles with the excitation-off result subtracted, and each channel's phasor
 is V(0) + jV(-90). The figure is the angle between the Q and I phasors less
 90 degrees, which reads 180 degrees for swapped Q clocks and does not depend
 on the channels' gains or common phase. The LO-gate figure is kept as
-lo_quadrature_error_deg. `signoff sim signoff/primereceiver.toml quadrature
---corner tt` (schematic) read 0.0002 degrees at the outputs and 0.0045
-degrees at worst over ten samples.
+lo_quadrature_error_deg. With the first squarer, `signoff sim
+signoff/primereceiver.toml quadrature --corner tt` (schematic) read 0.0002
+degrees at the outputs and 0.0045 degrees at worst over ten samples. With the
+revised squarer and the drawn blocks extracted, the clean-clone CI run named
+in the README reads 0.0075 degrees at worst over the corners (ff) and 0.015
+degrees over ten samples.

@@ -37,7 +37,10 @@ The start-up bench now feeds the pad through 50 kOhm from 10 mV above VCM, so
 the booster loop must settle it, and the ready time is the latest of four
 events: the LO clocks running, the pad, PBF and DR within 1 mV of their final
 values, and the supply current, averaged over each period of f, within 1 % of
-its final value. `signoff sim signoff/primereceiver.toml startup` (schematic)
-read 250 us at tt, 447 us at ss and 252 us at ff. The squarer's release sets
-the figure at every corner. PBF settled by 87 us at tt and 97 us at ss, and
-the supply current by 190 us at tt and 380 us at ss.
+its final value. With the first squarer, `signoff sim
+signoff/primereceiver.toml startup` (schematic) read 250 us at tt, 447 us at
+ss and 252 us at ff, set by the squarer's release at every corner. PBF
+settled by 87 us at tt and 97 us at ss, and the supply current by 190 us at
+tt and 380 us at ss. With the revised squarer and the drawn blocks extracted,
+the clean-clone CI run named in the README reads 175 us at tt, 200 us at ss
+and 252 us at ff.
