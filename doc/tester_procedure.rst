@@ -1,0 +1,178 @@
+.. ==========================================================================
+.. tester_procedure.rst   Production test of the test mode
+.. ==========================================================================
+
+Production test of the test mode
+================================
+
+1 Principle
+-----------
+
+The test mode checks the whole channel on a tester with no liquid on the
+die. TEST = 1 opens the pad switches and connects an on-chip reference
+between the test pin VTEST and the channel's input: R_REF (200 kOhm of
+res_high_po) with TESTCAP = 0, or C_REF (40 pF of cap_mim_m3_1 in series
+with 5 kOhm of res_high_po) with TESTCAP = 1. The tester drives VTEST with
+the excitation, demodulates each reference's current through the channel,
+and computes the phase of the C_REF current against the R_REF current. Both
+currents pass through the same input stage, mirrors, mixers and clocks, so
+the channel's own phase cancels, and the result is the phase of C_REF
+against R_REF:
+
+    phi = 90 deg - atan(2 pi f R_CS C_REF) - (residual errors)
+
+With R_CS = 5 kOhm and C_REF = 40 pF the second term is 0.72 degrees at
+10 kHz, so a good die reads about 89.3 degrees. The limit is 90 +/- 2
+degrees at 10 kHz.
+
+2 Pin settings
+--------------
+
+The tester sets the pins as listed below. The pad ELEC is left open, with
+only the probe card's capacitance on it.
+
+==========  ===================================================  ==========================
+Pin         Setting                                              Note
+==========  ===================================================  ==========================
+VDD         1.80 V (also 1.62 V and 1.98 V where screened)       supply current logged
+IBIAS       1.0 uA sourced from VDD into the pin                 precision source
+VCM         1.25 V through at most 10 kOhm                       no current flows at DC
+TEST        VDD                                                  reference selected
+TESTCAP     0 for R_REF, VDD for C_REF                           static during each window
+VTEST       1.25 V plus 20 mV peak at f = 10 kHz, below 100 Ohm  DC level equal to VCM
+REFIN       sinusoid at 4f = 40 kHz, 100 mV peak or more,         phase locked to VTEST
+            through at most 10 kOhm, any DC level
+RESET_N     low at power-up, released as in section 3
+ELEC        open
+OUTIP ..    to the digitizer, at most 2 pF each                   differential pairs
+OUTQN
+==========  ===================================================  ==========================
+
+VTEST and REFIN must come from one time base, so that the excitation keeps
+its phase against the clocks for the whole test. A VTEST source resistance
+of 100 Ohm adds 0.007 degrees to the C_REF phase at 10 kHz.
+
+3 Sequence
+----------
+
+The sequence below is given in periods T of the excitation (T = 100 us at
+10 kHz).
+
+=====================  ==========================================================
+Time                   Step
+=====================  ==========================================================
+0                      Supply ramp, RESET_N low, TEST = 1, TESTCAP = 0, REFIN
+                       running, VTEST at 1.25 V with no excitation
+1 ms                   Channel ready (start-up row: 252 us worst, 1 ms limit)
+ready + 2.125 T        RESET_N released, one eighth of a period after a rising
+                       zero crossing of the (not yet applied) excitation, midway
+                       between two rising edges of CK4
+ready + 3 T to 5 T     R_REF, excitation off: average the outputs (V_off,R)
+ready + 6 T            Excitation on, starting at a rising zero crossing
+ready + 7 T to 9 T     R_REF, excitation on: average the outputs (V_on,R)
+ready + 9 T            Excitation off, TESTCAP = VDD
+ready + 11 T to 13 T   C_REF, excitation off: average the outputs (V_off,C)
+ready + 14 T           Excitation on, starting at a rising zero crossing
+ready + 15 T to 17 T   C_REF, excitation on: average the outputs (V_on,C)
+=====================  ==========================================================
+
+RESET_N is released once and not pulsed between the two references, so both
+are demodulated with the same LO phase. The test time at 10 kHz is 1 ms of
+start-up and 1.7 ms of measurement, 2.7 ms in all, plus the tester's own
+settling.
+
+The testmode bench (benches/testmode.sp) simulates each reference as its own
+transient from the same reset plan: reset released at 2.125 T, excitation
+off over [3 T, 5 T), on from 6 T, measured over [7 T, 9 T). The change of
+TESTCAP within one run, at 9 T above, was not simulated. It moves no DC
+level, because C_REF blocks DC and VTEST rests at VCM, and the procedure
+leaves two whole periods after it before averaging.
+
+4 Measurement and computation
+-----------------------------
+
+Each window averages the two differential outputs over exactly two periods
+of f (200 us), either by a digitizer sampling at 400 kS/s or more and
+averaging whole periods, or by an integrating voltmeter with an aperture of
+whole periods. A window that is not a whole number of periods leaves a part
+of the ripple at 2f in the average.
+
+    VI = OUTIP - OUTIN
+    VQ = OUTQP - OUTQN
+    V  = VI - j VQ           (LOQ lags LOI by 90 degrees)
+
+    S_R = V_on,R - V_off,R
+    S_C = V_on,C - V_off,C
+    phi = arg(S_C / S_R)     in degrees
+
+The die passes when 88 deg <= phi <= 92 deg. The magnitudes |S_R| and
+|S_C|/|S_R| and the offsets |V_off| are logged for diagnosis and are not
+judged, because no limit is set on them.
+
+5 Limits and margins
+--------------------
+
+The simulated phase at each corner and under mismatch is given below, from
+`signoff run signoff/primereceiver.toml` in CI (commit 6e089f3), row
+testmode_phase_10k, with tia, mirror and mixer extracted and input_select,
+ref_squarer, divider and bias on the schematic. The corners are tt (1.8 V,
+27 C), ss (1.62 V, 0 C, passives high) and ff (1.98 V, 70 C, passives
+low); the mismatch samples are at tt with fixed seeds.
+
+===================  ==========  ================  ================
+Case                 phi (deg)   Margin to 88 deg  Margin to 92 deg
+===================  ==========  ================  ================
+tt                   89.29       1.29              2.71
+ss                   89.11       1.11              2.89
+ff                   89.45       1.45              2.55
+tt, 10 samples       89.28 to    1.28              2.70
+                     89.30
+===================  ==========  ================  ================
+
+The logged quantities from the same runs, read from the testmode bench's
+waveforms with the project's demodulation code, are listed below.
+
+===================  ==============  ==================  =================
+Case                 abs(S_R) (mV)   abs(S_C)/abs(S_R)   abs(V_off) (mV)
+===================  ==============  ==================  =================
+tt                   5.13            0.499               0.00
+ss                   5.30            0.607               0.00
+ff                   4.94            0.400               0.00
+tt, 10 samples       5.11 to 5.16    0.497 to 0.502      0.21 to 1.96
+===================  ==============  ==================  =================
+
+The ratio |S_C|/|S_R| is 2 pi f R_REF C_REF and follows the passive corner
+(res_high_po and MIM both high at ss, both low at ff). The phase limit is
+tight on the low side, where the margin is 1.1 degrees at ss.
+
+6 What a failure points to
+--------------------------
+
+A reading outside the window points to a part of the channel as listed
+below. The table gives the faults that each symptom suggests.
+
+===============================================  ==================================================
+Symptom                                          Likely cause
+===============================================  ==================================================
+abs(S_R) or abs(S_C) near zero                   select decoding or force switch open, mixer or
+                                                 mirror dead, no clocks (REFIN missing, RESET_N
+                                                 held low)
+phi below 88 deg                                 R_CS too high or C_REF leaking, booster loop gain
+                                                 low (input impedance high), sense switch open so
+                                                 the force switch sits outside the loop
+phi above 92 deg                                 quadrature error between the I and Q clocks
+                                                 (divider or LO drivers), R_REF's current lagging
+                                                 (its distributed capacitance to the substrate)
+phi near -90 deg                                 I or Q channel inverted (swapped LO or output
+                                                 pair), so the result is conjugated
+phi near 0 deg                                   TESTCAP stuck, so both windows measure the same
+                                                 reference
+abs(V_off) above about 10 mV                     mixer load or mirror leg mismatch beyond the
+                                                 simulated spread (0.49 mV sigma)
+===============================================  ==================================================
+
+The test mode does not exercise the pad's force and sense switches, the
+electrode's DC hold at ELEC, or the channel above 10 kHz. Gain imbalance
+between the I and Q channels is seen only weakly, because R_REF's current
+lies near the Q axis and C_REF's near the I axis, and the phase of a signal
+on an axis does not depend on that axis's gain.
