@@ -5,7 +5,7 @@
 CONFIG := signoff/primereceiver.toml
 PYTHON ?= python3
 
-.PHONY: setup test demo signoff electrode layout plots crossings tolerance clean
+.PHONY: setup test demo signoff electrode layout plots curves crossings tolerance clean
 
 # Python packages the measurement code and tests import
 setup:
@@ -42,6 +42,21 @@ plots: layout
 	for block in $(LAYOUT_BLOCKS); do \
 	  klayout -zz -rd gds=build/layout/$$block.gds -rd png=doc/plots/layout_$$block.png \
 	    -r doc/plots/layout_png.py || exit 1; \
+	done
+
+# --------------------------------------------------------------------------
+# Datasheet curves at tt, ss and ff, runs under build/plots
+# --------------------------------------------------------------------------
+
+CURVES     := input_impedance input_noise compression
+CURVE_SIM  := signoff sim plots/primereceiver.toml --corner tt,ss,ff --samples 0 -j 2
+
+curves: layout
+	$(CURVE_SIM) plot_input_impedance --out build/plots/input_impedance
+	$(CURVE_SIM) plot_noise --out build/plots/input_noise
+	$(CURVE_SIM) plot_compression --out build/plots/compression
+	for curve in $(CURVES); do \
+	  PYTHONPATH=. $(PYTHON) doc/plots/$$curve.py build/plots/$$curve doc/plots/$$curve.png || exit 1; \
 	done
 
 # --------------------------------------------------------------------------

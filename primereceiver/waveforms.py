@@ -3,8 +3,9 @@
 # ==========================================================================
 """Readers for ngspice output.
 
-Waveforms come from wrdata with wr_singlescale and wr_vecnames set, so the
-first line holds the column names and every later line one time point.
+Waveforms and sweeps come from wrdata with wr_singlescale and wr_vecnames
+set, so the first line holds the column names and every later line one
+point of the scale (time, or frequency for an AC or noise sweep).
 """
 
 import math
@@ -31,10 +32,11 @@ def _read_text(path):
 # wrdata
 # --------------------------------------------------------------------------
 
-def read_wrdata(path, columns=()):
+def read_wrdata(path, columns=(), scale="time"):
     """Return {lower-case column name: numpy array} from a wrdata file.
 
-    Every name in columns must be present.
+    The first column must be the named scale, rising from row to row. Every
+    name in columns must be present.
     """
     lines = [line.split() for line in _read_text(path).splitlines()]
     lines = [fields for fields in lines if fields]
@@ -42,8 +44,8 @@ def read_wrdata(path, columns=()):
         raise DataError(f"{path}: empty file")
 
     names = [name.lower() for name in lines[0]]
-    if names[0] != "time":
-        raise DataError(f"{path}: first column is '{names[0]}', not 'time' "
+    if names[0] != scale:
+        raise DataError(f"{path}: first column is '{names[0]}', not '{scale}' "
                         "(written without wr_vecnames?)")
     if len(set(names)) != len(names):
         raise DataError(f"{path}: repeated column names {names} "
@@ -54,7 +56,7 @@ def read_wrdata(path, columns=()):
 
     rows = lines[1:]
     if len(rows) < 2:
-        raise DataError(f"{path}: fewer than two time points")
+        raise DataError(f"{path}: fewer than two {scale} points")
     data = np.empty((len(rows), len(names)))
     for index, fields in enumerate(rows):
         line_number = index + 2
@@ -69,11 +71,10 @@ def read_wrdata(path, columns=()):
         if not np.all(np.isfinite(data[index])):
             raise DataError(f"{path}:{line_number}: NaN or infinite value")
 
-    time = data[:, 0]
-    steps = np.diff(time)
+    steps = np.diff(data[:, 0])
     if np.any(steps <= 0):
         bad = int(np.argmax(steps <= 0)) + 3
-        raise DataError(f"{path}:{bad}: time does not increase")
+        raise DataError(f"{path}:{bad}: {scale} does not increase")
 
     return {name: data[:, column].copy() for column, name in enumerate(names)}
 

@@ -176,6 +176,7 @@ listed below.
 | `make layout` | runs the Magic scripts in `layout/` and writes build/layout/BLOCK.gds, which every configuration reads |
 | `make signoff` | draws the layout and runs the channel's sign-off; CI runs every configuration in `signoff/` |
 | `make plots` | draws the layout pictures in doc/plots |
+| `make curves` | runs the sweeps of plots/primereceiver.toml at tt, ss and ff and draws the input impedance, noise and compression plots in doc/plots (doc/curves.rst, about 10 minutes on two cores) |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (about 40 minutes on two cores) |
 | `make tolerance` | reruns band and retune at ten times tighter tolerances |
 
@@ -191,6 +192,6 @@ The folders hold the following.
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
 | `layout/` | one Magic script a drawn block, from the kit's device generators |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `crossings/`, `tolerance/` | configurations for the records outside CI |
+| `crossings/`, `tolerance/`, `plots/` | configurations for the records and plots outside CI |
 | `tests/faults/` | the planted faults, each a patch applied to a copy |
-| `doc/` | interfaces, design review, layout, design notes and failure notes; layout pictures in `doc/plots` |
+| `doc/` | interfaces, design review, layout, design notes and failure notes; layout pictures, datasheet curves and their scripts in `doc/plots` |
