@@ -164,6 +164,13 @@ def read_compression(folder):
 # Scripts
 # --------------------------------------------------------------------------
 
+def save(figure, png, script, out):
+    """Write the figure as PNG, naming its script and runs in the file's metadata."""
+    figure.tight_layout()
+    figure.savefig(png, metadata={"Description": f"Drawn by doc/plots/{Path(script).name} "
+                                                 f"from the runs in {out}"})
+
+
 def main(draw):
     """Run draw(out folder, PNG path) from the command line, or fail with a message."""
     name = Path(sys.argv[0]).stem if sys.argv and sys.argv[0] else "plot"

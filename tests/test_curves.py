@@ -192,7 +192,9 @@ def test_impedance_plot(tmp_path):
     result = draw("input_impedance.py", out, tmp_path / "zin.png")
     assert result.returncode == 0, result.stderr
     assert result.stdout.count("zin_100k_ohm = 370.0, zin_100k_phase_deg = 55.00") == 3
-    assert (tmp_path / "zin.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    picture = (tmp_path / "zin.png").read_bytes()
+    assert picture[:8] == b"\x89PNG\r\n\x1a\n"
+    assert b"Drawn by doc/plots/input_impedance.py" in picture
 
 
 def test_noise_plot(tmp_path):

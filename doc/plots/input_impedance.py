@@ -50,8 +50,7 @@ def draw(out, png):
     phase.set_xlabel("Frequency (Hz)")
     phase.set_xlim(100, 1e6)
 
-    figure.tight_layout()
-    figure.savefig(png)
+    curves.save(figure, png, __file__, out)
     plt.close(figure)
 
 

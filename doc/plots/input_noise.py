@@ -52,8 +52,7 @@ def draw(out, png):
                    fontsize=10)
     axes.legend(fontsize=8, loc="upper right")
 
-    figure.tight_layout()
-    figure.savefig(png)
+    curves.save(figure, png, __file__, out)
     plt.close(figure)
 
 

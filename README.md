@@ -176,7 +176,7 @@ listed below.
 | `make layout` | runs the Magic scripts in `layout/` and writes build/layout/BLOCK.gds, which every configuration reads |
 | `make signoff` | draws the layout and runs the channel's sign-off; CI runs every configuration in `signoff/` |
 | `make plots` | draws the layout pictures in doc/plots |
-| `make curves` | runs the sweeps of plots/primereceiver.toml at tt, ss and ff and draws the input impedance, noise and compression plots in doc/plots (doc/curves.rst, about 10 minutes on two cores) |
+| `make curves` | runs the sweeps of plots/primereceiver.toml at tt, ss and ff and draws the input impedance, noise and compression plots in doc/plots (doc/curves.rst, about 13 minutes on two cores) |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (about 40 minutes on two cores) |
 | `make tolerance` | reruns band and retune at ten times tighter tolerances |
 
