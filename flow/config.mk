@@ -1,0 +1,47 @@
+# ==========================================================================
+# config.mk   Divider through the stock OpenROAD flow, sky130hd
+# ==========================================================================
+
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+KIT_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME     = divider
+export DESIGN_NICKNAME = divider
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/divider.sv
+export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
+
+# --------------------------------------------------------------------------
+# Corners
+# --------------------------------------------------------------------------
+
+# The kit's nearest views outside the product's range (1.62 to 1.98 V, 0 to
+# 70 C): 1.60 V at -40 C is the slowest for the flip-flop, and 1.95 V at
+# -40 C the fastest.
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES  = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# --------------------------------------------------------------------------
+# Floorplan and placement
+# --------------------------------------------------------------------------
+
+# The smallest core that holds a met4 and a met5 strap of the stock grid
+export DIE_AREA  = 0 0 50 50
+export CORE_AREA = 5.52 5.44 44.62 44.88
+
+export PLACE_DENSITY = 0.30
+
+# Kit cells of the RTL stay as written, but for the clock pins in CTS
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/hooks/floorplan.tcl
+export PRE_CTS_TCL       = $(FLOW_DIR)/hooks/cts_before.tcl
+export POST_CTS_TCL      = $(FLOW_DIR)/hooks/cts_after.tcl
+
+# The four LO drivers are already the output buffers
+export DONT_BUFFER_PORTS = 1
+
+export NUM_CORES = 2
