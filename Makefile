@@ -5,7 +5,8 @@
 CONFIG := signoff/primereceiver.toml
 PYTHON ?= python3
 
-.PHONY: setup test demo signoff electrode layout plots crossings tolerance clean
+.PHONY: setup test demo signoff electrode layout plots crossings tolerance clean \
+        divider divider-flow divider-cells
 
 # Python packages the measurement code and tests import
 setup:
@@ -18,8 +19,25 @@ test: setup
 demo: setup layout
 	signoff sim $(CONFIG) admittance --corner tt --samples 0
 
-signoff: layout
+signoff: layout divider-flow
 	signoff run $(CONFIG)
+
+# --------------------------------------------------------------------------
+# Divider logic: Icarus testbench, flow and the generated subcircuit
+# --------------------------------------------------------------------------
+
+# Testbench and reset test on the RTL, in build/divider_tb
+divider:
+	bash rtl/tb/run_divider.sh
+
+# Flow, its figures and the netlist runs, in build/divider_flow. Sign-off
+# compares the subcircuit written there with cells/divider.spice.
+divider-flow:
+	bash flow/run_flow.sh build/divider_flow/divider.spice
+
+# Replace the committed subcircuit with the one just generated
+divider-cells: divider-flow
+	cp build/divider_flow/divider.spice cells/divider.spice
 
 # --------------------------------------------------------------------------
 # Layout from the Magic scripts, GDS under build/layout

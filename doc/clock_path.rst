@@ -99,6 +99,14 @@ carry the A_N input of a sky130_fd_sc_hd__nand2b_1, the same 0.42 um inverter
 as the D input, as a dummy. Every output therefore sees the same load, and
 the I and Q sides have equal delays.
 
+These cells are instantiated by name in rtl/divider.sv, which the stock
+OpenROAD flow places and routes, and cells/divider.spice is generated from
+the routed netlist (divider.rst). The flow adds a clock tree of three
+sky130_fd_sc_hd__clkbuf_8 and one sky130_fd_sc_hd__conb_1 that ties the
+dummies' B inputs low. The figures of section 3 were taken with the earlier
+hand netlist of the same eight cells, which had 5 fF of wire on each
+flip-flop output.
+
 2 Device sizes
 --------------
 

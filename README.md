@@ -26,8 +26,9 @@ The signal path and the clock path are shown below.
                                VCM
 ```
 
-Each block is one hand-written SPICE subcircuit in `cells/`, and `receiver`
-only wires them. The reference squarer decides against a replica level VB
+Each block is one SPICE subcircuit in `cells/`, and `receiver` only wires
+them. All are hand-written but the divider's, which is generated from the
+routed netlist of its SystemVerilog (doc/divider.rst). The reference squarer decides against a replica level VB
 that a supply-independent bias sets for both its signal inverter and a
 diode-connected copy, and a 5 nS transconductor holds the mean of the
 AC-coupled input on VB, so a supply step or a change of the reference's DC
@@ -154,7 +155,8 @@ built yet, is listed in `signoff/pending`, which CI prints.
 ## 4 Use
 
 The project needs ngspice 45, Magic 8.3, KLayout, the sky130A PDK under
-`$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and `signoff`,
+`$PDK_ROOT`, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME`, Python 3 with the packages of `requirements.txt`, and `signoff`,
 the sign-off tool that runs the benches at every corner, checks the drawn
 blocks' DRC and LVS, and holds each figure to the specification. Only a
 `signoff run` whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
@@ -174,7 +176,10 @@ listed below.
 | Target | Does |
 |---|---|
 | `make layout` | runs the Magic scripts in `layout/` and writes build/layout/BLOCK.gds, which every configuration reads |
-| `make signoff` | draws the layout and runs the channel's sign-off; CI runs every configuration in `signoff/` |
+| `make signoff` | draws the layout, runs the divider's flow and the channel's sign-off; CI runs every configuration in `signoff/` |
+| `make divider` | runs the divider's testbench and reset test in Icarus on the RTL |
+| `make divider-flow` | takes the divider through the flow, prints its slack and route violations, reruns both Icarus tests on the routed netlist, and writes build/divider_flow/divider.spice |
+| `make divider-cells` | copies that generated subcircuit to cells/divider.spice |
 | `make plots` | draws the layout pictures in doc/plots |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (about 40 minutes on two cores) |
 | `make tolerance` | reruns band and retune at ten times tighter tolerances |
@@ -186,8 +191,10 @@ The folders hold the following.
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a block, and the top level `receiver` |
+| `rtl/` | the divider's SystemVerilog, with its Icarus testbench and reset test in `rtl/tb/` |
+| `flow/` | the divider's OpenROAD-flow-scripts configuration, constraints, hooks and timing script |
 | `benches/` | plain ngspice testbenches, one a group of rows, and the generated electrode model |
-| `primereceiver/` | electrode model, demodulation and the measurement scripts that the benches run |
+| `primereceiver/` | electrode model, demodulation, the measurement scripts that the benches run, and the divider's flow figures and netlist generator |
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
 | `layout/` | one Magic script a drawn block, from the kit's device generators |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
