@@ -1,0 +1,213 @@
+.. ==========================================================================
+.. divider.rst   Quadrature divider, its logic, flow and netlist
+.. ==========================================================================
+
+Quadrature divider
+==================
+
+1 Design
+--------
+
+The divider is a Johnson divide-by-4 in rtl/divider.sv. It divides CK4, the
+squarer's clock at 4f, into the quadrature clocks that switch the two mixers.
+Its ports are listed below.
+
+=========  =========  ==================================================
+Port       Direction  Use
+=========  =========  ==================================================
+CK4        input      clock at 4f, 400 Hz to 400 kHz, from ref_squarer
+RESET_N    input      asynchronous reset, active low
+LOI        output     in-phase clock of mixer I
+LOIB       output     complement of LOI
+LOQ        output     quadrature clock of mixer Q, 90 degrees after LOI
+LOQB       output     complement of LOQ
+VDD, VSS   supply     in cells/divider.spice only
+=========  =========  ==================================================
+
+Two sky130_fd_sc_hd__dfrbp_1 form the counter, both clocked by CK4 with
+RESET_B on RESET_N. The first stage (ff_i) takes Q_N of the second, and the
+second (ff_q) takes Q of the first. Each of the four flip-flop outputs drives
+one sky130_fd_sc_hd__clkbuf_2 to its LO port. Q of ff_i and Q_N of ff_q also
+drive a D input, so Q_N of ff_i and Q of ff_q each drive the A_N input of a
+sky130_fd_sc_hd__nand2b_1 as a dummy load. A_N is the same 0.42 um inverter as
+the D input, so all four outputs see the same load. The dummies' B inputs are
+tied low.
+
+The states after the release of RESET_N are listed below, counted in rising
+CK4 edges. The sequence repeats every four edges, so LOQ lags LOI by one CK4
+period, which is 90 degrees of f.
+
+==================  =====  =====  =====  =====  =====
+Rising CK4 edges    0      1      2      3      4
+==================  =====  =====  =====  =====  =====
+LOI                 0      1      1      0      0
+LOQ                 0      0      1      1      0
+==================  =====  =====  =====  =====  =====
+
+Every cell is a kit cell instantiated by name with the keep attribute, and the
+flow marks each one dont_touch. Synthesis would otherwise map the counter
+onto Q-only flip-flops with inverters and drop the dummies, and the resizer
+could size one LO driver differently from its partner.
+
+2 Reset
+-------
+
+While RESET_N is low both stages are held at 0, so LOI and LOQ are low and
+LOIB and LOQB high, whatever CK4 does. The reset acts at once, without a CK4
+edge. RESET_N must be released midway between two rising CK4 edges (README,
+section 2), and the constraints time the release against CK4 at that point.
+
+3 Logic verification
+--------------------
+
+The testbench (rtl/tb/divider_tb.sv) runs the divider beside a reference
+model of the counter, with CK4 at 400 kHz, in Icarus Verilog on the kit's
+functional cell models (``-DFUNCTIONAL -DUNIT_DELAY=#1`` with primitives.v).
+It compares the four outputs with the model an eighth and five eighths of a
+period after every rising edge. It also counts CK4 edges from each release
+and fails unless LOI rises on edges 1, 5, 9 and so on, and LOQ exactly one
+edge after LOI. RESET_N is released at a quarter, a half and three quarters
+of a period after an edge, and asserted again after 0 to 9 edges of
+counting, with CK4 high and with CK4 low. Each assertion must clear the
+outputs within 25 ns and hold them over two more edges. A run of 40 edges
+from one release ends the bench. It prints ``failures = N`` last.
+
+The reset test (rtl/tb/divider_reset_tb.sv) powers up two copies from
+unknown state with RESET_N low. One sees no CK4 edge during the reset, the
+other a running CK4. Each output of both copies is sampled just after
+power-up, three times during the reset and once in each of the 12 CK4
+periods after the release, and an X or Z in any sample counts in
+``unknown_outputs``.
+
+``make divider`` (``bash rtl/tb/run_divider.sh``) runs both on the RTL. The
+script fails if Icarus is missing, a bench does not compile or finish, or a
+figure is missing. ``make divider-flow`` runs the same two benches on the
+flow's routed netlist (6_final.v). The results are listed below.
+
+=================================  ==========  ===============  =======
+Figure                             RTL         Routed netlist   Limit
+=================================  ==========  ===============  =======
+testbench failures                 0           0                0
+checks made by the testbench       1252        1252
+LOI rising edges seen              100         100
+reset test unknown outputs         0           0                0
+output samples of the reset test   128         128
+=================================  ==========  ===============  =======
+
+The RTL figures come from ``signoff sim signoff/primereceiver.toml divider
+--corner tt``, and the netlist figures from the divider_flow bench below.
+
+The planted fault tests/faults/divider_feedback_true.patch feeds ff_i from Q
+of ff_q instead of Q_N. The counter then never leaves its reset state. In a
+patched copy of the project, ``signoff sim signoff/primereceiver.toml divider
+--corner tt`` gave 484 failures, so the divider_bench row is missed there.
+
+4 Flow
+------
+
+``flow/run_flow.sh`` takes rtl/divider.sv through the kit's stock
+OpenROAD-flow-scripts (``make -f $FLOW_HOME/Makefile`` with flow/config.mk)
+on platform sky130hd, in build/divider_flow or, under sign-off, in the
+bench's own folder. The settings are listed below.
+
+==========================  ======================================================
+Setting                     Value
+==========================  ======================================================
+clock                       CK4, 2500 ns (400 kHz, the highest CK4 of the product)
+derate                      0.95 early, 1.05 late (flow/constraint.sdc)
+RESET_N                     released 1250 ns after a rising CK4 edge
+LO output load              25 fF each, two mixer switch gates and wire
+input transition            0.5 ns
+slow corner                 ss_n40C_1v60 Liberty of the kit
+fast corner                 ff_n40C_1v95 Liberty of the kit
+hold and setup margin       0.1 ns each in repair
+die and core                50 x 50 um die, 39.1 x 39.4 um core
+placement density           0.30
+cores                       2
+==========================  ======================================================
+
+The kit has no Liberty at the product's corners. The slow view is below the
+product's 1.62 V and colder than 0 C, and its flip-flop has the longer
+clock-to-Q delay of the kit's two slow views at 1.60 V. The fast view at
+1.95 V is the kit's fastest, but the product reaches 1.98 V. The 5 % early
+derate is meant to cover that step, which was not simulated. The
+flow's clock tree adds three sky130_fd_sc_hd__clkbuf_8, a root and one leaf
+for each flip-flop, and a sky130_fd_sc_hd__conb_1 ties the dummies' B inputs.
+The 12 cells and 16 tap cells take 155 um^2, 10 % of the core.
+
+After the flow, flow/timing.tcl loads 6_final.odb with its extracted
+6_final.spef, one Liberty corner at a time, reads flow/constraint.sdc with
+its derate, and reports the worst setup and hold slack with propagated
+clocks. It also fails unless the eight cells of the RTL are still there under
+their own names and masters. primereceiver/flow_figures.py takes the worst of
+the two corners and the detailed router's violation count, which must agree
+with the violations listed in its report. The results of ``signoff sim
+signoff/primereceiver.toml divider_flow --corner tt`` are listed below.
+
+===================================  ===========  ===========  =======
+Figure                               slow         fast         Limit
+===================================  ===========  ===========  =======
+worst setup slack (ns)               1250.9       1250.2       0 min
+worst hold slack (ns)                0.809        0.241        0 min
+detailed-route violations            0                         0
+===================================  ===========  ===========  =======
+
+The worst setup path is the recovery of RESET_N, released half a period
+before the capturing edge. The worst hold path runs from Q of ff_i to D of
+ff_q at the fast corner. The flow took 75 s of wall time on two cores in that
+run, and the whole bench 78 s.
+
+5 Generated netlist
+-------------------
+
+cells/divider.spice is written by primereceiver/divider_spice.py from the
+routed netlist 6_final.v and the extraction 6_final.spef (``make
+divider-flow`` writes build/divider_flow/divider.spice, and ``make
+divider-cells`` copies it to cells/). The routed netlist is used rather than
+the synthesised one because only it holds the clock tree that the flow
+builds. Fill, tap and decap cells are dropped, and antenna diodes would be
+kept (this layout has none). Each cell's pins follow the order of its
+subcircuit in the kit's sky130_fd_sc_hd.spice, with VPWR and VPB on VDD and
+VGND and VNB on VSS. Sign-off's rebuilt check holds the committed file equal
+to the one that CI generates before the sign-off run. Two flow runs in
+separate folders gave the same file byte for byte.
+
+Each routed net carries its extracted wire capacitance to VSS as an
+estimate. The nets of the three matched groups take the largest of their
+group, so I and Q see equal loads. The values are listed below.
+
+==============================  =====================================  ==========
+Nets                            Extracted (fF)                         Used (fF)
+==============================  =====================================  ==========
+q_i, q_n_i, q_q, q_n_q          2.98, 2.26, 1.30, 1.83                 2.98 each
+LOI, LOIB, LOQ, LOQB            1.01, 0.81, 0.59, 1.38                 1.38 each
+clock leaves of ff_i and ff_q   1.39, 1.53                             1.53 each
+CK4                             3.49                                   3.49
+clock root net                  3.21                                   3.21
+RESET_N                         4.05                                   4.05
+dummies' tie net                0.99                                   0.99
+==============================  =====================================  ==========
+
+The channel benches were run at tt with the hand netlist of the same eight
+cells (5 fF on each flip-flop output, no clock tree) and again with the
+generated netlist. Both runs used ``signoff sim signoff/primereceiver.toml
+BENCH --corner tt --samples 0``, with tia, mirror and mixer extracted and the
+other blocks on the schematic. The figures are listed below.
+
+==================================  ==============  ==============
+Figure at tt                        Hand netlist    Generated
+==================================  ==============  ==============
+quadrature_error_deg                0.00737         0.00727
+lo_quadrature_error_deg             0.00735         0.00731
+lo_drift_phase_deg                  0.01925         0.01924
+startup ready_us                    174.91          174.91
+admittance magnitude_error_pct      0.0888          0.0888
+admittance phase_error_deg          0.02246         0.02253
+==================================  ==============  ==============
+
+The admittance phase moved by 0.00007 degree, a thousandth of the 0.2 degree
+that the tolerance reruns allow (tolerance.rst), and no other figure got
+worse. With the generated netlist at ff, the same command gave a quadrature
+error of 0.00748 degree and a start-up of 252.0 us, where the clean-clone
+sign-off run with the hand netlist gave 0.0075 degree and 252 us (README,
+section 3).
