@@ -16,9 +16,10 @@ export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 # Corners
 # --------------------------------------------------------------------------
 
-# The kit's nearest views outside the product's range (1.62 to 1.98 V, 0 to
-# 70 C): 1.60 V at -40 C is the slowest for the flip-flop, and 1.95 V at
-# -40 C the fastest.
+# The product runs at 1.62 to 1.98 V and 0 to 70 C. The slow view is below
+# both ends, with the kit's longest flip-flop delay at 1.60 V. The fast view
+# is the kit's fastest, 0.03 V short of 1.98 V, which the SDC's 5 % early
+# derate is meant to cover.
 export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES  = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
@@ -30,7 +31,7 @@ export SETUP_SLACK_MARGIN = 0.1
 # Floorplan and placement
 # --------------------------------------------------------------------------
 
-# The smallest core that holds a met4 and a met5 strap of the stock grid
+# A core wide enough for the stock grid's met4 and met5 straps
 export DIE_AREA  = 0 0 50 50
 export CORE_AREA = 5.52 5.44 44.62 44.88
 
