@@ -155,7 +155,9 @@ detailed-route violations            0                         0
 The worst setup path is the recovery of RESET_N, released half a period
 before the capturing edge. The worst hold path runs from Q of ff_i to D of
 ff_q at the fast corner. The flow took 75 s of wall time on two cores in that
-run, and the whole bench 78 s.
+run, and the whole bench 78 s. Other runs of ``make divider-flow`` on the
+same eight-core machine, shared with other jobs, took 56 to 111 s for the
+flow.
 
 5 Generated netlist
 -------------------
