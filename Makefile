@@ -5,7 +5,7 @@
 CONFIG := signoff/primereceiver.toml
 PYTHON ?= python3
 
-.PHONY: setup test demo signoff electrode layout plots crossings tolerance clean
+.PHONY: setup test demo signoff electrode layout plots crossings tolerance model model-plot clean
 
 # Python packages the measurement code and tests import
 setup:
@@ -87,6 +87,23 @@ build/tolerance/%.sp: benches/%.sp
 tolerance: layout $(TIGHT_DECKS)
 	$(SIM) tolerance/primereceiver.toml band retune band_tight retune_tight \
 	  --corner tt --out build/tolerance/runs
+
+# --------------------------------------------------------------------------
+# Model records at every corner, runs under build/model and build/model_band
+# --------------------------------------------------------------------------
+
+MODEL_CORNERS := tt,ss,ff
+
+model: setup layout
+	$(SIM) $(CONFIG) model --corner $(MODEL_CORNERS) --out build/model
+	$(SIM) $(CONFIG) band --corner $(MODEL_CORNERS) --out build/model_band
+	$(PYTHON) -m primereceiver.model_records build/model build/model_band doc/model_records.rst
+	$(MAKE) model-plot
+
+# Error plot from the runs that `make model` left
+model-plot:
+	PYTHONPATH=. $(PYTHON) doc/plots/admittance_error.py build/model build/model_band \
+	  doc/plots/admittance_error.png
 
 # Regenerate the bench's Randles cell from the Python constants
 electrode:

@@ -100,7 +100,10 @@ class Parameters:
     bias_noise_flicker:               float
     bias_noise_filtered_white:        float
     bias_noise_filtered_flicker:      float
+    bias_noise_loop_white:            float
+    bias_noise_loop_flicker:          float
     bias_filter_pole:                 float   # Hz
+    bias_loop_pole:                   float   # Hz
     other_noise_white:                float
     other_noise_flicker:              float
     signal_legs_noise_white:          float
@@ -109,7 +112,10 @@ class Parameters:
     replica_noise_flicker:            float
     replica_noise_filtered_white:     float
     replica_noise_filtered_flicker:   float
+    replica_noise_loop_white:         float
+    replica_noise_loop_flicker:       float
     replica_filter_pole:              float
+    replica_loop_pole:                float
     mixer_switches_noise_white:       float
     mixer_switches_noise_flicker:     float
 
@@ -145,7 +151,7 @@ UNIT_OF = {
 def _unit(name):
     if name in UNIT_OF:
         return UNIT_OF[name]
-    if name.endswith("_filter_pole"):
+    if name.endswith(("_filter_pole", "_loop_pole")):
         return "Hz"
     group = name.split("_noise_")[0]
     return "V^2/Hz" if NOISE_GROUPS[group][1] == "voltage" else "A^2/Hz"
@@ -157,7 +163,8 @@ UNITS = {field.name: _unit(field.name) for field in fields(Parameters)}
 POSITIVE = ("open_loop_impedance", "open_loop_pole", "booster_gain", "booster_pole", "booster_second_pole",
             "d_resistance", "d_pole", "leg_transconductance", "mirror_pole", "bias_current",
             "large_signal_frequency", "load_resistance", "output_pole",
-            "conversion_efficiency", "lo_frequency", "bias_filter_pole", "replica_filter_pole")
+            "conversion_efficiency", "lo_frequency", "bias_filter_pole", "replica_filter_pole",
+            "bias_loop_pole", "replica_loop_pole")
 
 
 def save_parameters(parameters, path, corner=""):
@@ -381,17 +388,25 @@ def worst_band_error(p, frequencies):
 def group_noise(p, group, f):
     """Density of one group at f.
 
-    S(f) = S_w + S_1k (1 kHz / f), and a filtered group adds
-    (S_fw + S_f1k (1 kHz / f)) / (1 + (f / f_c)^2) for the part that passes
-    its bias filter.
+    S(f) = S_w + S_1k (1 kHz / f). A filtered group adds the part that
+    passes its bias filter, (S_fw + S_f1k (1 kHz / f)) L(f) with
+    L = 1 / (1 + (f/f_c)^2), and the part that the booster loop also lets
+    through only above f_h, (S_lw + S_l1k (1 kHz / f)) L(f) H(f) with
+    H = (f/f_h)^2 / (1 + (f/f_h)^2).
     """
     f = np.asarray(f, dtype=float)
     flicker = FLICKER_REFERENCE / f
-    density = getattr(p, f"{group}_noise_white") + getattr(p, f"{group}_noise_flicker") * flicker
+
+    def level(name):
+        return getattr(p, f"{group}_noise_{name}")
+
+    density = level("white") + level("flicker") * flicker
     if NOISE_GROUPS[group][1] == "filtered":
-        passed = (getattr(p, f"{group}_noise_filtered_white")
-                  + getattr(p, f"{group}_noise_filtered_flicker") * flicker)
-        density = density + passed / (1 + (f / getattr(p, f"{group}_filter_pole")) ** 2)
+        low = 1 / (1 + (f / getattr(p, f"{group}_filter_pole")) ** 2)
+        ratio = (f / getattr(p, f"{group}_loop_pole")) ** 2
+        high = ratio / (1 + ratio)
+        density = density + (level("filtered_white") + level("filtered_flicker") * flicker) * low
+        density = density + (level("loop_white") + level("loop_flicker") * flicker) * low * high
     return density
 
 

@@ -17,7 +17,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares, minimize_scalar, nnls
+from scipy.optimize import least_squares, nnls
 
 from primereceiver import clocks, demod, electrode, model
 from primereceiver.model import Parameters
@@ -698,43 +698,49 @@ def fit_booster(frequency, closed, opened, limits=BOOSTER_FIT):
     return float(a0), float(min(fb, f2)), float(max(fb, f2))
 
 
-def fit_noise(frequency, density, pole=None):
-    """Levels of density = S_w + S_1k (1 kHz/f), and with a filter pole f_c of
-    (S_fw + S_f1k (1 kHz/f)) / (1 + (f/f_c)^2) besides, by least squares
-    relative to the density with every level at or above zero. Returns the
-    levels and the residual (worst relative error)."""
+def fit_noise(frequency, density, poles=None):
+    """Levels of density = S_w + S_1k (1 kHz/f), with the filter and loop
+    parts of model.group_noise besides when poles = (f_c, f_h) is given, by
+    least squares relative to the density with every level at or above
+    zero. Returns the levels and the worst relative error."""
     f = np.asarray(frequency, dtype=float)
     s = np.asarray(density, dtype=float)
     if s.shape != f.shape or s.size < 2:
         raise DataError("noise density and frequencies do not match")
     if np.any(s < 0) or not np.all(np.isfinite(s)):
         raise DataError("noise density is negative or not finite")
-    columns = [np.ones_like(f), model.FLICKER_REFERENCE / f]
-    if pole is not None:
-        passed = 1 / (1 + (f / pole) ** 2)
-        columns += [passed, columns[1] * passed]
+    flicker = model.FLICKER_REFERENCE / f
+    columns = [np.ones_like(f), flicker]
+    if poles is not None:
+        filter_pole, loop_pole = poles
+        low = 1 / (1 + (f / filter_pole) ** 2)
+        high = (f / loop_pole) ** 2 / (1 + (f / loop_pole) ** 2)
+        columns += [low, flicker * low, low * high, flicker * low * high]
     if not np.any(s > 0):
         return [0.0] * len(columns), 0.0
     weight = np.where(s > 0, s, s[s > 0].min())
     rows = np.column_stack(columns) / weight[:, None]
     levels, _ = nnls(rows, s / weight)
     fitted = np.column_stack(columns) @ levels
-    return [float(level) for level in levels], float(np.max(np.abs(fitted / weight - s / weight)))
+    return [float(level) for level in levels], float(np.max(np.abs(fitted - s) / weight))
+
+
+FILTER_POLES = np.geomspace(100, 10e3, 41)
+LOOP_POLES   = np.geomspace(30, 3e3, 41)
 
 
 def fit_filtered_noise(frequency, density):
-    """fit_noise with the filter pole chosen for the least residual between
-    30 Hz and 30 kHz. Returns (S_w, S_1k, S_fw, S_f1k, f_c)."""
-    def residual(log_pole):
-        return fit_noise(frequency, density, math.exp(log_pole))[1]
-
-    grid = np.linspace(math.log(30.0), math.log(30e3), 61)
-    best = grid[int(np.argmin([residual(x) for x in grid]))]
-    step = grid[1] - grid[0]
-    found = minimize_scalar(residual, bounds=(best - step, best + step), method="bounded")
-    pole = math.exp(found.x)
-    levels, _ = fit_noise(frequency, density, pole)
-    return (*levels, pole)
+    """fit_noise with the filter pole f_c and the loop pole f_h taken from a
+    grid of 41 x 41 log-spaced values for the least error.
+    Returns (S_w, S_1k, S_fw, S_f1k, S_lw, S_l1k, f_c, f_h)."""
+    best = None
+    for filter_pole in FILTER_POLES:
+        for loop_pole in LOOP_POLES:
+            levels, error = fit_noise(frequency, density, (filter_pole, loop_pole))
+            if best is None or error < best[0]:
+                best = (error, levels, filter_pole, loop_pole)
+    _, levels, filter_pole, loop_pole = best
+    return (*levels, float(filter_pole), float(loop_pole))
 
 
 # --------------------------------------------------------------------------
@@ -812,7 +818,8 @@ def noise_parameters(directory, netlist, temp_c):
         if kind == "filtered":
             levels = fit_filtered_noise(f, density)
             names = ("noise_white", "noise_flicker", "noise_filtered_white",
-                     "noise_filtered_flicker", "filter_pole")
+                     "noise_filtered_flicker", "noise_loop_white", "noise_loop_flicker",
+                     "filter_pole", "loop_pole")
         else:
             levels, _ = fit_noise(f, density)
             names = ("noise_white", "noise_flicker")

@@ -33,7 +33,8 @@ def ideal(**changes):
         bias_current=5e-6, large_signal_frequency=100e3,
         load_resistance=82e3, output_pole=FAR,
         conversion_efficiency=1.0, lo_frequency=F_PLAN,
-        bias_filter_pole=1e3, replica_filter_pole=1e3,
+        bias_filter_pole=1e3, replica_filter_pole=1e3, bias_loop_pole=1e3,
+        replica_loop_pole=1e3,
     )
     values.update(changes)
     return Parameters(**values)
@@ -250,6 +251,13 @@ def test_load_noise_is_referred_through_r_l():
 def test_filtered_group_passes_half_power_at_its_pole():
     p = quiet(bias_noise_filtered_white=2e-24, bias_filter_pole=700.0)
     assert float(model.input_noise(p, 700.0, 1e-18)) == pytest.approx(1e-12, rel=1e-3)
+
+
+def test_loop_part_passes_a_quarter_where_both_poles_meet():
+    p = quiet(replica_noise_loop_white=4e-24, replica_filter_pole=500.0, replica_loop_pole=500.0)
+    terms = model.noise_terms(p, 500.0, 1e-18)
+    assert float(terms["replica"]) == pytest.approx(1e-24, rel=1e-9)
+    assert float(model.noise_terms(p, 5.0, 1e-18)["replica"]) == pytest.approx(4e-28, rel=1e-2)
 
 
 def odd_harmonic_sum(f, limit=model.HARMONIC_LIMIT):

@@ -198,13 +198,16 @@ def test_fit_noise_known_answer():
     assert residual < 1e-6
 
 
-def test_fit_filtered_noise_finds_the_pole():
+def test_fit_filtered_noise_finds_the_poles():
+    # Poles on the search grid, so the fit is exact
     f = np.geomspace(100, 100e3, 16)
-    density = 5e-25 + 4e-23 / (1 + (f / 700) ** 2)
-    white, flicker, passed, passed_flicker, pole = model_bench.fit_filtered_noise(f, density)
-    assert pole == pytest.approx(700, rel=1e-3)
-    assert passed == pytest.approx(4e-23, rel=1e-3)
-    assert white == pytest.approx(5e-25, rel=1e-2)
+    filter_pole, loop_pole = model_bench.FILTER_POLES[20], model_bench.LOOP_POLES[10]
+    low = 1 / (1 + (f / filter_pole) ** 2)
+    high = (f / loop_pole) ** 2 / (1 + (f / loop_pole) ** 2)
+    density = 5e-25 + 4e-23 * low + 2e-22 * low * high * 1e3 / f
+    levels = model_bench.fit_filtered_noise(f, density)
+    assert levels[6] == pytest.approx(filter_pole) and levels[7] == pytest.approx(loop_pole)
+    assert levels[:6] == pytest.approx([5e-25, 0, 4e-23, 0, 0, 2e-22], rel=1e-6, abs=1e-30)
 
 
 def test_fit_noise_refuses_negative_density():
