@@ -375,6 +375,79 @@ def calibrated_error(p, f, **options):
     return 100 * (np.abs(ratio) - 1), np.degrees(np.angle(ratio))
 
 
+# --------------------------------------------------------------------------
+# Switch-on of the electrode within a bench's plan
+# --------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Plan:
+    """Timing of a bench transient in periods of f: RESET_N release,
+    excitation on, start and length of the averaging window."""
+    reset:   float = 2.125
+    on:      float = 6.0
+    start:   float = 7.0
+    cycles:  int   = 2
+
+
+def switched_average(tau, t_zero, start, end, edge, period):
+    """Average over [start, end) of exp(-(t - t_zero)/tau) s(t), where the
+    square wave s is +1 for half a period from each edge + n period."""
+    first = edge + math.floor((start - edge) / (period / 2)) * period / 2
+    cuts = [start] + [first + k * period / 2
+                      for k in range(1, int((end - first) / (period / 2)) + 2)
+                      if start < first + k * period / 2 < end] + [end]
+    total = 0.0
+    for a, b in zip(cuts[:-1], cuts[1:]):
+        sign = 1.0 if ((0.5 * (a + b) - edge) / period) % 1 < 0.5 else -1.0
+        total += sign * tau * (math.exp(-(a - t_zero) / tau) - math.exp(-(b - t_zero) / tau))
+    return total / (end - start)
+
+
+def switch_on_output(p, f, plan=Plan(), excitation=EXCITATION):
+    """Output that the electrode's own switch-on transient leaves in the
+    plan's window.
+
+    The excitation starts at a zero crossing with the double layer at rest,
+    so the electrode current carries v_C,ss(t_on) / R_ser exp(-(t - t_on)/tau)
+    besides its steady state, with R_ser = R_S + R_exc and
+    tau = C_DL (R_CT || R_ser). The current path passes it at its DC gain,
+    and each mixer multiplies it by its LO's square wave. The LO is taken to
+    follow the reference edge by lo_delay at every frequency.
+    """
+    cell = electrode.elements(p.temperature)
+    omega = 2 * math.pi * f
+    period = 1 / f
+    double_layer = 1 / (1 / cell.r_ct + 1j * omega * cell.c_dl)
+    series = cell.r_s + R_EXCITATION
+    current = -1j * excitation / (series + complex(pad_impedance(p, f)) + double_layer)
+    start_level = (current * double_layer).real / series
+    tau = cell.c_dl * cell.r_ct * series / (cell.r_ct + series)
+
+    t_on, start = plan.on * period, plan.start * period
+    end = start + plan.cycles * period
+    edge_i = reference_edge(f, plan.reset * period) + p.lo_delay
+    edge_q = edge_i + period / 4 + math.radians(p.quadrature_error) / omega
+    gain = -p.load_resistance * p.conversion_efficiency * transfer_dc(p) * start_level
+    vi = gain * switched_average(tau, t_on, start, end, edge_i, period)
+    vq = gain * switched_average(tau, t_on, start, end, edge_q, period)
+    return complex(vi, -vq)
+
+
+def calibrated_error_in_plan(p, f, plan=Plan(), excitation=EXCITATION):
+    """calibrated_error for the electrode measured within a bench's plan,
+    whose window also holds the electrode's switch-on transient. The
+    resistor stores no charge and leaves none."""
+    analytic = complex(electrode_admittance(p, f))
+    omega = 2 * math.pi * f
+    phase_i = -omega * (reference_edge(f, plan.reset / f) + p.lo_delay) - math.pi / 2
+    phase_q = phase_i - math.pi / 2 - math.radians(p.quadrature_error)
+    v_el = complex(raw_output(p, f, analytic, phase_i, phase_q, excitation))
+    v_el += switch_on_output(p, f, plan, excitation)
+    v_cal = complex(raw_output(p, f, 1 / R_CAL, phase_i, phase_q, excitation))
+    ratio = v_el / v_cal / R_CAL / analytic
+    return 100 * (abs(ratio) - 1), math.degrees(cmath.phase(ratio))
+
+
 def worst_band_error(p, frequencies):
     """Largest unsigned magnitude (%) and phase (deg) error over frequencies."""
     magnitude, phase = calibrated_error(p, np.asarray(frequencies, dtype=float))

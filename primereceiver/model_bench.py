@@ -42,7 +42,7 @@ STEPS_A_PERIOD = 400
 LARGE_SIGNAL_FREQUENCY = 100e3
 CLOCK_AMPLITUDE        = 0.3e-6      # A, diode current swing in the clock run
 BAND                   = (100.0, 100e3)
-BAND_POINTS            = 31
+BAND_POINTS            = 301
 INTEGRATION_TIMES      = (10e-3, 1.0)
 
 # Fit ranges of the block responses, Hz

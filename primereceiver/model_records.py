@@ -17,14 +17,13 @@ from pathlib import Path
 import numpy as np
 
 from primereceiver import electrode, model
-from primereceiver.model_bench import PARAMETER_FILE
+from primereceiver.model_bench import BAND, BAND_POINTS as SWEEP_POINTS, PARAMETER_FILE
 from primereceiver.waveforms import DataError, read_figures
 
 CORNERS = ("tt", "ss", "ff")
 COMMAND = "make model"
 
 BAND_FREQUENCIES   = (100, 200, 500, 1e3, 2e3, 5e3, 10e3, 20e3, 50e3, 100e3)
-SWEEP_POINTS       = 301
 AMPLITUDES_UA      = (0.5, 1.0, 2.0, 2.5, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0)
 NOISE_FREQUENCIES  = (100, 300, 1e3, 3e3, 10e3, 30e3, 100e3)
 INTEGRATION_TIMES  = (1e-3, 10e-3, 100e-3, 1.0, 10.0)
@@ -154,13 +153,18 @@ def band_record(parameters, points):
             magnitude, phase = model.calibrated_error(parameters[corner], frequency)
             row += [f"{float(magnitude):+.3f}", f"{float(phase):+.3f}"]
         rows.append(row)
-    sweep = np.geomspace(100, 100e3, SWEEP_POINTS)
+    sweep = np.geomspace(*BAND, SWEEP_POINTS)
     worst = ["worst, 100 Hz to 100 kHz"]
     for corner in CORNERS:
         magnitude, phase = model.worst_band_error(parameters[corner], sweep)
         worst += [f"{magnitude:.3f}", f"{phase:.3f}"]
     rows.append(worst)
     for frequency in (100.0, 100e3):
+        row = [f"model in the plan, {hertz(frequency)}"]
+        for corner in CORNERS:
+            magnitude, phase = model.calibrated_error_in_plan(parameters[corner], frequency)
+            row += [f"{magnitude:+.3f}", f"{phase:+.3f}"]
+        rows.append(row)
         row = [f"band bench, {hertz(frequency)}"]
         for corner in CORNERS:
             magnitude, phase = points[corner][frequency]
@@ -297,8 +301,11 @@ def document(parameters, points, model_runs, band_runs):
                 derived_record(parameters)),
         section(3, "Calibrated admittance across the band",
                 "The table gives the signed magnitude (%) and phase (deg) error of the electrode "
-                "admittance after a one-point calibration against 50 kOhm at the same frequency. "
-                "The worst row covers 301 frequencies spaced evenly in log from 100 Hz to 100 kHz.",
+                "admittance after a one-point calibration against 50 kOhm at the same frequency, "
+                "in steady state. The worst row covers 301 frequencies spaced evenly in log from "
+                "100 Hz to 100 kHz. The rows of the model in the plan add the electrode's own "
+                "switch-on transient that the band bench's window, one period after the "
+                "excitation starts, still holds, with the LO delay of 10 kHz at both edges.",
                 band_record(parameters, points)),
         section(4, "Linearity",
                 "The common-gate branch carries I_B plus the signal and stops at zero current, "

@@ -178,6 +178,8 @@ listed below.
 | `make plots` | draws the layout pictures in doc/plots |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (about 40 minutes on two cores) |
 | `make tolerance` | reruns band and retune at ten times tighter tolerances |
+| `make model` | runs the model bench and the band bench at tt, ss and ff, writes doc/model_records.rst from the model and draws doc/plots/admittance_error.png (about 25 minutes on two cores) |
+| `make model-plot` | redraws doc/plots/admittance_error.png from the runs that `make model` left |
 
 ## 5 Layout of the repository
 
@@ -187,10 +189,10 @@ The folders hold the following.
 |---|---|
 | `cells/` | one subcircuit a block, and the top level `receiver` |
 | `benches/` | plain ngspice testbenches, one a group of rows, and the generated electrode model |
-| `primereceiver/` | electrode model, demodulation and the measurement scripts that the benches run |
+| `primereceiver/` | electrode model, demodulation, the measurement scripts that the benches run, and the channel model with its command bench and records script |
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
 | `layout/` | one Magic script a drawn block, from the kit's device generators |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/`, `tolerance/` | configurations for the records outside CI |
 | `tests/faults/` | the planted faults, each a patch applied to a copy |
-| `doc/` | interfaces, design review, layout, design notes and failure notes; layout pictures in `doc/plots` |
+| `doc/` | interfaces, design review, layout, design notes, the model and its records, and failure notes; layout pictures and the model's error plot in `doc/plots` |
