@@ -102,18 +102,19 @@ refuses a file that is missing, garbled, not JSON, lacks a parameter, holds
 a value that is not a finite number or has a unit other than its own. The
 decks are listed below.
 
-================  ===========================================  =========================================  ====================================================
-Deck              Blocks                                       Analysis                                   Parameters
-================  ===========================================  =========================================  ====================================================
-model_front       input_select, tia, bias, mirror, both         .op, .ac 10 Hz to 10 MHz with the loop     R_open, f_x, A0, f_b, f_2, R_D, f_D, g_leg, f_m,
-                  mixers in one phase, electrode at the pad     closed and open, .noise 100 Hz to 100 kHz  I_B, R_L, f_o, every noise group
-model_large_      as model_front, electrode and 50 kOhm        transient at 100 kHz, band bench's plan    beta
-signal            side by side
-model_clock       ref_squarer, divider, both mixers fed by     transient at 10 kHz, admittance bench's    tau_LO, eps, eta, phi_m, mixer offset
-                  the mirror from copies of the tia's diodes   reference and reset plan
-model_channel     receiver with the electrode                  transient at 10 kHz as the admittance      raw phase on transistors
-                                                               bench's electrode run
-================  ===========================================  =========================================  ====================================================
+==================  ========================================  ===================================  ======================================
+Deck                Blocks                                    Analysis                             Parameters
+==================  ========================================  ===================================  ======================================
+model_front         input_select, tia, bias, mirror and both  .op, .ac from 10 Hz to 10 MHz with   R_open, f_x, A0, f_b, f_2, R_D, f_D,
+                    mixers in one phase, electrode at the     the loop closed and open, .noise     g_leg, f_m, I_B, R_L, f_o and every
+                    pad                                       from 100 Hz to 100 kHz               noise group
+model_large_signal  as model_front, electrode and 50 kOhm     transient at 100 kHz, band bench's   beta
+                    side by side                              plan
+model_clock         ref_squarer, divider, both mixers fed by  transient at 10 kHz, admittance      tau_LO, eps, eta, phi_m, mixer offset
+                    the mirror from copies of the tia diode   bench's reference and reset plan
+model_channel       receiver with the electrode               transient at 10 kHz as the           raw phase on transistors
+                                                              admittance bench's electrode run
+==================  ========================================  ===================================  ======================================
 
 The LO delay comes from the bench's own plan, reference sine from t = 0 and
 RESET_N released at 2.125 periods, and the clock deck measures it over the
@@ -128,7 +129,8 @@ The locked row model_phase_agreement holds the model's raw electrode phase
 at 10 kHz against the channel's, within 1 degree. The figures below come
 from ``signoff sim signoff/primereceiver.toml model --corner tt,ss,ff
 --samples 0 --out build/model`` (extracted tia, mirror and mixer), with the
-wall time of each corner on a shared eight-core machine.
+wall time of each corner's four decks on a shared eight-core machine, one
+core each. signoff's own extraction before the first corner is not counted.
 
 =========================================  ===========  ===========  ===========
 Figure                                     tt           ss           ff
@@ -141,14 +143,15 @@ model_transfer_phase_10k_deg               -1.001       -0.935       -1.110
 model_zin_100k_ohm                         372.3        374.3        397.7
 block_zin_100k_ohm (front-end deck)        371.1        373.2        396.2
 model_noise_fit_pct                        8.1          4.8          10.1
-wall time                                  @TT@         @SS@         @FF@
+wall time (s)                              138          134          171
 =========================================  ===========  ===========  ===========
 
 The raw phase is -90 degrees of the excitation, plus the electrode's phase,
 less the current path's lag (about 1 degree at 10 kHz, from the D pole near
-650 kHz), plus w tau_LO (3.4 degrees at 10 kHz). The LO delay is mostly the
-starved first inverter of the squarer at 40 kHz, and without it the model
-would miss by 3.1 to 3.4 degrees. Zin turns the electrode current by under
+650 kHz), plus w tau_LO (3.4 degrees at 10 kHz). Nearly all of the LO delay is in the
+reference squarer (at tt CK4 rises 0.92 us after the reference's crossing,
+and the divider adds a few nanoseconds), and without it the model would miss
+by 3.1 to 3.4 degrees. Zin turns the electrode current by under
 0.05 degree at 10 kHz.
 
 4 Records
@@ -157,16 +160,16 @@ would miss by 3.1 to 3.4 degrees. Zin turns the electrode current by under
 doc/model_records.rst holds the records that the model makes from the three
 parameter files, written by ``make model`` with the band bench's transistor
 points beside them, and doc/plots/admittance_error.png draws the band. The
-headline figures are listed below, each from the model at the worst of tt,
-ss and ff unless a corner is named.
+headline figures are listed below, each at the worst of tt, ss and ff, and
+each from the model except the band bench's.
 
 ===========================================================  ===================  ==================
-Figure                                                       Model                Limit
+Figure                                                       Result               Limit
 ===========================================================  ===================  ==================
 calibrated error, 100 Hz to 100 kHz, steady state            2.17 %, 1.80 deg     3 %, 3 deg
-band bench at 100 kHz (transistors, ff)                      2.40 %, 1.69 deg     3 %, 3 deg
+band bench at 100 kHz, extracted (transistors, ff)          2.40 %, 1.69 deg     3 %, 3 deg
 input noise at 10 kHz, one phase                             2.48 pA/rtHz (ff)    4 pA/rtHz
-input noise at 10 kHz, switching channel                     2.67 pA/rtHz (ff)
+input noise at 10 kHz, switching channel                     2.66 pA/rtHz (ff)
 Y_min at 10 kHz, 1 s average (0.5 Hz bandwidth)              0.133 nS (ff)
 Y_min at 10 kHz, 10 ms average (50 Hz bandwidth)             1.33 nS (ff)
 1 dB compression at the pad                                  7.25 uA (ss)         2.5 uA
@@ -176,7 +179,7 @@ dynamic range at 10 kHz, 1 s average                         129.1 dB (ff)
 The electrode's 15.5 uS at 10 kHz therefore reads with a signal-to-noise
 ratio of about 100 dB in a 1 s average. At 100 Hz, where the electrode's
 admittance is 1.9 uS and the bias and replica filters let their flicker
-noise through, Y_min is 0.70 nS at tt in 1 s. The calibration record shows
+noise through, Y_min is 0.68 nS at tt in 1 s. The calibration record shows
 that a calibration resistor 1 % above its value moves the magnitude by 1 %
 and the phase by under 0.01 degree, and that a smaller calibration resistor
 raises the error at 100 kHz because Zin then matters more to the
@@ -190,10 +193,10 @@ input_select 1 um wide instead of 10 um. The switch resistance sits inside
 the booster loop, so Zin at 100 kHz rises, and the row model_band_magnitude
 (the model's worst magnitude error from 100 Hz to 100 kHz, at most 3 % at
 every corner) catches it. It was checked on a copy of the project with the
-layout built, at ff, where it reads 3.39 % against 2.12 % on the clean
+layout built, at ff, where it reads 3.39 % against 2.17 % on the clean
 design (Zin at 100 kHz 525 Ohm against 398 Ohm). The model still agrees with
-the channel there (phase_error_deg 0.012), because both see the wider switch
-resistance. At ff the locked input impedance row (1 kOhm) does not catch
+the channel there (phase_error_deg 0.012), because both see the larger
+switch resistance. At ff the locked input impedance row (1 kOhm) does not catch
 it.
 
 6 Limits
@@ -203,10 +206,11 @@ The model and its records were run at tt, ss and ff with no mismatch
 samples, and not at the crossings. The LO delay and the quadrature error are
 measured at 10 kHz only. The raw phase is predicted at that frequency alone,
 and the calibrated figures apply the quadrature error at every frequency,
-where it changes them by under 0.002 % and 0.002 degree. The compression limit is the
-clipping of the common-gate branch, 7.25 to 7.61 uA at the pad, measured at
-low frequency. The compression bench reads 6.88 uA at ff at 100 kHz
-(README), where the large-signal loss of section 1.2 adds to the clipping.
+where it changes them by under 0.002 % and 0.002 degree. The compression
+limit is the clipping of the common-gate branch at its DC bias current,
+7.25 to 7.61 uA at the pad. The compression bench reads 6.88 uA at ff at
+100 kHz (README), where the large-signal loss of section 1.2 adds to the
+clipping.
 The noise groups are fitted between 100 Hz and 100 kHz and taken as white
 above, up to the 1 MHz of harmonics that the switching channel counts. The
 model is a steady-state model. The band bench's window still holds the

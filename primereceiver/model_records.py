@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from primereceiver import electrode, model
-from primereceiver.model_bench import BAND, BAND_POINTS as SWEEP_POINTS, PARAMETER_FILE
+from primereceiver.model_bench import BAND, BAND_POINTS, PARAMETER_FILE
 from primereceiver.waveforms import DataError, read_figures
 
 CORNERS = ("tt", "ss", "ff")
@@ -30,7 +30,7 @@ INTEGRATION_TIMES  = (1e-3, 10e-3, 100e-3, 1.0, 10.0)
 RECORD_FREQUENCIES = (100.0, 10e3, 100e3)
 TOLERANCES_PCT     = (-5.0, -1.0, -0.1, 0.1, 1.0, 5.0)
 CAL_RESISTORS      = (10e3, 20e3, 50e3, 100e3, 200e3)
-BAND_POINTS        = (("100", 100.0), ("100k", 100e3))
+BAND_EDGES         = (("100", 100.0), ("100k", 100e3))
 
 
 # --------------------------------------------------------------------------
@@ -50,11 +50,11 @@ def band_points(band_runs, parameters):
     points = {}
     for corner, p in parameters.items():
         log = Path(band_runs) / "spec" / "band" / corner / "post.log"
-        names = [f"{kind}_{suffix}_{unit}" for suffix, _ in BAND_POINTS
+        names = [f"{kind}_{suffix}_{unit}" for suffix, _ in BAND_EDGES
                  for kind, unit in (("magnitude", "us"), ("phase", "deg"))]
         figures = read_figures(log, names)
         points[corner] = {}
-        for suffix, frequency in BAND_POINTS:
+        for suffix, frequency in BAND_EDGES:
             analytic = complex(electrode.admittance(frequency, p.temperature))
             magnitude = figures[f"magnitude_{suffix}_us"] * 1e-6
             phase = figures[f"phase_{suffix}_deg"]
@@ -153,7 +153,7 @@ def band_record(parameters, points):
             magnitude, phase = model.calibrated_error(parameters[corner], frequency)
             row += [f"{float(magnitude):+.3f}", f"{float(phase):+.3f}"]
         rows.append(row)
-    sweep = np.geomspace(*BAND, SWEEP_POINTS)
+    sweep = np.geomspace(*BAND, BAND_POINTS)
     worst = ["worst, 100 Hz to 100 kHz"]
     for corner in CORNERS:
         magnitude, phase = model.worst_band_error(parameters[corner], sweep)

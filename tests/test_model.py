@@ -380,3 +380,58 @@ def test_nan_parameter_raises(tmp_path):
 def test_unreadable_parameter_file_raises(case, message):
     with pytest.raises(ParameterError, match=re.escape(message)):
         model.load_parameters(CASES / case)
+
+
+# --------------------------------------------------------------------------
+# Switch-on transient within a plan
+# --------------------------------------------------------------------------
+
+def test_switched_average_matches_numeric_integral():
+    period, tau = 10e-6, 4e-6
+    t = np.linspace(70e-6, 90e-6, 400001)
+    edge = 23.4e-6
+    sign = np.where(((t - edge) / period) % 1 < 0.5, 1.0, -1.0)
+    numeric = np.trapezoid(np.exp(-(t - 60e-6) / tau) * sign, t) / 20e-6
+    assert model.switched_average(tau, 60e-6, 70e-6, 90e-6, edge, period) == pytest.approx(numeric, rel=1e-4)
+
+
+def test_switch_on_output_matches_a_solved_randles_cell():
+    # The cell's double layer integrated step by step from rest at t_on,
+    # driven through R_S + R_exc, and demodulated by the plan's square waves
+    temp_c, f = 0.0, 100e3
+    p = ideal(temperature=temp_c, open_loop_impedance=1e-6)
+    cell = electrode.elements(temp_c)
+    period, series = 1 / f, cell.r_s + model.R_EXCITATION
+    t = np.linspace(6 * period, 9 * period, 300001)
+    step = t[1] - t[0]
+    drive = 20e-3 * np.sin(2 * np.pi * f * (t - 6 * period))
+    voltage = np.zeros_like(t)
+    for n in range(len(t) - 1):
+        current = (drive[n] - voltage[n]) / series
+        slope = (current - voltage[n] / cell.r_ct) / cell.c_dl
+        guess = voltage[n] + step * slope
+        current_next = (drive[n + 1] - guess) / series
+        slope_next = (current_next - guess / cell.r_ct) / cell.c_dl
+        voltage[n + 1] = voltage[n] + step * (slope + slope_next) / 2
+    current = (drive - voltage) / series
+
+    omega = 2 * np.pi * f
+    admittance = 1 / (series + 1 / (1 / cell.r_ct + 1j * omega * cell.c_dl))
+    steady = np.real(-1j * 20e-3 * admittance * np.exp(1j * omega * (t - 6 * period)))
+    edge = model.reference_edge(f, 2.125 * period)
+    window = t >= 7 * period
+    outputs = []
+    for shift in (0, period / 4):
+        sign = np.where(((t - edge - shift) / period) % 1 < 0.5, 1.0, -1.0)
+        outputs.append(-82e3 * np.trapezoid(((current - steady) * sign)[window], t[window]) / (2 * period))
+    expected = complex(outputs[0], -outputs[1])
+    measured = model.switch_on_output(p, f)
+    assert abs(measured - expected) < 2e-3 * abs(expected)
+    assert abs(expected) > 1e-4
+
+
+def test_switch_on_output_fades_with_a_late_window():
+    p = ideal(temperature=0.0)
+    early = model.switch_on_output(p, 100e3)
+    late = model.switch_on_output(p, 100e3, model.Plan(start=9.0))
+    assert abs(late) < abs(early) * math.exp(-2 * 10e-6 / 4.2e-6)

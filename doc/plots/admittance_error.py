@@ -31,10 +31,13 @@ def draw(model_runs, band_runs, output):
         top.semilogx(frequencies, magnitude, color=colour, label=f"model, {corner}")
         bottom.semilogx(frequencies, phase, color=colour, label=f"model, {corner}")
         edges = sorted(points[corner])
+        planned = [model.calibrated_error_in_plan(parameters[corner], f) for f in edges]
         top.plot(edges, [points[corner][f][0] for f in edges], "o", color=colour,
                  label=f"band bench, {corner}")
         bottom.plot(edges, [points[corner][f][1] for f in edges], "o", color=colour,
                     label=f"band bench, {corner}")
+        top.plot(edges, [value[0] for value in planned], "x", color="black", markersize=5)
+        bottom.plot(edges, [value[1] for value in planned], "x", color="black", markersize=5)
 
     for axis, limit in ((top, LIMIT_PCT), (bottom, LIMIT_DEG)):
         axis.axhline(limit, color="grey", linestyle="--", linewidth=1, label="limit")
@@ -45,6 +48,7 @@ def draw(model_runs, band_runs, output):
     bottom.set_xlabel("frequency (Hz)")
     top.set_title("Electrode admittance after calibration against 50 kOhm, 20 mV, "
                   "extracted tia, mirror, mixer", fontsize=9)
+    top.plot([], [], "x", color="black", label="model in the band plan")
     top.legend(fontsize=7, ncol=3, loc="upper left")
     figure.tight_layout()
     figure.savefig(output)
