@@ -167,7 +167,7 @@ each from the model except the band bench's.
 Figure                                                       Result               Limit
 ===========================================================  ===================  ==================
 calibrated error, 100 Hz to 100 kHz, steady state            2.17 %, 1.80 deg     3 %, 3 deg
-band bench at 100 kHz, extracted (transistors, ff)          2.40 %, 1.69 deg     3 %, 3 deg
+band bench at 100 kHz, extracted (transistors, ff)           2.40 %, 1.69 deg     3 %, 3 deg
 input noise at 10 kHz, one phase                             2.48 pA/rtHz (ff)    4 pA/rtHz
 input noise at 10 kHz, switching channel                     2.66 pA/rtHz (ff)
 Y_min at 10 kHz, 1 s average (0.5 Hz bandwidth)              0.133 nS (ff)
