@@ -23,21 +23,22 @@ from primereceiver import electrode
 # Constants of the benches (SI)
 # --------------------------------------------------------------------------
 
-BOLTZMANN       = electrode.BOLTZMANN
-ZERO_CELSIUS    = electrode.ZERO_CELSIUS
-EXCITATION      = 20e-3       # V peak at the electrode's far side
-R_EXCITATION    = 10.0        # ohm, excitation source resistance
-R_VCM           = 10e3        # ohm, bench resistor in series with VCM
-C_PAD           = 1e-12       # F, pad capacitance of the benches
-R_CAL           = 50e3        # ohm, calibration resistor
-COMPRESSION_DB  = 1.0
-HARMONIC_LIMIT  = 1e6         # Hz, highest LO harmonic counted in the clocked noise
+BOLTZMANN         = electrode.BOLTZMANN
+ZERO_CELSIUS      = electrode.ZERO_CELSIUS
+EXCITATION        = 20e-3     # V peak at the electrode's far side
+R_EXCITATION      = 10.0      # ohm, excitation source resistance
+R_VCM             = 10e3      # ohm, bench resistor in series with VCM
+C_PAD             = 1e-12     # F, pad capacitance of the benches
+R_CAL             = 50e3      # ohm, calibration resistor
+COMPRESSION_DB    = 1.0
+HARMONIC_LIMIT    = 1e6       # Hz, highest LO harmonic counted in the clocked noise
 FLICKER_REFERENCE = 1e3       # Hz, where the flicker densities are given
 
 # Noise groups fitted from .noise. "input" groups reach the mixer through the
 # D pole and the mirror like the signal, "output" groups enter after them.
 # A "voltage" group is a density at the booster's input that drives the
-# sensed admittance, a "filtered" group adds a part behind a bias filter.
+# sensed admittance, and a "filtered" group adds parts behind a bias filter
+# and the booster loop.
 NOISE_GROUPS = {
     "booster":        ("input",  "voltage"),
     "input_select":   ("input",  "voltage"),
@@ -266,7 +267,8 @@ def leg_transfer(p, f):
 
 
 def current_transfer(p, f, amplitude=0.0):
-    """Leg current difference over pad current.
+    """Leg current difference over pad current. The mixers see the signal
+    leg less the replica leg, so the replica path's share is in g_leg.
 
     k(f, a) = R_D g_leg / ((1 + jf/f_D)(1 + jf/f_m)) (1 + beta (f/f_ls)^2 (a/I_B)^2).
     The poles follow the instantaneous current, so a large signal near the
