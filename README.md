@@ -184,6 +184,8 @@ listed below.
 | `make curves` | runs the sweeps of plots/primereceiver.toml at tt, ss and ff and draws the input impedance, noise and compression plots in doc/plots (doc/curves.rst, about 13 minutes on two cores) |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (about 40 minutes on two cores) |
 | `make tolerance` | reruns band and retune at ten times tighter tolerances |
+| `make model` | runs the model bench and the band bench at tt, ss and ff, writes doc/model_records.rst from the model and draws doc/plots/admittance_error.png (about 25 minutes on two cores) |
+| `make model-plot` | redraws doc/plots/admittance_error.png from the runs that `make model` left |
 
 ## 5 Layout of the repository
 
@@ -195,10 +197,10 @@ The folders hold the following.
 | `rtl/` | the divider's SystemVerilog, with its Icarus testbench and reset test in `rtl/tb/` |
 | `flow/` | the divider's OpenROAD-flow-scripts configuration, constraints, hooks and timing script |
 | `benches/` | plain ngspice testbenches, one a group of rows, and the generated electrode model |
-| `primereceiver/` | electrode model, demodulation, the measurement scripts that the benches run, and the divider's flow figures and netlist generator |
+| `primereceiver/` | electrode model, demodulation, the measurement scripts that the benches run, the channel model with its command bench and records script, and the divider's flow figures and netlist generator |
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
 | `layout/` | one Magic script a drawn block, from the kit's device generators |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/`, `tolerance/`, `plots/` | configurations for the records and plots outside CI |
 | `tests/faults/` | the planted faults, each a patch applied to a copy |
-| `doc/` | interfaces, design review, layout, design notes and failure notes; layout pictures, datasheet curves and their scripts in `doc/plots` |
+| `doc/` | interfaces, design review, layout, design notes, the model and its records, and failure notes; layout pictures, datasheet curves, the model's error plot and their scripts in `doc/plots` |
