@@ -207,7 +207,7 @@ admittance magnitude_error_pct      0.0888          0.0888
 admittance phase_error_deg          0.02246         0.02253
 ==================================  ==============  ==============
 
-The admittance phase moved by 0.00007 degree, a thousandth of the 0.2 degree
+The admittance phase moved by 0.00007 degree, under a thousandth of the 0.2 degree
 that the tolerance reruns allow (tolerance.rst), and no other figure got
 worse. With the generated netlist at ff, the same command gave a quadrature
 error of 0.00748 degree and a start-up of 252.0 us, where the clean-clone
