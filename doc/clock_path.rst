@@ -102,7 +102,7 @@ the I and Q sides have equal delays.
 These cells are instantiated by name in rtl/divider.sv, which the stock
 OpenROAD flow places and routes, and cells/divider.spice is generated from
 the routed netlist (divider.rst). The flow adds a clock tree of three
-sky130_fd_sc_hd__clkbuf_8 and one sky130_fd_sc_hd__conb_1 that ties the
+sky130_fd_sc_hd__clkbuf_1 and one sky130_fd_sc_hd__conb_1 that ties the
 dummies' B inputs low. The figures of section 3 were taken with the earlier
 hand netlist of the same eight cells, which had 5 fF of wire on each
 flip-flop output.

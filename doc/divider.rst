@@ -131,9 +131,16 @@ product's 1.62 V and colder than 0 C, and its flip-flop has the longer
 clock-to-Q delay of the kit's two slow views at 1.60 V. The fast view at
 1.95 V is the kit's fastest, but the product reaches 1.98 V. The 5 % early
 derate is meant to cover that step, which was not simulated. The
-flow's clock tree adds three sky130_fd_sc_hd__clkbuf_8, a root and one leaf
+flow's clock tree adds three sky130_fd_sc_hd__clkbuf_1, a root and one leaf
 for each flip-flop, and a sky130_fd_sc_hd__conb_1 ties the dummies' B inputs.
-The 12 cells and 16 tap cells take 155 um^2, 10 % of the core.
+The flow reports 125 um^2 of cells, 8.4 % of the core.
+
+The tree's buffers are limited to clkbuf_1 (CTS_BUF_LIST). The flow's own
+choice, clkbuf_8, put 60 more transistors and sharper edges into every
+channel transient, and the admittance bench at tt then took 240 s against
+165 s with the hand netlist, run side by side. With clkbuf_1 it took 192 s
+against 153 s, again side by side, with the same figures to four digits.
+Two sinks at a 2.5 us period need no stronger buffer.
 
 After the flow, flow/timing.tcl loads 6_final.odb with its extracted
 6_final.spef, one Liberty corner at a time, reads flow/constraint.sdc with
@@ -181,13 +188,13 @@ group, so I and Q see equal loads. The values are listed below.
 ==============================  =====================================  ==========
 Nets                            Extracted (fF)                         Used (fF)
 ==============================  =====================================  ==========
-q_i, q_n_i, q_q, q_n_q          2.98, 2.26, 1.30, 1.83                 2.98 each
+q_i, q_n_i, q_q, q_n_q          2.84, 2.26, 1.30, 1.83                 2.84 each
 LOI, LOIB, LOQ, LOQB            1.01, 0.81, 0.59, 1.38                 1.38 each
-clock leaves of ff_i and ff_q   1.39, 1.53                             1.53 each
-CK4                             3.49                                   3.49
-clock root net                  3.21                                   3.21
-RESET_N                         4.05                                   4.05
-dummies' tie net                0.99                                   0.99
+clock leaves of ff_i and ff_q   0.32, 0.64                             0.64 each
+CK4                             3.83                                   3.83
+clock root net                  2.14                                   2.14
+RESET_N                         3.17                                   3.17
+dummies' tie net                0.98                                   0.98
 ==============================  =====================================  ==========
 
 The channel benches were run at tt with the hand netlist of the same eight

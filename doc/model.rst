@@ -96,7 +96,8 @@ primereceiver/model_bench.py is the command bench ``model`` of
 signoff/primereceiver.toml. At each corner it writes four decks into its run
 folder that include signoff's header and netlist (tia, mirror and mixer
 extracted, input_select, ref_squarer, divider and bias on the schematic),
-runs each in ngspice on one thread, fits the parameters and writes them to
+runs each in ngspice on one thread, two decks at a time (the front-end
+decks, then the two transients), fits the parameters and writes them to
 model_parameters.json there, with a value and a unit for each. The model
 refuses a file that is missing, garbled, not JSON, lacks a parameter, holds
 a value that is not a finite number or has a unit other than its own. The
@@ -130,7 +131,9 @@ at 10 kHz against the channel's, within 1 degree. The figures below come
 from ``signoff sim signoff/primereceiver.toml model --corner tt,ss,ff
 --samples 0 --out build/model`` (extracted tia, mirror and mixer), with the
 wall time of each corner's four decks on a shared eight-core machine, one
-core each. signoff's own extraction before the first corner is not counted.
+after another on one core each. signoff's own extraction before the first
+corner is not counted. With the two transients side by side, as the bench
+now runs them, the whole ``signoff sim`` at tt took 119 s.
 
 =========================================  ===========  ===========  ===========
 Figure                                     tt           ss           ff

@@ -40,6 +40,11 @@ export PLACE_DENSITY = 0.30
 # Kit cells of the RTL stay as written, but for the clock pins in CTS
 export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/hooks/floorplan.tcl
 export PRE_CTS_TCL       = $(FLOW_DIR)/hooks/cts_before.tcl
+
+# The tree's buffers are simulated in every channel transient. clkbuf_8,
+# the flow's own choice, made those runs 45 % slower than clkbuf_1 for two
+# sinks at a 2.5 us period.
+export CTS_BUF_LIST      = sky130_fd_sc_hd__clkbuf_1
 export POST_CTS_TCL      = $(FLOW_DIR)/hooks/cts_after.tcl
 
 # The four LO drivers are already the output buffers

@@ -369,19 +369,29 @@ def check_log(text, name):
             raise BenchError(f"{name}: ngspice reports '{line.strip()}'")
 
 
-def simulate(directory, name, text):
-    """Write NAME.sp in directory, run ngspice in batch there, return its log."""
-    deck = directory / f"{name}.sp"
-    deck.write_text(text, encoding="utf-8")
-    log = directory / f"{name}.log"
-    with open(log, "w", encoding="utf-8") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=directory,
-                              stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(encoding="utf-8", errors="replace")
-    if done.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {done.returncode}, see {log}")
-    check_log(output, name)
-    return output
+def simulate(directory, decks):
+    """Run each deck of {NAME: text} as NAME.sp in directory, side by side.
+
+    Every run is one ngspice process on one thread. The logs are checked
+    only after all have ended, so a failed run leaves no process behind.
+    """
+    runs = []
+    for name, text in decks.items():
+        deck = directory / f"{name}.sp"
+        deck.write_text(text, encoding="utf-8")
+        log = directory / f"{name}.log"
+        handle = open(log, "w", encoding="utf-8")
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=directory,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        runs.append((name, log, handle, process))
+
+    for name, log, handle, process in runs:
+        process.wait()
+        handle.close()
+    for name, log, handle, process in runs:
+        if process.returncode != 0:
+            raise BenchError(f"{name}: ngspice exited with {process.returncode}, see {log}")
+        check_log(log.read_text(encoding="utf-8", errors="replace"), name)
 
 
 # --------------------------------------------------------------------------
@@ -957,10 +967,12 @@ def run():
     def deck(template, frequency=FREQUENCY):
         return deck_text(template, header, netlist, frequency)
 
-    simulate(directory, "model_front", deck(AC_DECK))
-    simulate(directory, "model_large_signal", deck(LARGE_SIGNAL_DECK, LARGE_SIGNAL_FREQUENCY))
-    simulate(directory, "model_clock", deck(CLOCK_DECK))
-    simulate(directory, "model_channel", deck(CHANNEL_DECK))
+    # The two long transients run side by side, to keep a planted fault's
+    # rerun of this bench short
+    simulate(directory, {"model_front": deck(AC_DECK),
+                         "model_large_signal": deck(LARGE_SIGNAL_DECK, LARGE_SIGNAL_FREQUENCY)})
+    simulate(directory, {"model_clock": deck(CLOCK_DECK),
+                         "model_channel": deck(CHANNEL_DECK)})
     return analyse(directory, netlist, corner, temp_c, supply)
 
 

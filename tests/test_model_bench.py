@@ -4,6 +4,7 @@
 
 import cmath
 import math
+import os
 import re
 from pathlib import Path
 
@@ -34,6 +35,48 @@ def write_complex(path, frequency, vectors):
         names += [name, name]
         columns += [np.real(value), np.imag(value)]
     write_columns(path, names, columns)
+
+
+# --------------------------------------------------------------------------
+# Runs side by side, with a stand-in ngspice
+# --------------------------------------------------------------------------
+
+# The stand-in copies its deck's first line into the log and exits with the
+# code that the deck's second line names.
+FAKE_NGSPICE = """#!/bin/sh
+head -n 1 "$2"
+exit "$(sed -n 2p "$2")"
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(FAKE_NGSPICE)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    return tmp_path
+
+
+def test_simulate_runs_every_deck(fake_ngspice):
+    model_bench.simulate(fake_ngspice, {"one": "Circuit: one\n0\n", "two": "Circuit: two\n0\n"})
+    assert (fake_ngspice / "one.log").read_text() == "Circuit: one\n"
+    assert (fake_ngspice / "two.log").read_text() == "Circuit: two\n"
+
+
+@pytest.mark.parametrize("failing", ["one", "two"])
+def test_simulate_fails_on_either_exit_code(fake_ngspice, failing):
+    decks = {name: f"Circuit: {name}\n{3 if name == failing else 0}\n" for name in ("one", "two")}
+    with pytest.raises(BenchError, match=f"{failing}: ngspice exited with 3"):
+        model_bench.simulate(fake_ngspice, decks)
+
+
+def test_simulate_fails_on_an_error_in_a_log(fake_ngspice):
+    decks = {"one": "Circuit: one\n0\n", "two": "tran simulation(s) aborted\n0\n"}
+    with pytest.raises(BenchError, match="two"):
+        model_bench.simulate(fake_ngspice, decks)
 
 
 # --------------------------------------------------------------------------
