@@ -148,23 +148,24 @@ its derate, and reports the worst setup and hold slack with propagated
 clocks. It also fails unless the eight cells of the RTL are still there under
 their own names and masters. primereceiver/flow_figures.py takes the worst of
 the two corners and the detailed router's violation count, which must agree
-with the violations listed in its report. The results of ``signoff sim
-signoff/primereceiver.toml divider_flow --corner tt`` are listed below.
+with the violations listed in its report. The results of the divider_flow
+bench in the CI run of commit f3cc8e4 (README, section 3), with the clkbuf_1
+tree, are listed below.
 
 ===================================  ===========  ===========  =======
 Figure                               slow         fast         Limit
 ===================================  ===========  ===========  =======
-worst setup slack (ns)               1250.9       1250.2       0 min
-worst hold slack (ns)                0.809        0.241        0 min
+worst setup slack (ns)               1250.9       1250.1       0 min
+worst hold slack (ns)                0.806        0.242        0 min
 detailed-route violations            0                         0
 ===================================  ===========  ===========  =======
 
 The worst setup path is the recovery of RESET_N, released half a period
 before the capturing edge. The worst hold path runs from Q of ff_i to D of
-ff_q at the fast corner. The flow took 75 s of wall time on two cores in that
-run, and the whole bench 78 s. Other runs of ``make divider-flow`` on the
-same eight-core machine, shared with other jobs, took 56 to 111 s for the
-flow.
+ff_q at the fast corner. The flow took 71 s of wall time on two cores in that
+run, beside the channel's other benches. Other runs of ``make divider-flow``
+on the same eight-core machine, shared with other jobs, took 56 to 111 s for
+the flow.
 
 5 Generated netlist
 -------------------
@@ -199,7 +200,7 @@ dummies' tie net                0.98                                   0.98
 
 The channel benches were run at tt with the hand netlist of the same eight
 cells (5 fF on each flip-flop output, no clock tree) and again with the
-generated netlist. Both runs used ``signoff sim signoff/primereceiver.toml
+generated netlist, while its clock tree was still built of clkbuf_8. Both runs used ``signoff sim signoff/primereceiver.toml
 BENCH --corner tt --samples 0``, with tia, mirror and mixer extracted and the
 other blocks on the schematic. The figures are listed below.
 
@@ -218,5 +219,7 @@ The admittance phase moved by 0.00007 degree, under a thousandth of the 0.2 degr
 that the tolerance reruns allow (tolerance.rst), and no other figure got
 worse. With the generated netlist at ff, the same command gave a quadrature
 error of 0.00748 degree and a start-up of 252.0 us, where the clean-clone
-sign-off run with the hand netlist gave 0.0075 degree and 252 us (README,
-section 3).
+sign-off run with the hand netlist gave 0.0075 degree and 252 us. The CI
+run of the netlist with the clkbuf_1 tree (README, section 3) gives a
+quadrature error of 0.0074 degree at ff, a start-up of 252 us and an
+admittance phase error of 0.0225 degree at tt.

@@ -105,17 +105,18 @@ of the ripple at 2f in the average.
     S_C = V_on,C - V_off,C
     phi = arg(S_C / S_R)     in degrees
 
-The die passes when 88 deg <= phi <= 92 deg. The magnitudes |S_R| and
-|S_C|/|S_R| and the offsets |V_off| are logged for diagnosis and are not
+The die passes when 88 deg <= phi <= 92 deg. The magnitudes abs(S_R) and
+abs(S_C)/abs(S_R) and the offsets abs(V_off) are logged for diagnosis and are not
 judged, because no limit is set on them.
 
 5 Limits and margins
 --------------------
 
 The simulated phase at each corner and under mismatch is given below, from
-`signoff run signoff/primereceiver.toml` in CI (commit 6e089f3), row
-testmode_phase_10k, with tia, mirror and mixer extracted and input_select,
-ref_squarer, divider and bias on the schematic. The corners are tt (1.8 V,
+``signoff run signoff/primereceiver.toml`` in CI (commit f3cc8e4), rows
+testmode_phase_10k and testmode_phase_10k_mismatch, with tia, mirror and
+mixer extracted, input_select, ref_squarer and bias on the schematic, and
+the divider as written from the flow's routed netlist. The corners are tt (1.8 V,
 27 C), ss (1.62 V, 0 C, passives high) and ff (1.98 V, 70 C, passives
 low); the mismatch samples are at tt with fixed seeds.
 
@@ -138,10 +139,10 @@ Case                 abs(S_R) (mV)   abs(S_C)/abs(S_R)   abs(V_off) (mV)
 tt                   5.13            0.499               0.00
 ss                   5.30            0.607               0.00
 ff                   4.94            0.400               0.00
-tt, 10 samples       5.11 to 5.16    0.497 to 0.502      0.21 to 1.96
+tt, 10 samples       5.11 to 5.16    0.497 to 0.502      0.21 to 1.93
 ===================  ==============  ==================  =================
 
-The ratio |S_C|/|S_R| is 2 pi f R_REF C_REF and follows the passive corner
+The ratio abs(S_C)/abs(S_R) is 2 pi f R_REF C_REF and follows the passive corner
 (res_high_po and MIM both high at ss, both low at ff). The phase limit is
 tight on the low side, where the margin is 1.1 degrees at ss.
 

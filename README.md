@@ -70,67 +70,83 @@ sequence.
 ## 3 Results
 
 The figures below come from one `signoff run signoff/primereceiver.toml`,
-run by `.ci/run` in a clean clone on eight cores (commit 6e089f3; the run
-on b77e096 gave the same figures). The
-netlists are the extracted tia, mirror and mixer (`make layout`, Magic
-extraction of capacitance only) with input_select, ref_squarer, divider and
-bias on the schematic. Note that signoff's own report words every row of this
-configuration as "on the schematic" whatever its netlists are (listed in
-signoff/pending). The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C,
-resistors and capacitors high) and ff (1.98 V, 70 C, low), with fixed-seed
-mismatch samples where a row asks for them. Each figure is the worst over the
-corners or samples named. The whole `.ci/run` took 23 minutes (25 minutes on b77e096).
+run by `.ci/run` in a clean clone on eight cores (commit f3cc8e4), where
+every configuration ended in SIGNOFF PASS. The netlists are the extracted
+tia, mirror and mixer (`make layout`, Magic extraction of capacitance only),
+input_select, ref_squarer and bias on the schematic, and the divider as
+written from the flow's routed netlist. Note that signoff's own report
+words every row of this configuration as "on the schematic" whatever its
+netlists are (listed in signoff/pending). The corners are tt (1.8 V, 27 C),
+ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 70 C, low),
+with fixed-seed mismatch samples where a row asks for them. Each figure is
+the worst over the corners or samples named; the netlist column names where
+it comes from (model, extracted channel, Icarus or the flow). The whole
+`.ci/run` took 41 minutes, over the 30-minute aim (doc/failure_ci_time.rst,
+listed in signoff/pending). doc/datasheet.rst gives the same figures as a
+datasheet.
 
-| Row | Limit | Result | Worst at |
-|---|---|---|---|
-| Admittance magnitude error, 10 kHz | 3 % | 0.098 % | ff |
-| Admittance phase error, 10 kHz | 3 deg | 0.027 deg | ff |
-| Admittance magnitude error, 10 kHz, 10 mismatch samples | 3 % | 0.50 % | tt, sample 3 |
-| Admittance phase error, 10 kHz, 10 mismatch samples | 3 deg | 0.058 deg | tt, sample 3 |
-| Band magnitude error, 100 Hz and 100 kHz | 3 % | 1.15 % | tt, 100 kHz |
-| Band phase error, 100 Hz and 100 kHz | 3 deg | 1.53 deg | tt, 100 kHz |
-| Test mode, C_REF minus R_REF phase, 10 kHz | 88 to 92 deg | 89.11 deg | ss |
-| Test mode, 10 mismatch samples | 88 to 92 deg | 89.28 to 89.30 deg | tt |
-| Input impedance, 100 kHz (extracted tia) | 1000 Ohm | 396 Ohm | ff |
-| Input impedance, 100 kHz, stretch | 300 Ohm | 396 Ohm, missed | ff |
-| Booster phase margin, electrode at the pad (extracted tia) | 45 deg | 82.8 deg | ff |
-| Input noise, 10 kHz (.noise estimate, mixers in one phase, extracted) | 4 pA/rtHz | 2.50 pA/rtHz | ff |
-| Input noise, stretch | 2 pA/rtHz | 2.50 pA/rtHz, missed | ff |
-| Input 1 dB compression, 100 kHz | 2.5 uA | 6.88 uA | ff |
-| Quadrature error at the outputs, 100 kHz | 1 deg | 0.0075 deg | ff |
-| Quadrature error, 10 mismatch samples | 1 deg | 0.015 deg | tt, sample 5 |
-| Supply power, 100 kHz | 90 uW | 66.1 uW | tt |
-| Start-up: clocks, pad, bias nodes and supply current settled | 1000 us | 252 us | ff |
-| Mixer output offset, one sigma of 20 samples (reported) | none | 0.49 mV | tt |
-| Model against transistors, raw phase at 10 kHz | 1 deg | not built | |
-| Divider bench, reset test and flow | 0 | not built | |
+| Row | Limit | Result | Worst at | Netlist |
+|---|---|---|---|---|
+| Admittance magnitude error, 10 kHz, every corner | at most 3 % | 0.098 % | ff | extracted |
+| Admittance phase error, 10 kHz, every corner | at most 3 deg | 0.028 deg | ff | extracted |
+| Admittance magnitude error, 10 kHz, 10 mismatch samples | at most 3 % | 0.50 % | tt, sample 3 | extracted |
+| Admittance phase error, 10 kHz, 10 mismatch samples | at most 3 deg | 0.057 deg | tt, sample 3 | extracted |
+| Admittance magnitude error, 100 Hz and 100 kHz, typical | at most 3 % | 1.15 % | tt | extracted |
+| Admittance phase error, 100 Hz and 100 kHz, typical | at most 3 deg | 1.53 deg | tt | extracted |
+| Test mode, C_REF minus R_REF phase, 10 kHz, every corner | 88 to 92 deg | 89.11 deg | ss | extracted |
+| Test mode, 10 mismatch samples | 88 to 92 deg | 89.28 deg | tt, sample 6 | extracted |
+| Input impedance, 100 kHz, every corner | at most 1000 Ohm | 396 Ohm | ff | extracted |
+| Input impedance, 100 kHz, stretch | at most 300 Ohm | 396 Ohm, missed | ff | extracted |
+| Booster loop phase margin, electrode at the input | at least 45 deg | 82.8 deg | ff | extracted |
+| Input noise, 10 kHz, electrode as source (.noise, mixers in one phase) | at most 4 pA/rtHz | 2.50 pA/rtHz | ff | extracted |
+| Input noise, 10 kHz, stretch | at most 2 pA/rtHz | 2.50 pA/rtHz, missed | ff | extracted |
+| Input amplitude at 1 dB output compression, 100 kHz | at least 2.5 uA | 6.88 uA | ff | extracted |
+| I/Q quadrature error, 100 kHz, every corner | at most 1 deg | 0.0074 deg | ff | extracted |
+| I/Q quadrature error, 10 mismatch samples | at most 1 deg | 0.015 deg | tt, sample 8 | extracted |
+| Supply power, 100 kHz, typical | at most 90 uW | 66.1 uW | tt | extracted |
+| Start-up to running clocks, settled bias and pad | at most 1000 us | 252 us | ff | extracted |
+| Mixer output offset, one sigma, before calibration | reported | 0.491 mV | tt, 20 samples | extracted |
+| Model against transistors, raw electrode phase, 10 kHz | at most 1 deg | 0.015 deg | ss | model and extracted |
+| Divider testbench failures | at most 0 | 0 | no corner | Icarus, RTL |
+| Divider outputs unknown after reset | at most 0 | 0 | no corner | Icarus, RTL |
+| Divider setup slack, slow and fast, 5 % derate | at least 0 ns | 1250.1 ns | slow Liberty | flow |
+| Divider hold slack, slow and fast, 5 % derate | at least 0 ns | 0.242 ns | fast Liberty | flow |
+| Divider detailed-route violations | at most 0 | 0 | no corner | flow |
 
-The project's own rows, from the design review, come from the same run.
+The project's own rows, from the design review and the model, come from the
+same run.
 
-| Row | Limit | Result | Worst at |
-|---|---|---|---|
-| Booster phase margin, 50 kOhm at the pad | 45 deg | 59.8 deg | ff |
-| Booster phase margin, R_REF | 45 deg | 63.7 deg | ff |
-| Booster phase margin, C_REF | 45 deg | 60.7 deg | ff |
-| Booster phase margin, open pad | 45 deg | 48.7 deg | ff |
-| Pad DC potential from VCM | 5 mV | 0.20 mV | ff |
-| Pad DC potential from VCM, 10 mismatch samples (reported) | 5 mV | 6.13 mV, missed | tt, sample 9 |
-| Electrode phase after a retune and a RESET_N pulse | 3 deg | 0.010 deg | tt |
-| Electrode magnitude error 0.5 ms after a 0.1 V supply step | 3 % | 0.082 % | ff |
-| Electrode phase error 0.5 ms after a 0.1 V supply step | 3 deg | 0.39 deg | ss |
-| LOI phase drift from 1 ms to 200 ms after power-up, 400 Hz reference | 1 deg | 0.10 deg | ss |
-| Band magnitude error at every corner (reported) | 3 % | 2.40 % | ff, 100 kHz |
-| Band phase error at every corner (reported) | 3 deg | 1.69 deg | ff, 100 kHz |
-| Supply power at every corner (reported) | 90 uW | 74.6 uW | ff |
-| Current-source headroom above V_DS,sat | 0.05 V | 0.17 V | ss |
-| M_CG gate level above the booster's floor | 0.3 V | 0.75 V | ss |
-| Front-end input noise, tia and mirror alone (reported) | 4 pA/rtHz | 2.39 pA/rtHz | ff |
+| Row | Limit | Result | Worst at | Netlist |
+|---|---|---|---|---|
+| Booster phase margin, 50 kOhm at the pad | at least 45 deg | 59.8 deg | ff | extracted |
+| Booster phase margin, R_REF selected | at least 45 deg | 63.7 deg | ff | extracted |
+| Booster phase margin, C_REF selected | at least 45 deg | 60.7 deg | ff | extracted |
+| Booster phase margin, pad open | at least 45 deg | 48.7 deg | ff | extracted |
+| Pad DC potential from VCM | at most 5 mV | 0.20 mV | ff | extracted |
+| Pad DC potential from VCM, 10 mismatch samples (reported) | at most 5 mV | 6.13 mV, missed | tt, sample 9 | extracted |
+| Admittance magnitude error, 100 Hz and 100 kHz, every corner (reported) | at most 3 % | 2.40 % | ff | extracted |
+| Admittance phase error, 100 Hz and 100 kHz, every corner (reported) | at most 3 deg | 1.69 deg | ff | extracted |
+| Supply power, 100 kHz, every corner (reported) | at most 90 uW | 74.6 uW | ff | extracted |
+| Current-source headroom above V_DS,sat | at least 0.05 V | 0.17 V | ss | extracted |
+| M_CG gate level above the booster's floor | at least 0.3 V | 0.75 V | ss | extracted |
+| Front-end input noise, 10 kHz, tia and mirror alone (reported) | at most 4 pA/rtHz | 2.39 pA/rtHz | ff | extracted |
+| Electrode phase after a retune and a RESET_N pulse | at most 3 deg | 0.0097 deg | tt | extracted |
+| Magnitude error 0.5 ms after a 0.1 V supply step | at most 3 % | 0.082 % | ff | extracted |
+| Phase error 0.5 ms after a 0.1 V supply step | at most 3 deg | 0.39 deg | ss | extracted |
+| LOI phase drift over 200 ms after power-up, 100 Hz | at most 1 deg | 0.10 deg | ss | schematic |
+| Divider testbench failures, routed netlist | at most 0 | 0 | no corner | Icarus, flow netlist |
+| Divider outputs unknown after reset, routed netlist | at most 0 | 0 | no corner | Icarus, flow netlist |
+| Model's worst calibrated magnitude error, 100 Hz to 100 kHz | at most 3 % | 2.17 % | ff | model |
+| Model's worst calibrated phase error, 100 Hz to 100 kHz | at most 3 deg | 1.80 deg | ff | model |
 
 The quadrature bench also prints the LO-gate figure (lo_quadrature_error_deg),
 and the start-up bench the time of each of its four criteria. The channel's
 main job at typical (the admittance bench at tt in the same run, which
 `make demo` repeats) reads 15.473 uS at 75.71 degrees for the electrode at
 10 kHz, against 15.459 uS at 75.69 degrees from the analytic Randles cell.
+The model bench prints its own figures with the prefix `model_`, and those
+from the channel's transistors with the prefix `transistor_`; the datasheet,
+section 7, lists them.
 
 The drawn blocks are signed off on their own in configurations of kind
 analog, each with one row on the extracted block alone, in the same CI run.
@@ -141,16 +157,27 @@ analog, each with one row on the extracted block alone, in the same CI run.
 | mirror | 4746 um^2 | 0 | match | 1 dB compression, at least 2.5 uA | 6.79 | 7.01 | 6.58 |
 | mixer | 2537 um^2 | 0 | match | 1 dB compression, at least 2.5 uA | 6.69 | 6.87 | 6.52 |
 
-The mixer's planted layout fault (a load segment on the wrong net,
-tests/faults/mixer_load_segment.patch) is caught by LVS in the same run. The
-layouts are described in doc/layout_tia.rst, doc/layout_mirror.rst and
-doc/layout_mixer.rst, and pictured in doc/plots (drawn by `make plots` with
-doc/plots/layout_png.py). The crossings of the ranges outside the sign-off
-corners are recorded in doc/crossings.rst (`make crossings`), and the
-tolerance reruns in doc/tolerance.rst (`make tolerance`).
+Four planted faults are caught in the same run, each a patch applied to a
+copy of the project, listed below.
 
-Every row that is not met, and every part of the specification that is not
-built yet, is listed in `signoff/pending`, which CI prints.
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/mixer_load_segment.patch | a mixer load segment drawn onto the wrong net | LVS of the mixer |
+| tests/faults/cref_damping_resistor.patch | the 5 kOhm in series with C_REF written 2.05 um long instead of 20.5 um | booster_phase_margin_cref (26.3 deg at ff) |
+| tests/faults/force_switch_width.patch | the pad's force-switch PMOS written 1 um wide instead of 10 um | model_band_magnitude, the model's band error (3.39 % at ff) |
+| tests/faults/divider_feedback_true.patch | the divider's first stage fed from Q instead of Q_N | divider_bench (484 failures) |
+
+The layouts are described in doc/layout_tia.rst, doc/layout_mirror.rst and
+doc/layout_mixer.rst, and pictured in doc/plots (drawn by `make plots` with
+doc/plots/layout_png.py). The divider's logic, flow and generated netlist are
+described in doc/divider.rst, the model in doc/model.rst, and the production
+test of the test mode in doc/tester_procedure.rst. The crossings of the
+ranges outside the sign-off corners are recorded in doc/crossings.rst (`make
+crossings`), the tolerance reruns in doc/tolerance.rst (`make tolerance`),
+the model's records in doc/model_records.rst (`make model`) and the curves
+in doc/curves.rst (`make curves`).
+
+Every row that is not met is listed in `signoff/pending`, which CI prints.
 
 ## 4 Use
 
@@ -203,4 +230,4 @@ The folders hold the following.
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/`, `tolerance/`, `plots/` | configurations for the records and plots outside CI |
 | `tests/faults/` | the planted faults, each a patch applied to a copy |
-| `doc/` | interfaces, design review, layout, design notes, the model and its records, and failure notes; layout pictures, datasheet curves, the model's error plot and their scripts in `doc/plots` |
+| `doc/` | the datasheet, the production test procedure, interfaces, design review, layout, design notes, the model and its records, and failure notes; layout pictures, datasheet curves, the model's error plot and their scripts in `doc/plots` |
