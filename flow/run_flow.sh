@@ -40,7 +40,7 @@ fi
 echo "run_flow: flow took $(( $(date +%s) - start )) s" >&2
 
 # --------------------------------------------------------------------------
-# Slack, one corner a session
+# Slack, one corner an OpenROAD run
 # --------------------------------------------------------------------------
 
 lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib

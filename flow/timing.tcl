@@ -16,7 +16,7 @@ foreach file [list $::env(RESULTS)/6_final.odb $::env(RESULTS)/6_final.spef \
   }
 }
 
-# One corner a session, so no clock latency mixes corners
+# One corner an OpenROAD run, so no clock latency mixes corners
 read_liberty $::env(LIBERTY)
 read_db $::env(RESULTS)/6_final.odb
 read_sdc $::env(SDC)
