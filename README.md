@@ -5,15 +5,15 @@ electrochemical impedance spectroscopy patch, in SKY130 on the 1.8 V devices.
 It holds an electrode pad at a fixed potential, converts the electrode current
 in a gain-boosted common-gate transimpedance stage, copies it through cascoded
 mirrors into two double-balanced Gilbert mixers, and delivers the in-phase and
-quadrature components as differential DC outputs. It is designed for 100 Hz
-to 100 kHz, 1.62 to 1.98 V and 0 to 70 C, within 90 uW. The transimpedance
-stage, the mirrors and the mixers are drawn, the quadrature divider is placed
-and routed by the kit's OpenROAD flow, and section 3 gives the channel's
-figures with those three blocks extracted, the divider from its routed netlist and the rest
-on the schematic. A Python model of the channel predicts its admittance
-error, noise and dynamic range from block simulations. A test mode replaces the electrode with an on-chip resistor or MIM capacitor
-driven from a test pin, so a production tester can check the channel with no
-liquid on the die.
+quadrature components as differential DC outputs. It is designed for 100 Hz to
+100 kHz, 1.62 to 1.98 V and 0 to 70 C, within 90 uW. The transimpedance stage,
+the mirrors and the mixers are drawn, the quadrature divider is placed and
+routed by the kit's OpenROAD flow, and section 3 gives the channel's figures
+with those three blocks extracted, the divider from its routed netlist and the
+rest on the schematic. A Python model of the channel predicts its admittance
+error, noise and dynamic range from block simulations. A test mode replaces
+the electrode with an on-chip resistor or MIM capacitor driven from a test
+pin, so a production tester can check the channel with no liquid on the die.
 
 ## 1 Block diagram
 
