@@ -52,6 +52,30 @@ periods or more. The project rows did not start earlier for being listed
 first, because signoff starts every locked row's runs before them, and the
 band runs at ss and ff (about 9 minutes each) ended last.
 
-What remains would take shorter bench plans (fewer periods before and
-within each window) with the tolerance reruns of doc/tolerance.rst repeated
-on them, which was not done. The miss stays in signoff/pending as ci_time.
+5 Attempts
+----------
+
+Three attempts were made on the cost of the channel's transients, each run
+as stated.
+
+==================================  ==========================================  ==========================
+Attempt                             Run                                         Result
+==================================  ==========================================  ==========================
+clock tree of clkbuf_1, model       clean-clone .ci/run of f3cc8e4              46 to 41 minutes
+transients side by side, long
+project rows first
+no clock tree (the clock net kept   make divider-flow with the net dont_touch   the tree builder stops
+as routed, two sinks)               before the tree step                        with ODB-0370, so the
+                                                                                stock flow always builds
+                                                                                a tree
+KLU in place of the default         the admittance deck at tt from that run,    171 s against 165 s,
+sparse solver                       run twice side by side with ngspice -b      4 % and the same figures
+==================================  ==========================================  ==========================
+
+The locked rows alone take about 210 CPU minutes on this machine, which is
+26 minutes of eight fully used cores before the unit tests, the flow, the
+faults and the project's own rows. The 30-minute aim is therefore out of
+reach with the benches as planned. What remains would take shorter bench
+plans (fewer periods before and within each window) with the tolerance
+reruns of doc/tolerance.rst repeated on them, which was not done. The miss
+stays in signoff/pending as ci_time.
