@@ -157,10 +157,13 @@ and the divider adds a few nanoseconds), and without it the model would miss
 by 3.1 to 3.4 degrees. Zin turns the electrode current by under
 0.05 degree at 10 kHz.
 
-The runs of this table and of the records below were made with the
-earlier hand netlist of the divider, before cells/divider.spice was
-generated from the flow (divider.rst). The model's figures from the CI run
-with the generated netlist are given in the datasheet, section 7.
+The runs of this table were made with the earlier hand netlist of the
+divider, before cells/divider.spice was generated from the flow
+(divider.rst). The model's figures from the CI run with the generated
+netlist are given in the datasheet, section 7, and the records below were
+written by ``make model`` at commit 1b8f675 with the generated netlist. The
+records' figures moved by at most 0.3 ns of LO delay, 0.0001 degree and
+0.001 % from those of the hand netlist.
 
 4 Records
 ---------
