@@ -136,7 +136,8 @@ last count, and a calibrated phase can turn by a multiple of 90 degrees.
 Every figure of this section comes from one ``signoff run
 signoff/primereceiver.toml`` (and, for the drawn blocks, ``signoff run
 signoff/BLOCK.toml``), run by ``.ci/run`` in a clean clone on eight cores at
-commit f3cc8e4, unless a row names another run.
+commit 05c69db, unless a row names another run. The run on commit f3cc8e4
+gave the same figures.
 
 The source column names the netlist of each figure, as listed below. Each
 figure is the worst over the corners or samples named.
@@ -359,7 +360,7 @@ Pad DC from VCM under mismatch         5 mV (reported row)  6.13 mV             
                                                                                 (doc/failure_dc_hold_mismatch.rst)
 Band at ss, 1.62 V, 70 C (a crossing   3 % and 3 deg        4.55 %, 2.20 deg    design review DR-14, doc/crossings.rst
 outside the sign-off corners)                               at 100 kHz
-CI time on eight cores                 30 minutes           41 minutes          doc/failure_ci_time.rst
+CI time on eight cores                 30 minutes           38 minutes          doc/failure_ci_time.rst
 =====================================  ===================  ==================  ==============================================
 
 Two further rows record faults of the sign-off tool: its report words every

@@ -45,6 +45,9 @@ the divider's flow beside the unit tests.
 
 The clean-clone ``.ci/run`` of the fixed commit (f3cc8e4) took 41 minutes,
 still over the 30-minute aim, and every configuration ended in SIGNOFF PASS.
+A second run, of commit 05c69db with the same benches, took 38 minutes and
+gave the same figures, so the machine's own speed moves the time by about
+a tenth.
 The channel's rows took 34 minutes and 262 CPU minutes, and its faults
 4 minutes. Half of the CPU time went into the 30 mismatch runs of the
 admittance, testmode and quadrature rows, each two transients of nine

@@ -113,7 +113,8 @@ judged, because no limit is set on them.
 --------------------
 
 The simulated phase at each corner and under mismatch is given below, from
-``signoff run signoff/primereceiver.toml`` in CI (commit f3cc8e4), rows
+``signoff run signoff/primereceiver.toml`` in CI (commit 05c69db, and
+f3cc8e4 with the same figures), rows
 testmode_phase_10k and testmode_phase_10k_mismatch, with tia, mirror and
 mixer extracted, input_select, ref_squarer and bias on the schematic, and
 the divider as written from the flow's routed netlist. The corners are tt (1.8 V,

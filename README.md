@@ -71,21 +71,21 @@ sequence.
 
 ## 3 Results
 
-The figures below come from one `signoff run signoff/primereceiver.toml`,
-run by `.ci/run` in a clean clone on eight cores (commit f3cc8e4), where
-every configuration ended in SIGNOFF PASS. The netlists are the extracted
-tia, mirror and mixer (`make layout`, Magic extraction of capacitance only),
-input_select, ref_squarer and bias on the schematic, and the divider as
-written from the flow's routed netlist. Note that signoff's own report
-words every row of this configuration as "on the schematic" whatever its
-netlists are (listed in signoff/pending). The corners are tt (1.8 V, 27 C),
-ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 70 C, low),
-with fixed-seed mismatch samples where a row asks for them. Each figure is
-the worst over the corners or samples named; the netlist column names where
-it comes from (model, extracted channel, Icarus or the flow). The whole
-`.ci/run` took 41 minutes, over the 30-minute aim (doc/failure_ci_time.rst,
-listed in signoff/pending). doc/datasheet.rst gives the same figures as a
-datasheet.
+The figures below come from one `signoff run signoff/primereceiver.toml`, run
+by `.ci/run` in a clean clone on eight cores (commit 05c69db; the run on
+f3cc8e4 gave the same figures), where every configuration ended in SIGNOFF
+PASS. The netlists are the extracted tia, mirror and mixer (`make layout`,
+Magic extraction of capacitance only), input_select, ref_squarer and bias on
+the schematic, and the divider as written from the flow's routed netlist. Note
+that signoff's own report words every row of this configuration as "on the
+schematic" whatever its netlists are (listed in signoff/pending). The corners
+are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff
+(1.98 V, 70 C, low), with fixed-seed mismatch samples where a row asks for
+them. Each figure is the worst over the corners or samples named; the netlist
+column names where it comes from (model, extracted channel, Icarus or the
+flow). The whole `.ci/run` took 38 minutes (41 on f3cc8e4), over the 30-minute
+aim (doc/failure_ci_time.rst, listed in signoff/pending). doc/datasheet.rst
+gives the same figures as a datasheet.
 
 | Row | Limit | Result | Worst at | Netlist |
 |---|---|---|---|---|
