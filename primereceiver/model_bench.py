@@ -10,7 +10,6 @@ transient, every one at the corner that signoff sets.
 
 import cmath
 import math
-import os
 import re
 import subprocess
 import sys
@@ -20,6 +19,7 @@ import numpy as np
 from scipy.optimize import least_squares, nnls
 
 from primereceiver import clocks, demod, electrode, model
+from primereceiver.posts import number, setting
 from primereceiver.model import Parameters
 from primereceiver.waveforms import DataError, read_figures, read_wrdata
 
@@ -929,24 +929,6 @@ def channel_phase(directory):
 # --------------------------------------------------------------------------
 # Bench
 # --------------------------------------------------------------------------
-
-def setting(name):
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def number(name):
-    text = setting(name)
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{name} '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{name} '{text}' is not a number")
-    return value
-
 
 def wrapped(angle):
     return (angle + 180) % 360 - 180

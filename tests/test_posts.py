@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from primereceiver import demod, electrode
+from primereceiver import demod, electrode, posts
+from primereceiver.waveforms import DataError
 from test_demod import booster_inputs, mixer_outputs, time_grid, tone
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -232,6 +233,18 @@ def test_admittance_window_outside_data_fails(admittance_run):
 def test_admittance_missing_environment_fails(admittance_run, missing):
     done, _ = run_post("admittance", admittance_run, **{missing: None})
     assert failed(done, missing)
+
+
+@pytest.mark.parametrize("text", ["warm", "nan", "inf", " "])
+def test_environment_number_refuses_garbled_values(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_VDD", text)
+    with pytest.raises(DataError, match="SIGNOFF_VDD"):
+        posts.number("SIGNOFF_VDD")
+
+
+def test_environment_number_reads_a_value(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", " 1.62 ")
+    assert posts.number("SIGNOFF_VDD") == 1.62
 
 
 def test_admittance_empty_folder_fails(tmp_path):

@@ -52,15 +52,19 @@ def run_directory():
     return directory
 
 
-def temperature():
-    text = setting("SIGNOFF_TEMP")
+def number(name):
+    text = setting(name)
     try:
         value = float(text)
     except ValueError:
-        raise DataError(f"SIGNOFF_TEMP '{text}' is not a number") from None
+        raise DataError(f"{name} '{text}' is not a number") from None
     if not math.isfinite(value):
-        raise DataError(f"SIGNOFF_TEMP '{text}' is not a number")
+        raise DataError(f"{name} '{text}' is not a number")
     return value
+
+
+def temperature():
+    return number("SIGNOFF_TEMP")
 
 
 # --------------------------------------------------------------------------
