@@ -40,16 +40,19 @@ class Run:
 # Run folders
 # --------------------------------------------------------------------------
 
+def _read_text(path):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            return handle.read()
+    except OSError as error:
+        raise DataError(f"{path}: cannot be read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise DataError(f"{path}: not a text file") from None
+
+
 def corner_label(deck, corner):
     """'tt, 1.8 V, 27 C' from the first line of a run's deck, which must name corner."""
-    try:
-        with open(deck, encoding="utf-8") as handle:
-            first = handle.readline()
-    except OSError as error:
-        raise DataError(f"{deck}: cannot be read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise DataError(f"{deck}: not a text file") from None
-
+    first = _read_text(deck).partition("\n")[0]
     match = _CORNER_LINE.match(first)
     if not match:
         raise DataError(f"{deck}: first line is not '* run at CORNER, ...'")
@@ -64,14 +67,7 @@ def require_extracted(netlist, cells=DRAWN):
     signoff heads each extracted subcircuit in the run's cells.spice with
     '* NAME, extracted by Magic', and a schematic with '* NAME' alone.
     """
-    try:
-        with open(netlist, encoding="utf-8") as handle:
-            text = handle.read()
-    except OSError as error:
-        raise DataError(f"{netlist}: cannot be read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise DataError(f"{netlist}: not a text file") from None
-
+    text = _read_text(netlist)
     missing = [cell for cell in cells if cell not in _EXTRACTED.findall(text)]
     if missing:
         raise DataError(f"{netlist}: {', '.join(missing)} not extracted "
