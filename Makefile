@@ -102,23 +102,20 @@ crossings: layout
 	exit $$status
 
 # --------------------------------------------------------------------------
-# Band and retune at ten times tighter tolerances, runs under build/tolerance
+# Transient benches at ten times tighter tolerances, runs under build/tolerance
 # --------------------------------------------------------------------------
 
-TIGHT_DECKS := build/tolerance/band.sp build/tolerance/retune.sp
+TIGHT_BENCHES := admittance testmode band quadrature retune supply_step compression \
+                 offset startup power lo_drift
+TIGHT_DECKS   := $(TIGHT_BENCHES:%=build/tolerance/%.sp)
 
-# The copy must hold the tighter settings and none of the bench's own, to
-# avoid a silent rerun at the committed tolerances.
-build/tolerance/%.sp: benches/%.sp
-	@mkdir -p build/tolerance
-	sed -e 's/reltol=1e-4 abstol=1e-13 vntol=1e-7/reltol=1e-5 abstol=1e-14 vntol=1e-8/' \
-	    -e 's|^let t_max = period/400$$|let t_max = period/4000|' $< > $@
-	@grep -q 'reltol=1e-5 abstol=1e-14 vntol=1e-8' $@ && grep -q 'period/4000$$' $@ \
-	  && ! grep -q -e 'reltol=1e-4' -e 'period/400$$' $@ \
-	  || { rm -f $@; echo "tighter tolerances not applied to $<"; exit 1; }
+# The copies hold reltol, abstol, vntol and the largest step ten times smaller,
+# and tighten.py refuses a deck where it finds none of them to change
+build/tolerance/%.sp: benches/%.sp primereceiver/tighten.py
+	$(PYTHON) -m primereceiver.tighten $< $@
 
 tolerance: layout $(TIGHT_DECKS)
-	$(SIM) tolerance/primereceiver.toml band retune band_tight retune_tight \
+	$(SIM) tolerance/primereceiver.toml $(TIGHT_BENCHES) $(TIGHT_BENCHES:%=%_tight) \
 	  --corner tt --out build/tolerance/runs
 
 # --------------------------------------------------------------------------

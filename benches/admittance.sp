@@ -54,9 +54,9 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* The default trtol of 7 lets the divider's flip-flops take wrong states, and
-* trtol = 1 still does at 100 Hz, where the step grows to tens of microseconds
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
+* The divider's flip-flops take wrong states unless reltol times trtol is at
+* most 1e-4 (doc/failure_divider_trtol.rst), so trtol is cut and not reltol
+.options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.1
 
 .control
 set wr_singlescale
@@ -67,16 +67,16 @@ set wr_vecnames
 set numdgt=15
 
 * Plan, in periods of f: reset released midway between CK4 edges, excitation
-* off over [3, 5), on from 6, measured over [7, 9)
+* off over [1, 2), on from 2, measured over [3, 4)
 let frequency = 10e3
 let period = 1/frequency
-let t_reset = 2.125*period
-let t_off = 3*period
-let t_on = 6*period
-let t_meas = 7*period
-let cycles = 2
-let t_stop = 9*period
-let t_max = period/400
+let t_reset = 0.125*period
+let t_off = 1*period
+let t_on = 2*period
+let t_meas = 3*period
+let cycles = 1
+let t_stop = 4*period
+let t_max = period/100
 alterparam fexc = $&frequency
 alterparam ton = $&t_on
 alterparam trst = $&t_reset

@@ -54,8 +54,10 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* The default trtol of 7 lets the divider's flip-flops take wrong states, and
-* trtol = 1 still does at 100 Hz, where the step grows to tens of microseconds
+* The divider's flip-flops take wrong states unless reltol times trtol is at
+* most 1e-4 at 10 kHz and above, and 1e-5 at 100 Hz, where CK4 follows a slow
+* input (doc/failure_divider_trtol.rst, doc/failure_divider_reltol.rst). The
+* 100 kHz transients set the looser reltol after their reset.
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
 
 .control
@@ -67,18 +69,18 @@ set wr_vecnames
 set numdgt=15
 
 * Plan, in periods of f: reset released midway between CK4 edges, excitation
-* off over [3, 5), on from 6, measured over [7, 9)
+* off over [1, 2), on from 2, measured over [3, 4)
 let f_lo = 100
 let f_hi = 100e3
-let cycles = 2
+let cycles = 1
 
 let frequency = f_lo
 let period = 1/frequency
-let lo_off = 3*period
-let lo_meas = 7*period
-let t_reset = 2.125*period
-let t_on = 6*period
-let t_stop = 9*period
+let lo_off = 1*period
+let lo_meas = 3*period
+let t_reset = 0.125*period
+let t_on = 2*period
+let t_stop = 4*period
 let t_max = period/400
 alterparam fexc = $&frequency
 alterparam ton = $&t_on
@@ -99,12 +101,12 @@ wrdata tran_el_lo.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
 setplot const
 let frequency = f_hi
 let period = 1/frequency
-let hi_off = 3*period
-let hi_meas = 7*period
-let t_reset = 2.125*period
-let t_on = 6*period
-let t_stop = 9*period
-let t_max = period/400
+let hi_off = 1*period
+let hi_meas = 3*period
+let t_reset = 0.125*period
+let t_on = 2*period
+let t_stop = 4*period
+let t_max = period/100
 alterparam fexc = $&frequency
 alterparam ton = $&t_on
 alterparam trst = $&t_reset
@@ -112,12 +114,14 @@ alterparam trst = $&t_reset
 alterparam rsw_el = 1e12
 alterparam rsw_cal = 1e-3
 reset
+option reltol=1e-3 abstol=1e-12 vntol=1e-6
 tran $&t_max $&t_stop 0 $&t_max
 wrdata tran_cal_hi.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
 
 alterparam rsw_el = 1e-3
 alterparam rsw_cal = 1e12
 reset
+option reltol=1e-3 abstol=1e-12 vntol=1e-6
 tran $&t_max $&t_stop 0 $&t_max
 wrdata tran_el_hi.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
 

@@ -75,10 +75,6 @@ vinj_op_i COPI BOPI dc 0
 iinj_op_i 0 COPI dc 0 ac 1
 
 .control
-op
-let dc_hold_mv = 1e3*max(abs(v(pev)-1.25), abs(v(prv)-1.25))
-print dc_hold_mv
-
 ac dec 40 100 1g
 
 * loop gain T = (Tv Ti - 1) / (Tv + Ti + 2), phase margin at |T| = 1

@@ -5,7 +5,7 @@ compression: channel input amplitude at output 1 dB compression, 100 kHz
 
 .include cells/receiver.spice
 
-.param fexc=100k amp_ua=0.5 ton=0 trst=0
+.param fexc=100k trst=0 a1=0 a2=0 a3=0 a4=0 a5=0 a6=0 t1=1 t2=1 t3=1 t4=1 t5=1 t6=1
 
 xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OUTQN receiver
 
@@ -34,7 +34,14 @@ rrst   RSTS  RESET_N 1k
 * Pad current of amp_ua peak, through 100 kOhm from VCM
 * --------------------------------------------------------------------------
 
-vexc   EXC   0 sin(1.25 {amp_ua*0.1} {fexc} {ton})
+* Pad current steps from a1 to a6 uA peak through 100 kOhm. Each source adds
+* one step at a whole number of periods, so their sum stays one coherent sine.
+vexc1  EXC   S1    sin(1.25 {0.1*a1}        {fexc} {t1})
+vexc2  S1    S2    sin(0    {0.1*(a2 - a1)} {fexc} {t2})
+vexc3  S2    S3    sin(0    {0.1*(a3 - a2)} {fexc} {t3})
+vexc4  S3    S4    sin(0    {0.1*(a4 - a3)} {fexc} {t4})
+vexc5  S4    S5    sin(0    {0.1*(a5 - a4)} {fexc} {t5})
+vexc6  S5    0     sin(0    {0.1*(a6 - a5)} {fexc} {t6})
 rexc   EXC   ELEC 100k
 
 cout1  OUTIP 0 2p
@@ -42,9 +49,9 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* With the default trtol of 7 the time step strides across CK4 edges and the
-* Johnson counter takes states it never has on silicon, so trtol is cut.
-.options trtol=0.1
+* The divider's flip-flops take wrong states unless reltol times trtol is at
+* most 1e-4 (doc/failure_divider_trtol.rst), so trtol is cut and not reltol
+.options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.1
 
 .control
 set wr_singlescale
@@ -56,18 +63,15 @@ set numdgt=15
 save outip outin outqp outqn
 
 * Plan, in periods of f: reset released midway between CK4 edges, excitation
-* off over [1, 2), on from 2, measured over [3, 4)
+* off over [1, 2), amplitude n from 2n and measured over [2n + 1, 2n + 2)
 let frequency = 100e3
 let period = 1/frequency
 let t_reset = 0.375*period
 let t_off = 1*period
-let t_on = 2*period
-let t_meas = 3*period
 let cycles = 1
-let t_stop = 4*period
-let t_max = period/500
+let t_stop = 14*period
+let t_max = period/100
 alterparam fexc = $&frequency
-alterparam ton = $&t_on
 alterparam trst = $&t_reset
 
 * Pad current amplitudes in uA peak. The top two overdrive the common-gate
@@ -78,17 +82,19 @@ foreach n 1 2 3 4 5 6
   setplot const
   let amplitude = amplitudes[index]
   let index = index + 1
+  let t_on = 2*index*period
   let a{$n}_amplitude_ua = amplitude
   let a{$n}_frequency_hz = frequency
   let a{$n}_off_start_s = t_off
-  let a{$n}_on_start_s = t_meas
+  let a{$n}_on_start_s = t_on + period
   let a{$n}_cycles = cycles
   print a{$n}_amplitude_ua a{$n}_frequency_hz a{$n}_off_start_s a{$n}_on_start_s a{$n}_cycles
-
-  alterparam amp_ua = $&amplitude
-  reset
-  tran $&t_max $&t_stop 0 $&t_max
-  wrdata tran_a{$n}.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
+  alterparam a{$n} = $&amplitude
+  alterparam t{$n} = $&t_on
 end
+
+reset
+tran $&t_max $&t_stop 0 $&t_max
+wrdata tran_steps.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
 .endc
 .end

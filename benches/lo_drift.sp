@@ -44,8 +44,8 @@ cw_loib LOIB 0 15f
 cw_loq  LOQ  0 15f
 cw_loqb LOQB 0 15f
 
-* trtol = 0.1 alone still lets the divider miscount at 400 Hz, which the
-* admittance bench's tolerances cure (doc/failure_divider_reltol.rst)
+* trtol = 0.1 alone still lets the divider miscount at 400 Hz, so reltol is
+* cut as well (doc/failure_divider_reltol.rst)
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
 
 .control
@@ -90,7 +90,7 @@ alterparam trst = $&t_reset
 let t_start = t_reset
 let t_end = t_reset + span
 let t_stop = t_end + period + 0.5/reference
-let t_max = 5e-6
+let t_max = 20e-6
 reset
 save v(loi) v(xsquare.por) vdd#branch
 tran 50n $&t_stop 0 $&t_max uic

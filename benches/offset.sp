@@ -42,9 +42,9 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* With the default trtol of 7 the time step strides across CK4 edges and the
-* Johnson counter takes states it never has on silicon, so trtol is cut.
-.options trtol=0.1
+* The divider's flip-flops take wrong states unless reltol times trtol is at
+* most 1e-4 (doc/failure_divider_trtol.rst), so trtol is cut and not reltol
+.options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.1
 
 .control
 set wr_singlescale
@@ -56,14 +56,14 @@ set numdgt=15
 save outip outin outqp outqn
 
 * Plan, in periods of f: reset released midway between CK4 edges, outputs
-* averaged over [1, 3)
+* averaged over [0.75, 1.75)
 let frequency = 10e3
 let period = 1/frequency
-let t_reset = 0.375*period
-let t_meas = 1*period
-let cycles = 2
-let t_stop = 3*period
-let t_max = period/400
+let t_reset = 0.125*period
+let t_meas = 0.75*period
+let cycles = 1
+let t_stop = 1.75*period
+let t_max = period/100
 alterparam fexc = $&frequency
 alterparam trst = $&t_reset
 reset

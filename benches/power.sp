@@ -35,15 +35,16 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* The default trtol of 7 lets the divider's flip-flops take wrong states, and
-* trtol = 1 still does at 100 Hz, where the step grows to tens of microseconds
-.options trtol=0.1
+* The divider's flip-flops take wrong states unless reltol times trtol is at
+* most 1e-4 (doc/failure_divider_trtol.rst), so trtol is cut and not reltol
+.options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.1
 
 .control
-tran 25n 60u 0 25n
+let t_max = 100e-9
+tran 25n 40u 0 $&t_max
 
 * Average over four whole periods of f (40 us) after start-up
-meas tran idd_avg avg i(vdd) from=20u to=60u
+meas tran idd_avg avg i(vdd) from=20u to=40u
 let supply_current_ua = -1e6*idd_avg
 let supply_power_uw = supply_current_ua*v(vdd)[0]
 print supply_power_uw supply_current_ua

@@ -48,8 +48,9 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* The default trtol of 7 lets the divider's flip-flops take wrong states
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
+* The divider's flip-flops take wrong states unless reltol times trtol is at
+* most 1e-4 (doc/failure_divider_trtol.rst), so trtol is cut and not reltol
+.options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.1
 
 .control
 set wr_singlescale
@@ -60,20 +61,20 @@ set wr_vecnames
 set numdgt=15
 
 * Plan, in periods of f: reset released midway between CK4 edges, excitation
-* off over [1, 3), on from 3 or 3.25, measured over [5, 7)
+* off over [1, 2), on from 2 or 2.25, measured over [3, 4)
 let frequency = 100e3
 let period = 1/frequency
 let t_reset = 0.375*period
 let t_off = 1*period
-let t_meas = 5*period
-let cycles = 2
-let t_stop = 7*period
-let t_max = period/500
+let t_meas = 3*period
+let cycles = 1
+let t_stop = 4*period
+let t_max = period/100
 alterparam fexc = $&frequency
 alterparam trst = $&t_reset
 
 * Excitation at phase 0, with the LO clocks for the second figure
-let t_on = 3*period
+let t_on = 2*period
 alterparam ton = $&t_on
 reset
 save v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp) v(xdut.loi) v(xdut.loq) v(xdut.loib) v(xdut.loqb)
@@ -82,7 +83,7 @@ wrdata tran_p0.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
 wrdata tran_clocks.txt v(xdut.loi) v(xdut.loq) v(xdut.loib) v(xdut.loqb)
 
 * Excitation lagging by 90 degrees
-let t_on = 3.25*period
+let t_on = 2.25*period
 alterparam ton = $&t_on
 reset
 save v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)

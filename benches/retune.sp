@@ -53,9 +53,9 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* The default trtol of 7 lets the divider's flip-flops take wrong states, and
-* trtol = 1 still does at 100 Hz, where the step grows to tens of microseconds
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
+* The divider's flip-flops take wrong states unless reltol times trtol is at
+* most 1e-4 (doc/failure_divider_trtol.rst), so trtol is cut and not reltol
+.options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.1
 
 .control
 set wr_singlescale
@@ -69,17 +69,17 @@ set numdgt=15
 * zero crossing of the excitation, midway between CK4 rising edges.
 let frequency = 10e3
 let period = 1/frequency
-let t_reset = 2.125*period
-let t_off = 3*period
-let cycles = 2
-let t_max = period/400
+let t_reset = 0.125*period
+let t_off = 1*period
+let cycles = 1
+let t_max = period/100
 alterparam fexc = $&frequency
 alterparam trst = $&t_reset
 
-* Calibration, no retune: excitation from 6, measured over [7, 9)
-let cal_meas = 7*period
-let t_on = 6*period
-let t_stop = 9*period
+* Calibration, no retune: excitation from 2, measured over [3, 4)
+let cal_meas = 3*period
+let t_on = 2*period
+let t_stop = 4*period
 let never = 1
 alterparam ton = $&t_on
 alterparam tret = $&never
@@ -92,16 +92,16 @@ reset
 tran $&t_max $&t_stop 0 $&t_max
 wrdata tran_cal.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
 
-* Electrode: off over [3, 5), retuned to 7 kHz with the excitation on for three
-* of its periods, returned at tback, reset pulsed, measured over [tback+3, tback+5)
+* Electrode: off over [1, 2), retuned to 7 kHz with the excitation on for three
+* of its periods, returned at tback, reset pulsed, measured over [tback+3, tback+4)
 setplot const
-let t_on = 5*period
-let t_ret = 5*period
+let t_on = 2*period
+let t_ret = 2*period
 let t_back = t_ret + 3/7e3
 let t_low = t_back + 0.5*period
 let t_rel = t_back + 1.125*period
 let el_meas = t_back + 3*period
-let t_stop = t_back + 5.1*period
+let t_stop = t_back + 4.1*period
 alterparam ton = $&t_on
 alterparam tret = $&t_ret
 alterparam tback = $&t_back

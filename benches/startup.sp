@@ -34,9 +34,9 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* The default trtol of 7 lets the divider's flip-flops take wrong states, and
-* trtol = 1 still does at 100 Hz, where the step grows to tens of microseconds
-.options trtol=0.1
+* The divider's flip-flops take wrong states unless reltol times trtol is at
+* most 1e-4 (doc/failure_divider_trtol.rst), so trtol is cut and not reltol
+.options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.1
 
 .control
 set wr_singlescale
@@ -46,7 +46,8 @@ set wr_vecnames
 * repeat in the time column with signoff's ten
 set numdgt=15
 save v(elec) v(xdut.xtia.pbf) v(xdut.dr) i(vdd) v(xdut.loi) v(xdut.loq) v(xdut.loib) v(xdut.loqb)
-tran 50n 2m 0 200n uic
+let t_max = 1e-6
+tran 50n 2m 0 $&t_max uic
 wrdata tran_startup.txt v(elec) v(xdut.xtia.pbf) v(xdut.dr) i(vdd) v(xdut.loi) v(xdut.loq) v(xdut.loib) v(xdut.loqb)
 
 * Supply current is judged over whole periods of f

@@ -57,9 +57,9 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* The default trtol of 7 lets the divider's flip-flops take wrong states, and
-* trtol = 1 still does at 100 Hz, where the step grows to tens of microseconds
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
+* The divider's flip-flops take wrong states unless reltol times trtol is at
+* most 1e-4 (doc/failure_divider_trtol.rst), so trtol is cut and not reltol
+.options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.1
 
 .control
 set wr_singlescale
@@ -79,7 +79,7 @@ let frequency = 10e3
 let period = 1/frequency
 let t_reset = 0.125*period
 let cycles = 1
-let t_max = period/400
+let t_max = period/100
 let never = 1
 alterparam fexc = $&frequency
 alterparam trst = $&t_reset

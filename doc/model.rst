@@ -118,10 +118,17 @@ model_channel       receiver with the electrode               transient at 10 kH
 ==================  ========================================  ===================================  ======================================
 
 The LO delay comes from the bench's own plan, reference sine from t = 0 and
-RESET_N released at 2.125 periods, and the clock deck measures it over the
-same window, 7 to 9 periods, that the channel's outputs are averaged over.
+RESET_N released at 0.125 periods, and the clock deck measures it over the
+same window, 3 to 4 periods, that the channel's outputs are averaged over.
 Nothing is taken from the channel transient, which serves only for the
 comparison.
+
+The LO delay tau_LO and the mixers' conversion phase phi_m at 10 kHz come
+from the model_clock transient, which runs the same squarer, divider and
+mixers as the channel under the same reference and reset plan. The clock
+path's phase therefore enters the model and the channel from simulations of
+the same cells, and the agreement row checks the front end's prediction
+(input impedance and the current path's lag), not the clock path's.
 
 3 Agreement with the transistors
 --------------------------------

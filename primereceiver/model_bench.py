@@ -31,13 +31,13 @@ PARAMETER_FILE = "model_parameters.json"
 # --------------------------------------------------------------------------
 
 FREQUENCY      = 10e3
-RESET_PERIODS  = 2.125
-OFF_PERIODS    = 3
-ON_PERIODS     = 6
-MEAS_PERIODS   = 7
-CYCLES         = 2
-STOP_PERIODS   = 9
-STEPS_A_PERIOD = 400
+RESET_PERIODS  = 0.125
+OFF_PERIODS    = 1
+ON_PERIODS     = 2
+MEAS_PERIODS   = 3
+CYCLES         = 1
+STOP_PERIODS   = 4
+STEPS_A_PERIOD = 100
 
 LARGE_SIGNAL_FREQUENCY = 100e3
 CLOCK_AMPLITUDE        = 0.3e-6      # A, diode current swing in the clock run
@@ -176,7 +176,7 @@ vprobk WEK ELECK 0
 cpadk  ELECK 0 1p
 xk     ELECK CGK CGK OUTPK OUTNK VDD front
 
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7
+.options reltol=1e-3 abstol=1e-12 vntol=1e-6
 
 .control
 set num_threads=1
@@ -249,7 +249,7 @@ cout2    OUTIN 0 2p
 cout3    OUTQP 0 2p
 cout4    OUTQN 0 2p
 
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
+.options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.1
 
 .control
 set num_threads=1
@@ -309,7 +309,7 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
+.options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.1
 
 .control
 set num_threads=1

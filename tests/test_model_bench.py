@@ -309,7 +309,7 @@ def clock_wave(delay, skew=0.0, phase_deg=-14.0, amplitude=0.3e-6, r_load=82e3):
         fall = np.clip((phase - 0.5) * PERIOD / 1e-9, 0, 1)
         return 1.8 * np.where(phase < 0.5, ramp, 1 - fall)
 
-    on = t >= model_bench.ON_PERIODS * PERIOD
+    on = t > model_bench.ON_PERIODS * PERIOD
     signal = np.where(on, amplitude * np.cos(2 * np.pi * F_PLAN * t + math.radians(phase_deg)), 0)
     leg_s, leg_r = 5e-6 + signal, np.full_like(t, 5e-6)
     wave = {"time": t}

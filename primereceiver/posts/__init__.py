@@ -71,20 +71,27 @@ def temperature():
 # Measurement
 # --------------------------------------------------------------------------
 
-def measure(directory, labels):
+def measure(directory, labels, files=None):
     """Demodulate the off and on windows of each labelled transient.
 
-    The booster's input offset is averaged over the off window.
+    Each label's waveform is tran_LABEL.txt unless files names another file
+    for it; labels may share one file. The booster's input offset is
+    averaged over the off window.
     """
     names = [f"{label}_{item}" for label in labels for item in PLAN]
     plan = read_figures(directory / "run.log", names)
+    files = files or {}
 
+    waves = {}
     transients = {}
     for label in labels:
         frequency = plan[f"{label}_frequency_hz"]
         cycles = demod.whole_cycles(plan[f"{label}_cycles"])
-        wave = read_wrdata(directory / f"tran_{label}.txt",
-                           ("time",) + demod.OUTPUTS + demod.INPUT_OFFSET)
+        name = files.get(label, f"tran_{label}.txt")
+        if name not in waves:
+            waves[name] = read_wrdata(directory / name,
+                                      ("time",) + demod.OUTPUTS + demod.INPUT_OFFSET)
+        wave = waves[name]
         off_start = plan[f"{label}_off_start_s"]
         try:
             off = demod.demodulate(wave, frequency, off_start, cycles)

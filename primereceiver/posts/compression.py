@@ -3,9 +3,10 @@
 # ==========================================================================
 """Input amplitude at which the channel's conversion gain has fallen 1 dB.
 
-The deck runs transients aN of rising pad current amplitude and prints
-aN_amplitude_ua beside the plan of each. The gain of the smallest amplitude
-is the small-signal reference.
+The deck prints aN_amplitude_ua beside the plan of each amplitude aN. Its
+waveforms are one transient whose amplitude rises in steps, tran_steps.txt,
+or one transient a file for each amplitude, tran_aN.txt. The gain of the
+smallest amplitude is the small-signal reference.
 """
 
 import re
@@ -21,6 +22,7 @@ COMPRESSION_DB = 1.0
 
 _AMPLITUDE = re.compile(r"^\s*(a\d+)_amplitude_ua\s*=", re.MULTILINE)
 _WAVEFORM  = re.compile(r"^tran_(a\d+)\.txt$")
+STEPS_FILE = "tran_steps.txt"
 
 
 # --------------------------------------------------------------------------
@@ -92,7 +94,17 @@ def labels(directory):
     if unplanned:
         raise DataError(f"{log}: no amplitude for {', '.join(unplanned)}, "
                         f"whose waveforms were written")
+    if written and (directory / STEPS_FILE).exists():
+        raise DataError(f"{directory}: both {STEPS_FILE} and tran_aN.txt files "
+                        f"were written")
     return planned
+
+
+def waveform_files(directory, names):
+    """The stepped transient for every amplitude, where the deck wrote one."""
+    if (directory / STEPS_FILE).exists():
+        return {label: STEPS_FILE for label in names}
+    return None
 
 
 def measure():
@@ -100,7 +112,7 @@ def measure():
     names = labels(directory)
     amplitudes = read_figures(directory / "run.log",
                               [f"{label}_amplitude_ua" for label in names])
-    transients = posts.measure(directory, names)
+    transients = posts.measure(directory, names, waveform_files(directory, names))
     off = posts.off_figures(transients)
     posts.common_frequency(transients, expected=FREQUENCY)
 
