@@ -6,7 +6,8 @@
 A deck writes tran_LABEL.txt for each transient, with the four outputs,
 v(xdut.sense) and v(vcmp), and prints its plan into run.log as
 LABEL_frequency_hz, LABEL_off_start_s, LABEL_on_start_s and LABEL_cycles.
-Both windows last LABEL_cycles periods.
+Both windows last LABEL_cycles periods. A deck that runs several labelled
+measurements in one transient writes one file for all of them.
 """
 
 import cmath
@@ -71,20 +72,25 @@ def temperature():
 # Measurement
 # --------------------------------------------------------------------------
 
-def measure(directory, labels):
+def measure(directory, labels, waveform=None):
     """Demodulate the off and on windows of each labelled transient.
 
-    The booster's input offset is averaged over the off window.
+    The booster's input offset is averaged over the off window. With
+    waveform given, every label is read from tran_WAVEFORM.txt.
     """
     names = [f"{label}_{item}" for label in labels for item in PLAN]
     plan = read_figures(directory / "run.log", names)
+
+    columns = ("time",) + demod.OUTPUTS + demod.INPUT_OFFSET
+    shared = None if waveform is None else read_wrdata(
+        directory / f"tran_{waveform}.txt", columns)
 
     transients = {}
     for label in labels:
         frequency = plan[f"{label}_frequency_hz"]
         cycles = demod.whole_cycles(plan[f"{label}_cycles"])
-        wave = read_wrdata(directory / f"tran_{label}.txt",
-                           ("time",) + demod.OUTPUTS + demod.INPUT_OFFSET)
+        wave = shared if shared is not None else read_wrdata(
+            directory / f"tran_{label}.txt", columns)
         off_start = plan[f"{label}_off_start_s"]
         try:
             off = demod.demodulate(wave, frequency, off_start, cycles)

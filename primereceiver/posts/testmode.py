@@ -10,9 +10,8 @@ is needed because both share the channel's gain and phase.
 from primereceiver import posts
 
 
-def measure():
-    directory = posts.run_directory()
-    transients = posts.measure(directory, ("rref", "cref"))
+def reference_figures(transients):
+    """mim_minus_resistor_deg and the off figures of transients rref and cref."""
     off = posts.off_figures(transients)
     posts.common_frequency(transients)
 
@@ -24,6 +23,11 @@ def measure():
         ("mim_minus_resistor_deg", posts.degrees(cref / rref)),
         *off,
     ]
+
+
+def measure():
+    directory = posts.run_directory()
+    return reference_figures(posts.measure(directory, ("rref", "cref")))
 
 
 if __name__ == "__main__":
