@@ -71,22 +71,65 @@ ready + 3 T to 5 T     R_REF, excitation off: average the outputs (V_off,R)
 ready + 6 T            Excitation on, starting at a rising zero crossing
 ready + 7 T to 9 T     R_REF, excitation on: average the outputs (V_on,R)
 ready + 9 T            Excitation off, TESTCAP = VDD
-ready + 11 T to 13 T   C_REF, excitation off: average the outputs (V_off,C)
-ready + 14 T           Excitation on, starting at a rising zero crossing
-ready + 15 T to 17 T   C_REF, excitation on: average the outputs (V_on,C)
+ready + 22 T to 24 T   C_REF, excitation off: average the outputs (V_off,C)
+ready + 25 T           Excitation on, starting at a rising zero crossing
+ready + 26 T to 28 T   C_REF, excitation on: average the outputs (V_on,C)
 =====================  ==========================================================
 
 RESET_N is released once and not pulsed between the two references, so both
 are demodulated with the same LO phase. The test time at 10 kHz is 1 ms of
-start-up and 1.7 ms of measurement, 2.7 ms in all, plus the tester's own
+start-up and 2.8 ms of measurement, 3.8 ms in all, plus the tester's own
 settling.
+
+The wait of 13 periods after TESTCAP rises is set by C_REF's stored charge.
+While R_REF is selected, both switches of C_REF are off and its inner node
+floats to the level that the switches' leakage sets, 0.81 to 0.95 V over
+the corners against the 1.25 V of VTEST. When TESTCAP rises, that charge
+(11 to 18 pC) pulls the sense node down by 0.3 to 0.4 V for about 10 us,
+and the outputs then return to their excitation-off level with a time
+constant of 2.1 periods at tt, 2.5 at ss and 1.7 at ff. With the C_REF
+windows at 11 T and 15 T, two periods after the step as first planned, the
+phase read 95.6 degrees at tt and at ss (this bench with those windows, at
+the testmode bench's tolerances, on the netlists of section 3.1). At 22 T the tail is under 2 uV at
+tt and about 5 uV at ss, 0.03 and 0.09 degrees of the C_REF signal. On
+silicon the stored level is set by leakage, and it was simulated only at
+its DC equilibrium.
+
+3.1 Simulation of the sequence
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The testmode bench (benches/testmode.sp) simulates each reference as its own
 transient from the same reset plan: reset released at 2.125 T, excitation
-off over [3 T, 5 T), on from 6 T, measured over [7 T, 9 T). The change of
-TESTCAP within one run, at 9 T above, was not simulated. It moves no DC
-level, because C_REF blocks DC and VTEST rests at VCM, and the procedure
-leaves two whole periods after it before averaging.
+off over [3 T, 5 T), on from 6 T, measured over [7 T, 9 T). The
+tester_sequence bench (benches/tester_sequence.sp) runs the sequence above
+as one transient from the same start, with RESET_N released once, TESTCAP
+raised through 1 kOhm with a 10 ns edge at 9 T, and the excitation stopped
+and restarted at rising zero crossings. Its post
+(primereceiver/posts/tester_sequence.py) demodulates the four windows with
+the testmode bench's code and checks the booster's input offset between the
+two references. Row testmode_sequence_phase holds its phase to 88 to 92
+degrees at every corner.
+
+Both benches are compared below at each corner. Each figure comes from
+``signoff sim signoff/primereceiver.toml BENCH --corner CORNER --samples 0``
+with tia, mirror and mixer extracted from ``make layout`` and the other
+blocks on the schematic (the divider as written from the flow's routed
+netlist), testmode at commit 535972c with ``--corner tt,ss,ff -j 2`` and
+tester_sequence at commit 1d7179b with ``-j 1``, one corner a run.
+
+======  =====================  ======================  ============
+Corner  testmode, phi (deg)    tester_sequence (deg)   Difference
+======  =====================  ======================  ============
+tt      89.289                 89.344                  +0.055
+ss      89.110                 89.240                  +0.130
+ff      89.449                 89.462                  +0.013
+======  =====================  ======================  ============
+
+The difference is mostly the residue of C_REF's settling tail, largest at ss
+where the tail is slowest. The booster's input offset agrees between the two
+references within 0.01 uV at every corner, so the TESTCAP step leaves no DC
+change at the input. One run of the sequence takes about 540 CPU seconds at
+each corner, against about 390 for the two transients of the testmode bench.
 
 4 Measurement and computation
 -----------------------------
