@@ -90,7 +90,7 @@ and the outputs then return to their excitation-off level with a time
 constant of 2.1 periods at tt, 2.5 at ss and 1.7 at ff. With the C_REF
 windows at 11 T and 15 T, two periods after the step as first planned, the
 phase read 95.6 degrees at tt and at ss (this bench with those windows, at
-the testmode bench's tolerances, on the netlists of section 3.1). At 22 T the tail is under 2 uV at
+the testmode bench's tolerances or tighter, on the netlists of section 3.1). At 22 T the tail is under 2 uV at
 tt and about 5 uV at ss, 0.03 and 0.09 degrees of the C_REF signal. On
 silicon the stored level is set by leakage, and it was simulated only at
 its DC equilibrium.
