@@ -55,7 +55,8 @@ cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
 * The divider's flip-flops take wrong states unless reltol times trtol is at
-* most 1e-4 (doc/failure_divider_trtol.rst), so trtol is cut and not reltol
+* most 1e-4 and no step longer than 100 ns runs into a CK4 edge
+* (doc/failure_divider_trtol.rst)
 .options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.1
 
 .control
@@ -67,16 +68,16 @@ set wr_vecnames
 set numdgt=15
 
 * Plan, in periods of f: reset released midway between CK4 edges, excitation
-* off over [1, 2), on from 2, measured over [3, 4)
+* off over [0.75, 1.75), on from 2, measured over [2.25, 3.25)
 let frequency = 10e3
 let period = 1/frequency
 let t_reset = 0.125*period
-let t_off = 1*period
+let t_off = 0.75*period
 let t_on = 2*period
-let t_meas = 3*period
+let t_meas = 2.25*period
 let cycles = 1
-let t_stop = 4*period
-let t_max = period/100
+let t_stop = 3.25*period
+let t_max = period/1000
 alterparam fexc = $&frequency
 alterparam ton = $&t_on
 alterparam trst = $&t_reset

@@ -50,7 +50,8 @@ cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
 * The divider's flip-flops take wrong states unless reltol times trtol is at
-* most 1e-4 (doc/failure_divider_trtol.rst), so trtol is cut and not reltol
+* most 1e-4 and no step longer than 100 ns runs into a CK4 edge
+* (doc/failure_divider_trtol.rst)
 .options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.1
 
 .control

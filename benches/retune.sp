@@ -54,7 +54,8 @@ cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
 * The divider's flip-flops take wrong states unless reltol times trtol is at
-* most 1e-4 (doc/failure_divider_trtol.rst), so trtol is cut and not reltol
+* most 1e-4 and no step longer than 100 ns runs into a CK4 edge
+* (doc/failure_divider_trtol.rst)
 .options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.1
 
 .control
@@ -70,16 +71,16 @@ set numdgt=15
 let frequency = 10e3
 let period = 1/frequency
 let t_reset = 0.125*period
-let t_off = 1*period
+let t_off = 0.75*period
 let cycles = 1
-let t_max = period/100
+let t_max = period/1000
 alterparam fexc = $&frequency
 alterparam trst = $&t_reset
 
-* Calibration, no retune: excitation from 2, measured over [3, 4)
-let cal_meas = 3*period
+* Calibration, no retune: excitation from 2, measured over [2.25, 3.25)
+let cal_meas = 2.25*period
 let t_on = 2*period
-let t_stop = 4*period
+let t_stop = 3.25*period
 let never = 1
 alterparam ton = $&t_on
 alterparam tret = $&never
@@ -92,7 +93,7 @@ reset
 tran $&t_max $&t_stop 0 $&t_max
 wrdata tran_cal.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
 
-* Electrode: off over [1, 2), retuned to 7 kHz with the excitation on for three
+* Electrode: off over [0.75, 1.75), retuned to 7 kHz with the excitation on for three
 * of its periods, returned at tback, reset pulsed, measured over [tback+3, tback+4)
 setplot const
 let t_on = 2*period

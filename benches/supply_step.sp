@@ -57,9 +57,10 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* The divider's flip-flops take wrong states unless reltol times trtol is at
-* most 1e-4 (doc/failure_divider_trtol.rst), so trtol is cut and not reltol
-.options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.1
+* The supply step upsets the divider's flip-flops at ff unless reltol times
+* trtol is 1e-5, where the other 10 kHz benches take 1e-4
+* (doc/failure_divider_trtol.rst)
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
 
 .control
 set wr_singlescale
@@ -71,24 +72,24 @@ set numdgt=15
 
 * Plan, in periods of f, with windows of one period: RESET_N released
 * midway between CK4 edges at 0.125. The calibration has its excitation off
-* over [1, 2), on from 2 and measured over [3, 4). The electrode transient
-* has one off window before the step over [1, 2), the step at 2, a second off
-* window 0.5 ms later over [7, 8), the excitation on from 8 and the
-* measurement over [9, 10).
+* over [0.75, 1.75), on from 2 and measured over [2.25, 3.25). The electrode
+* transient has one off window before the step over [0.75, 1.75), the step
+* at 2, a second off window 0.5 ms later over [7, 8), the excitation on from
+* 8 and the measurement over [8.25, 9.25).
 let frequency = 10e3
 let period = 1/frequency
 let t_reset = 0.125*period
 let cycles = 1
-let t_max = period/100
+let t_max = period/400
 let never = 1
 alterparam fexc = $&frequency
 alterparam trst = $&t_reset
 
 * Calibration transient at the corner's supply
-let cal_off = period
+let cal_off = 0.75*period
 let t_on = 2*period
-let cal_meas = 3*period
-let t_stop = 4*period
+let cal_meas = 2.25*period
+let t_stop = 3.25*period
 alterparam ton = $&t_on
 alterparam tstep = $&never
 alterparam rsw_el = 1e12
@@ -99,11 +100,11 @@ wrdata tran_cal.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
 
 * Electrode transient with the supply step
 setplot const
-let el_before = period
+let el_before = 0.75*period
 let t_step = 2*period
 let el_off = t_step + 0.5e-3
 let t_on = el_off + period
-let el_meas = t_on + period
+let el_meas = t_on + 0.25*period
 let t_stop = el_meas + period
 alterparam ton = $&t_on
 alterparam tstep = $&t_step

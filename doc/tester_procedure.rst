@@ -61,38 +61,76 @@ The sequence below is given in periods T of the excitation (T = 100 us at
 =====================  ==========================================================
 Time                   Step
 =====================  ==========================================================
-0                      Supply ramp, RESET_N low, TEST = 1, TESTCAP = 0, REFIN
-                       running, VTEST at 1.25 V with no excitation
-1 ms                   Channel ready (start-up row: 252 us worst, 1 ms limit)
-ready + 2.125 T        RESET_N released, one eighth of a period after a rising
+0                      Supply ramp, RESET_N low, TEST = 1, TESTCAP = 1 (C_REF),
+                       REFIN running, VTEST at 1.25 V with no excitation
+1 ms                   Channel ready (start-up row, 1 ms limit)
+ready + 0.125 T        RESET_N released, one eighth of a period after a rising
                        zero crossing of the (not yet applied) excitation, midway
                        between two rising edges of CK4
-ready + 3 T to 5 T     R_REF, excitation off: average the outputs (V_off,R)
+ready + 0.75 T to      C_REF, excitation off: average the outputs (V_off,C)
+1.75 T
+ready + 2 T            Excitation on, starting at a rising zero crossing
+ready + 2.25 T to      C_REF, excitation on: average the outputs (V_on,C)
+3.25 T
+ready + 4 T            Excitation off at a rising zero crossing, TESTCAP = 0
+ready + 4.75 T to      R_REF, excitation off: average the outputs (V_off,R)
+5.75 T
 ready + 6 T            Excitation on, starting at a rising zero crossing
-ready + 7 T to 9 T     R_REF, excitation on: average the outputs (V_on,R)
-ready + 9 T            Excitation off, TESTCAP = VDD
-ready + 11 T to 13 T   C_REF, excitation off: average the outputs (V_off,C)
-ready + 14 T           Excitation on, starting at a rising zero crossing
-ready + 15 T to 17 T   C_REF, excitation on: average the outputs (V_on,C)
+ready + 6.25 T to      R_REF, excitation on: average the outputs (V_on,R)
+7.25 T
 =====================  ==========================================================
 
 RESET_N is released once and not pulsed between the two references, so both
 are demodulated with the same LO phase. The test time at 10 kHz is 1 ms of
-start-up and 1.7 ms of measurement, 2.7 ms in all, plus the tester's own
-settling.
+start-up and 0.73 ms of measurement, plus the tester's own settling.
+
+C_REF is measured first. While R_REF is selected, both switches of C_REF are
+off and its inner node floats to the level that the switches' leakage sets,
+0.81 to 0.95 V over the corners against the 1.25 V of VTEST. Selecting C_REF
+after R_REF then pulls the sense node down by 0.3 to 0.4 V, and the outputs
+return to their excitation-off level with a time constant of about two
+periods, so an R_REF-first sequence with the C_REF windows two periods
+after the change read 95.6 degrees at tt and ss. R_REF's inner node is held
+at VTEST through the resistor, so selecting it after C_REF leaves no stored
+charge, and a quarter period of settling after each change suffices.
+
+3.1 Simulation of the sequence
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The testmode bench (benches/testmode.sp) simulates each reference as its own
-transient from the same reset plan: reset released at 2.125 T, excitation
-off over [3 T, 5 T), on from 6 T, measured over [7 T, 9 T). The change of
-TESTCAP within one run, at 9 T above, was not simulated. It moves no DC
-level, because C_REF blocks DC and VTEST rests at VCM, and the procedure
-leaves two whole periods after it before averaging.
+transient from the same reset plan: reset released at 0.125 T, excitation
+off over [0.75 T, 1.75 T), on from 2 T, measured over [2.25 T, 3.25 T). The
+tester_sequence bench (benches/tester_sequence.sp) runs the sequence above
+as one transient, with RESET_N released once, TESTCAP lowered through
+1 kOhm with a 10 ns edge at 4 T, and the excitation stopped and restarted
+at rising zero crossings. Its post (primereceiver/posts/tester_sequence.py)
+demodulates the four windows with the testmode bench's code and checks the
+booster's input offset between the two references. Row
+testmode_sequence_phase holds its phase to 88 to 92 degrees at every
+corner.
+
+Both benches are compared below at each corner, from ``signoff sim
+signoff/primereceiver.toml BENCH --corner tt,ss,ff --samples 0`` with tia,
+mirror and mixer extracted from ``make layout`` and the other blocks on the
+schematic (the divider as written from the flow's routed netlist).
+
+======  =====================  ======================  ============
+Corner  testmode, phi (deg)    tester_sequence (deg)   Difference
+======  =====================  ======================  ============
+tt      89.291                 89.263                  -0.028
+ss      89.111                 89.078                  -0.033
+ff      89.449                 89.433                  -0.016
+======  =====================  ======================  ============
+
+The booster's input offset agrees between the two references within
+0.01 uV at every corner, so the TESTCAP change leaves no DC change at the
+input.
 
 4 Measurement and computation
 -----------------------------
 
-Each window averages the two differential outputs over exactly two periods
-of f (200 us), either by a digitizer sampling at 400 kS/s or more and
+Each window averages the two differential outputs over a whole number of
+periods of f (one period, 100 us, in the simulated sequence), either by a digitizer sampling at 400 kS/s or more and
 averaging whole periods, or by an integrating voltmeter with an aperture of
 whole periods. A window that is not a whole number of periods leaves a part
 of the ripple at 2f in the average.

@@ -32,14 +32,21 @@ PARAMETER_FILE = "model_parameters.json"
 
 FREQUENCY      = 10e3
 RESET_PERIODS  = 0.125
-OFF_PERIODS    = 1
+OFF_PERIODS    = 0.75
 ON_PERIODS     = 2
-MEAS_PERIODS   = 3
+MEAS_PERIODS   = 2.25
 CYCLES         = 1
-STOP_PERIODS   = 4
-STEPS_A_PERIOD = 100
+STOP_PERIODS   = 3.25
+STEPS_A_PERIOD = 1000
 
 LARGE_SIGNAL_FREQUENCY = 100e3
+
+# The large-signal run at 100 kHz waits a whole period after switch-on, where
+# the electrode's double layer settles with a time constant of about 2 us
+LARGE_ON_PERIODS     = 2
+LARGE_MEAS_PERIODS   = 3
+LARGE_STOP_PERIODS   = 4
+LARGE_STEPS_A_PERIOD = 100
 CLOCK_AMPLITUDE        = 0.3e-6      # A, diode current swing in the clock run
 BAND                   = (100.0, 100e3)
 BAND_POINTS            = 301
@@ -185,9 +192,9 @@ set wr_vecnames
 set numdgt=15
 let frequency = @FREQUENCY@
 let period = 1/frequency
-let t_on = @ON@*period
-let t_stop = @STOP@*period
-let t_max = period/@STEPS@
+let t_on = @LARGE_ON@*period
+let t_stop = @LARGE_STOP@*period
+let t_max = period/@LARGE_STEPS@
 alterparam fexc = $&frequency
 alterparam ton = $&t_on
 reset
@@ -345,6 +352,9 @@ def deck_text(template, header, netlist, frequency=FREQUENCY):
         "@ON@":        f"{ON_PERIODS:g}",
         "@STOP@":      f"{STOP_PERIODS:g}",
         "@STEPS@":     f"{STEPS_A_PERIOD:d}",
+        "@LARGE_ON@":    f"{LARGE_ON_PERIODS:g}",
+        "@LARGE_STOP@":  f"{LARGE_STOP_PERIODS:g}",
+        "@LARGE_STEPS@": f"{LARGE_STEPS_A_PERIOD:d}",
         "@AMPLITUDE@": f"{CLOCK_AMPLITUDE:.6g}",
     }
     text = template
@@ -851,7 +861,7 @@ def large_signal_parameters(directory, bias_current):
                        ("time", "i(vprobe)", "i(vprobk)", "i(v.xe.vpsi)", "i(v.xe.vpri)",
                         "i(v.xk.vpsi)", "i(v.xk.vpri)"))
     f = LARGE_SIGNAL_FREQUENCY
-    start = MEAS_PERIODS / f
+    start = LARGE_MEAS_PERIODS / f
 
     def phasor(signal):
         return clocks.fundamental(wave["time"], signal, f, start, CYCLES)

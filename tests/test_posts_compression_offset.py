@@ -335,3 +335,61 @@ def test_offset_bad_window_fails(tmp_path, cycles, message):
 def test_offset_empty_folder_fails(tmp_path):
     done, _ = run_post("offset", tmp_path)
     assert failed(done, "run.log")
+
+
+# --------------------------------------------------------------------------
+# compression post, one transient whose amplitude rises in steps
+# --------------------------------------------------------------------------
+
+def write_stepped(folder, amplitudes=AMPLITUDES, f=100e3, offsets=OFFSETS):
+    """Amplitude n from 2n periods, measured over [2n + 1, 2n + 2), as the
+    deck plans it, on the knee response. Each step starts at a zero crossing,
+    as the deck's sine sources do, so the current has no jump."""
+    period = 1 / f
+    t = time_grid(f, (2 * len(amplitudes) + 2) * period, points_per_cycle=150,
+                  lo_delay=LO_DELAY, seed=9)
+    current = np.zeros_like(t)
+    with open(folder / "run.log", "a") as log:
+        for n, amplitude in enumerate(amplitudes, 1):
+            start, stop = 2 * n * period, (2 * n + 2) * period
+            scaled = amplitude * 1e-6 * 10 ** (knee_drop_db(amplitude) / 20)
+            current += tone(scaled, -90.0, f, start)(t) * (t < stop)
+            for name, value in (("amplitude_ua", amplitude), ("frequency_hz", f),
+                                ("off_start_s", period), ("on_start_s", start + period),
+                                ("cycles", 1)):
+                log.write(f"a{n}_{name} = {value:.10e}\n")
+    wave = mixer_outputs(t, f, lambda _: current, lo_delay=LO_DELAY, offsets=offsets)
+    wave.update(booster_inputs(t, f, INPUT_OFFSET, 2.25 * period))
+    write_wave(folder / "tran_steps.txt", wave)
+    return folder
+
+
+def test_stepped_compression_known_point(tmp_path):
+    done, figures = run_post("compression", write_stepped(tmp_path))
+    assert passed(done)
+    assert figures["input_p1db_ua"] == pytest.approx(6.0, abs=2e-3)
+    assert figures["largest_drop_db"] == pytest.approx(5.5 / 3, abs=2e-3)
+    assert figures["input_offset_uv"] == pytest.approx(400.0, abs=0.01)
+
+
+def test_stepped_compression_in_falling_order(tmp_path):
+    done, figures = run_post("compression", write_stepped(tmp_path, amplitudes=AMPLITUDES[::-1]))
+    assert passed(done)
+    assert figures["input_p1db_ua"] == pytest.approx(6.0, abs=2e-3)
+
+
+def test_stepped_and_single_files_together_fail(tmp_path):
+    write_stepped(tmp_path)
+    (tmp_path / "tran_a1.txt").write_text((tmp_path / "tran_steps.txt").read_text())
+    done, _ = run_post("compression", tmp_path)
+    assert failed(done, "both")
+
+
+def test_stepped_file_garbled_fails(tmp_path):
+    write_stepped(tmp_path)
+    path = tmp_path / "tran_steps.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    done, _ = run_post("compression", tmp_path)
+    assert failed(done)

@@ -22,7 +22,8 @@ COMPRESSION_DB = 1.0
 
 _AMPLITUDE = re.compile(r"^\s*(a\d+)_amplitude_ua\s*=", re.MULTILINE)
 _WAVEFORM  = re.compile(r"^tran_(a\d+)\.txt$")
-STEPS_FILE = "tran_steps.txt"
+STEPS      = "steps"
+STEPS_FILE = f"tran_{STEPS}.txt"
 
 
 # --------------------------------------------------------------------------
@@ -100,11 +101,6 @@ def labels(directory):
     return planned
 
 
-def waveform_files(directory, names):
-    """The stepped transient for every amplitude, where the deck wrote one."""
-    if (directory / STEPS_FILE).exists():
-        return {label: STEPS_FILE for label in names}
-    return None
 
 
 def measure():
@@ -112,7 +108,8 @@ def measure():
     names = labels(directory)
     amplitudes = read_figures(directory / "run.log",
                               [f"{label}_amplitude_ua" for label in names])
-    transients = posts.measure(directory, names, waveform_files(directory, names))
+    stepped = STEPS if (directory / STEPS_FILE).exists() else None
+    transients = posts.measure(directory, names, waveform=stepped)
     off = posts.off_figures(transients)
     posts.common_frequency(transients, expected=FREQUENCY)
 
