@@ -99,7 +99,9 @@ xpor_n  POR   TIMER  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=19 ad=0.12
 
 * Hold TIMER low while the supply still rises, so a slow ramp cannot end
 * after the release. The 2 pF capacitor and the 1:30 mirror outweigh the
-* timer current at ff for a 1 ms ramp.
+* timer current for a 1 ms ramp at tt and ss. At ff the release comes about
+* 90 us before the end of a 1 ms ramp, which is harmless because VB does not
+* follow VDD (doc/failure_power_on_ramp.rst).
 xcslew  SLEW  VDD    sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xslew_d SLEW  SLEW   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xslew_m TIMER SLEW   VSS    VSS  sky130_fd_pr__nfet_01v8     w=3.15 l=1 ad=0.9135 as=0.9135 pd=6.88 ps=6.88

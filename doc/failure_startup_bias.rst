@@ -25,9 +25,10 @@ within 1 mV.
 3 Fix
 -----
 
-A power-on timer in ``bias`` holds PON high for about 200 us after the supply
-ramp. Its capacitor starts at VDD and is discharged by a 20 nA copy of the NB
-reference, so the delay follows IBIAS. While PON is high, a transmission gate
+A power-on circuit in ``bias`` holds PON high from the start of the supply
+ramp until 0.5 to 0.6 ms after the supply has crossed a detected level
+(doc/failure_power_on_ramp.rst). The hold is timed by a 13 nA copy of the NB
+reference, so it follows IBIAS. While PON is high, a transmission gate
 across each filter resistor joins PB to PBF and DRD to DR, so both filter
 nodes follow their sources within tens of microseconds. The gates are of
 minimum size and leave under 0.1 mV on the filter capacitors at release, and

@@ -20,6 +20,14 @@ def rising_edges(t, x, threshold):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def release(t, x, vdd):
+    """Time of the last fall of x through vdd/2."""
+    falls = rising_edges(t, -x, -vdd / 2)
+    if len(falls) == 0:
+        raise ValueError("never falls through half the supply")
+    return float(falls[-1])
+
+
 def clocks_running(t, clocks, vdd, edges=CLOCK_EDGES):
     """Time of the last of the first `edges` rising edges over every clock."""
     times = []
@@ -88,3 +96,27 @@ def current_settled(t, current, window, tail_s, tolerance=SETTLE_CURRENT):
     if ends[last] >= t[-1] - tail_s:
         raise ValueError("supply current still moves within the final window")
     return float(ends[last + 1])
+
+
+def divider_ratio(t, clock, divided, vdd):
+    """Rising clock edges in every period of the divided clock, which must be
+    one number for all periods.
+
+    Each period is counted from half a clock period before a divided edge,
+    because a divided output can cross vdd/2 just before the slow clock edge
+    that caused it. The first period is left out, because the supply ramp
+    itself can make the first rising edge of a divided output.
+    """
+    clock_edges = rising_edges(t, clock, vdd / 2)
+    divided_edges = rising_edges(t, divided, vdd / 2)
+    if len(divided_edges) < 3:
+        raise ValueError(f"divided clock shows {len(divided_edges)} rising edges, needs 3")
+    divided_edges = divided_edges[1:]
+    if len(clock_edges) < 2:
+        raise ValueError(f"clock shows {len(clock_edges)} rising edges, needs 2")
+    half = np.median(np.diff(clock_edges)) / 2
+    counts = np.diff(np.searchsorted(clock_edges, divided_edges - half))
+    if np.any(counts != counts[0]):
+        raise ValueError(f"divided clock periods hold {sorted(set(counts.tolist()))} "
+                         "clock periods, not one number")
+    return int(counts[0])

@@ -34,15 +34,16 @@ routed netlist of its SystemVerilog (doc/divider.rst). The reference squarer dec
 that a supply-independent bias sets for both its signal inverter and a
 diode-connected copy, and a 5 nS transconductor holds the mean of the
 AC-coupled input on VB, so a supply step or a change of the reference's DC
-level does not move the LO phase (doc/clock_path.rst). A power-on timer in
-`bias` shorts the tia's two bias filters for about 200 us after the supply
-ramp, so the front end is biased well within the start-up time
-(doc/failure_startup_bias.rst). The admittance is computed off the IP from
-the demodulated outputs: both outputs are averaged over whole cycles of the
-excitation, the excitation-off result is subtracted, and one calibration
-against a 50 kOhm resistor at the pad in the same run scales the result,
-Y = (V_el - V_off) / (V_cal - V_off) / 50 kOhm, with V = VI - jVQ because LOQ
-lags LOI by 90 degrees.
+level does not move the LO phase (doc/clock_path.rst). A power-on circuit in
+`bias` shorts the tia's two bias filters from the start of the supply ramp
+until about 0.5 to 0.6 ms after the supply has crossed a detected level, so
+the front end is biased within the start-up time for any ramp from 1 us to
+1 ms (doc/failure_startup_bias.rst, doc/failure_power_on_ramp.rst). The
+admittance is computed off the IP from the demodulated outputs: both outputs
+are averaged over whole cycles of the excitation, the excitation-off result
+is subtracted, and one calibration against a 50 kOhm resistor at the pad in
+the same run scales the result, Y = (V_el - V_off) / (V_cal - V_off) /
+50 kOhm, with V = VI - jVQ because LOQ lags LOI by 90 degrees.
 
 ## 2 Pins
 
