@@ -69,18 +69,20 @@ set wr_vecnames
 set numdgt=15
 
 * Plan, in periods of f: reset released midway between CK4 edges, excitation
-* off over [1, 2), on from 2, measured over [3, 4)
+* on from 2; off over [0.75, 1.75) and measured over [2.25, 3.25) at 100 Hz,
+* off over [1, 2) and measured over [3, 4) at 100 kHz, where the electrode's
+* double layer settles with a time constant of about 2 us
 let f_lo = 100
 let f_hi = 100e3
 let cycles = 1
 
 let frequency = f_lo
 let period = 1/frequency
-let lo_off = 1*period
-let lo_meas = 3*period
+let lo_off = 0.75*period
+let lo_meas = 2.25*period
 let t_reset = 0.125*period
 let t_on = 2*period
-let t_stop = 4*period
+let t_stop = 3.25*period
 let t_max = period/400
 alterparam fexc = $&frequency
 alterparam ton = $&t_on

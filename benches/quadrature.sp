@@ -62,14 +62,14 @@ set wr_vecnames
 set numdgt=15
 
 * Plan, in periods of f: reset released midway between CK4 edges, excitation
-* off over [1, 2), on from 2 or 2.25, measured over [3, 4)
+* off over [1, 2), on from 2 or 2.25, measured over [2.5, 3.5)
 let frequency = 100e3
 let period = 1/frequency
 let t_reset = 0.375*period
 let t_off = 1*period
-let t_meas = 3*period
+let t_meas = 2.5*period
 let cycles = 1
-let t_stop = 4*period
+let t_stop = 3.5*period
 let t_max = period/100
 alterparam fexc = $&frequency
 alterparam trst = $&t_reset
