@@ -6,7 +6,7 @@ CONFIG := signoff/primereceiver.toml
 PYTHON ?= python3
 
 .PHONY: setup test demo signoff electrode layout plots curves crossings tolerance clean \
-        divider divider-flow divider-cells model model-plot
+        divider divider-flow divider-cells model model-plot profile
 
 # Python packages the measurement code and tests import
 setup:
@@ -117,6 +117,17 @@ build/tolerance/%.sp: benches/%.sp primereceiver/tighten.py
 tolerance: layout $(TIGHT_DECKS)
 	$(SIM) tolerance/primereceiver.toml $(TIGHT_BENCHES) $(TIGHT_BENCHES:%=%_tight) \
 	  --corner tt --out build/tolerance/runs
+
+# --------------------------------------------------------------------------
+# Cost of each channel bench at tt, one core each, runs under build/profile
+# --------------------------------------------------------------------------
+
+PROFILE_BENCHES := admittance testmode tester_sequence quadrature band compression startup \
+                   startup_ramp supply_step lo_drift retune offset power model booster_loop \
+                   dc_hold noise noise_front input_impedance devices
+
+profile: setup layout
+	$(PYTHON) -m primereceiver.profile $(CONFIG) build/profile $(PROFILE_BENCHES)
 
 # --------------------------------------------------------------------------
 # Model records at every corner, runs under build/model and build/model_band

@@ -54,10 +54,9 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* The divider's flip-flops take wrong states unless reltol times trtol is at
-* most 1e-4 at 10 kHz and above, and 1e-5 at 100 Hz, where CK4 follows a slow
-* input (doc/failure_divider_trtol.rst, doc/failure_divider_reltol.rst). The
-* 100 kHz transients set the looser reltol after their reset.
+* reltol = 1e-4 with trtol = 0.1 and steps of at most a 400th of a period
+* keep the divider's flip-flops right at every corner and sample; looser
+* settings lost its states at ss and ff (doc/failure_divider_trtol.rst)
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
 
 .control
@@ -108,7 +107,7 @@ let hi_meas = 3*period
 let t_reset = 0.125*period
 let t_on = 2*period
 let t_stop = 4*period
-let t_max = period/100
+let t_max = period/400
 alterparam fexc = $&frequency
 alterparam ton = $&t_on
 alterparam trst = $&t_reset
@@ -116,14 +115,12 @@ alterparam trst = $&t_reset
 alterparam rsw_el = 1e12
 alterparam rsw_cal = 1e-3
 reset
-option reltol=1e-3 abstol=1e-12 vntol=1e-6
 tran $&t_max $&t_stop 0 $&t_max
 wrdata tran_cal_hi.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
 
 alterparam rsw_el = 1e-3
 alterparam rsw_cal = 1e12
 reset
-option reltol=1e-3 abstol=1e-12 vntol=1e-6
 tran $&t_max $&t_stop 0 $&t_max
 wrdata tran_el_hi.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
 

@@ -49,9 +49,8 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* The divider's flip-flops take wrong states unless reltol times trtol is at
-* most 1e-4 and no step longer than 100 ns runs into a CK4 edge
-* (doc/failure_divider_trtol.rst)
+* reltol = 1e-3 with trtol = 0.1 and steps of at most a 500th of a period;
+* the gain is taken from the magnitude of the demodulated output
 .options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.1
 
 .control
@@ -71,7 +70,7 @@ let t_reset = 0.375*period
 let t_off = 1*period
 let cycles = 1
 let t_stop = 14*period
-let t_max = period/100
+let t_max = period/500
 alterparam fexc = $&frequency
 alterparam trst = $&t_reset
 

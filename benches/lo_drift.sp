@@ -90,7 +90,7 @@ alterparam trst = $&t_reset
 let t_start = t_reset
 let t_end = t_reset + span
 let t_stop = t_end + period + 0.5/reference
-let t_max = 20e-6
+let t_max = 5e-6
 reset
 save v(loi) v(xsquare.por) vdd#branch
 tran 50n $&t_stop 0 $&t_max uic

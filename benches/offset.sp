@@ -42,9 +42,9 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* The divider's flip-flops take wrong states unless reltol times trtol is at
-* most 1e-4 (doc/failure_divider_trtol.rst). The row runs at tt alone, where
-* steps of 250 ns into CK4 edges kept the counter right.
+* reltol = 1e-3 with trtol = 0.1 and steps of at most a 400th of a period
+* kept the divider right at tt, the only corner of the row's samples
+* (doc/failure_divider_trtol.rst)
 .options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.1
 
 .control

@@ -35,9 +35,8 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* The divider's flip-flops take wrong states unless reltol times trtol is at
-* most 1e-4 and no step longer than 100 ns runs into a CK4 edge
-* (doc/failure_divider_trtol.rst)
+* The average supply current does not depend on the divider's state, so the
+* bench takes the default reltol with trtol = 0.1 (doc/failure_divider_trtol.rst)
 .options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.1
 
 .control

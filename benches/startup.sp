@@ -34,8 +34,8 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* The criteria need the LO clocks running, not the counter's state, so the
-* step into a CK4 edge is not cut to 100 ns as in the calibrating benches
+* The criteria need the LO clocks running and not the counter's state, so
+* the bench takes the default reltol with trtol = 0.1 and 1 us steps
 * (doc/failure_divider_trtol.rst)
 .options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.1
 

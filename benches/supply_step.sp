@@ -57,9 +57,9 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* The supply step upsets the divider's flip-flops at ff unless reltol times
-* trtol is 1e-5, where the other 10 kHz benches take 1e-4
-* (doc/failure_divider_trtol.rst)
+* reltol = 1e-4 with trtol = 0.1 and steps of at most a 400th of a period
+* keep the divider's flip-flops right at every corner and sample; looser
+* settings lost its states at ss and ff (doc/failure_divider_trtol.rst)
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
 
 .control

@@ -52,10 +52,10 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* The divider's flip-flops take wrong states unless reltol times trtol is at
-* most 1e-4 and no step longer than 100 ns runs into a CK4 edge
-* (doc/failure_divider_trtol.rst)
-.options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.1
+* reltol = 1e-4 with trtol = 0.1 and steps of at most a 400th of a period
+* keep the divider's flip-flops right at every corner and sample; looser
+* settings lost its states at ss and ff (doc/failure_divider_trtol.rst)
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
 
 .control
 set wr_singlescale
@@ -81,7 +81,7 @@ let rref_off = 4.75*period
 let rref_start = 6*period
 let rref_on = 6.25*period
 let t_stop = 7.25*period
-let t_max = period/1000
+let t_max = period/400
 alterparam fexc = $&frequency
 alterparam trst = $&t_reset
 alterparam ton_c = $&cref_start

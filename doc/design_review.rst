@@ -12,7 +12,9 @@ The plan was reviewed before circuit work, and a second reading of the plan
 against the specification added DR-9. A reading of the first whole channel,
 with short simulations of the schematic and a test run in a fresh clone,
 added DR-10 to DR-13, and a run at one crossing of the ranges added DR-14.
-Each finding is given below as the case that fails, with its severity, the
+A reading of the drawn channel, the model and the logic added DR-15 to
+DR-19, DR-25 and DR-26, and a reading of the plan beyond the specification
+added DR-20 to DR-24. Each finding is given below as the case that fails, with its severity, the
 fix carried into the design and the bench or test that covers it. Figures come from the runs named in the README.
 
 .. list-table::
@@ -161,3 +163,95 @@ fix carried into the design and the bench or test that covers it. Figures come f
        gm of M_CG and the pair fall with temperature at the fixed IBIAS.
      - band at ss_hot, ff_hot_low_supply and ff_passives_high in make
        crossings (doc/crossings.rst).
+   * - DR-15
+     - The power-on timer in bias started from the supply's slope, so after a
+       1 ms ramp PON never switched and PBF and DR settled through 6 MOhm;
+       1 ms after the ramp the supply current was 6.7 % (tt) and 18.5 % (ss)
+       from its final value.
+     - serious
+     - PON set by a supply detector (two device thresholds, 1.16 to 1.45 V
+       over the corners) and held by a timer that starts when it fires
+       (doc/failure_power_on_ramp.rst).
+     - startup_ramp bench: ramps of 1 us, 10 us and 1 ms with IBIAS and the
+       bench sources ramped, ready judged from the end of the ramp; rows
+       startup_ramp_1us, startup_ramp_10us and startup_ramp_1ms at every
+       corner.
+   * - DR-16
+     - The pending row that called signoff's label "on the schematic" a fault
+       of the tool was not one. The label means that the bench holds cells
+       without a layout (input_select, ref_squarer, bias, divider), which is
+       true, and signoff's notes name them.
+     - moderate
+     - Row removed; the README and the datasheet say what the label means.
+     - signoff/pending as read.
+   * - DR-17
+     - The tester procedure changes TESTCAP within one run, but the test-mode
+       row simulated each reference in its own transient. The one-transient
+       run showed that C_REF's floating node kicks the input when C_REF is
+       selected after R_REF.
+     - moderate
+     - The procedure measures C_REF first (doc/tester_procedure.rst).
+     - tester_sequence bench, row testmode_sequence_phase at every corner,
+       beside the two-transient figure.
+   * - DR-18
+     - A fresh-clone .ci/run took 515 CPU minutes, so a two-core machine could
+       not finish it within CI's 120 minutes.
+     - serious
+     - Calibrating transients of about three periods at reltol 1e-3 with
+       steps of at most 100 ns into CK4 edges, a stepped compression run and
+       the pad DC hold on its own .op bench; every row, corner and sample
+       kept (doc/failure_ci_time.rst, doc/tolerance.rst).
+     - ``time bash .ci/run`` in a fresh clone (README section 3); the reruns
+       at ten times tighter tolerances of ``make tolerance``.
+   * - DR-19
+     - The model takes its LO delay and conversion phase from the clock-path
+       transient, so its agreement row checks the front end's prediction and
+       not the clock path's.
+     - minor
+     - Stated in doc/model.rst, section 2.
+     - doc/model.rst as read.
+   * - DR-20
+     - An integrating amplitude control of the planned Wien-bridge source
+       rings, and a reference of IBIAS times a resistor moves the amplitude
+       by 12 %.
+     - serious
+     - Open: the on-chip source is not built yet.
+     - To come with the source's settling and amplitude rows.
+   * - DR-21
+     - Capacitance on the Wien network's MID node turns the two LO voltages
+       against each other.
+     - serious
+     - Open: the on-chip source is not built yet.
+     - To come with the source quadrature row.
+   * - DR-22
+     - With SRCEN as the only off state, the mixers stand still during the
+       excitation-off reading.
+     - serious
+     - Open: a mute pin EXCEN is planned.
+     - To come with the admittance row on the on-chip source.
+   * - DR-23
+     - A class-A excitation driver cannot reach the output impedance row at
+       the budget.
+     - serious
+     - Open: a class-AB driver is planned.
+     - To come with the driver impedance and THD rows.
+   * - DR-24
+     - Source benches that start from SRCEN would add 300 to 500 CPU minutes
+       to CI.
+     - serious
+     - Open: settled starts and one start for every window are planned.
+     - To come with the source benches, within DR-18's bound.
+   * - DR-25
+     - The channel's gain falls with the signal's level: a 10 kOhm resistor
+       at the pad (2 uA) reads 0.67 % low at 1 kHz and 10 kHz after the
+       one-point calibration at 0.4 uA.
+     - moderate
+     - Open: the linearity work and the two-point calibration come next.
+     - To come: one-point error of 10 kOhm at 10 kHz, every corner.
+   * - DR-26
+     - With the extracted tia the open-pad phase margin falls to 44.98
+       degrees at the crossing of ss devices, 1.62 V, 0 C and low passives.
+     - moderate
+     - Open: comes with the linearity work on the front end.
+     - To come: booster_loop at the crossings, every drawn cell extracted.
+

@@ -59,18 +59,32 @@ ss      1e-3     0.1      1e-4        250 ns, four     87.518                  1
 ff      1e-3     0.1      1e-4        250 ns, four     89.4485                 right
 ss      1e-3     0.1      1e-4        100 ns, four     89.1076                 right
 ff      1e-3     0.1      1e-4        100 ns, four     89.4486                 right
+ff      1e-3     0.1      1e-4        100 ns, 3.25     148.97                  states lost
+ss      1e-4     1        1e-4        100 ns, 3.25     89.1127                 right
+ff      1e-4     1        1e-4        100 ns, 3.25     89.4494                 right
+ss      1e-4     1        1e-4        250 ns, 3.25     89.1130                 right
+ff      1e-4     1        1e-4        250 ns, 3.25     179.45                  states lost
 ======  =======  =======  ==========  ===============  ======================  ===========
 
 The ss and ff rows with a 1 us step come from a ``signoff run`` of the
 channel with those settings, which also lost the counter's states in the
-admittance bench at ss and ff. In a one-transient run of the tester's
-sequence at ff with the same settings, LOQ fell on a falling edge of CK4,
-12.8 us after the rising edge that had moved LOI, so the counter went from
-LOI, LOQ = 1, 1 to 0, 0 in one period of CK4.
+admittance bench at ss and ff. The 3.25-period plan is the one the benches
+now use (off over [0.75, 1.75), excitation from 2, measured over
+[2.25, 3.25)); its ff run with 100 ns steps passed before the power-on
+change of bias and lost the states after it, in a ``signoff run``, so a
+small change of the netlist moves the outcome at these settings. In a
+one-transient run of the tester's sequence at ff with a 1 us step, LOQ fell
+on a falling edge of CK4, 12.8 us after the rising edge that had moved LOI,
+so the counter went from LOI, LOQ = 1, 1 to 0, 0 in one period of CK4.
 
-The benches at 10 kHz and 100 kHz therefore keep trtol = 0.1, use ngspice's
-default reltol of 1e-3 (a product of 1e-4, which costs the same as
-reltol = 1e-4 with trtol = 1: 26437 against 26444 time points for the
-nine-period plan), and limit the step to 100 ns, one thousandth of a period
-at 10 kHz and one hundredth at 100 kHz. At 100 Hz and 400 Hz of REFIN the
-product must be 1e-5 (failure_divider_reltol.rst).
+Settings with a product of 1e-4 kept the counter right in most runs but
+not in every one, and a lost state turns a calibrated phase by 90 or 180
+degrees, so the benches whose figures depend on the LO phase (admittance,
+testmode, tester_sequence, band, quadrature, retune, supply_step, lo_drift
+and the model's clock and channel decks) keep reltol = 1e-4 and
+trtol = 0.1, with steps of at most a 400th of a period (a 500th at
+100 kHz in quadrature). These settings have kept the counter right in
+every sign-off run of the channel. The benches whose figures do not depend
+on the counter's state (startup, power) and the offset and compression
+benches keep reltol = 1e-3 with trtol = 0.1, as they have run since they
+were written.

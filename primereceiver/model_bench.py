@@ -37,7 +37,7 @@ ON_PERIODS     = 2
 MEAS_PERIODS   = 2.25
 CYCLES         = 1
 STOP_PERIODS   = 3.25
-STEPS_A_PERIOD = 1000
+STEPS_A_PERIOD = 400
 
 LARGE_SIGNAL_FREQUENCY = 100e3
 
@@ -46,7 +46,7 @@ LARGE_SIGNAL_FREQUENCY = 100e3
 LARGE_ON_PERIODS     = 2
 LARGE_MEAS_PERIODS   = 3
 LARGE_STOP_PERIODS   = 4
-LARGE_STEPS_A_PERIOD = 100
+LARGE_STEPS_A_PERIOD = 400
 CLOCK_AMPLITUDE        = 0.3e-6      # A, diode current swing in the clock run
 BAND                   = (100.0, 100e3)
 BAND_POINTS            = 301
@@ -183,7 +183,7 @@ vprobk WEK ELECK 0
 cpadk  ELECK 0 1p
 xk     ELECK CGK CGK OUTPK OUTNK VDD front
 
-.options reltol=1e-3 abstol=1e-12 vntol=1e-6
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7
 
 .control
 set num_threads=1
@@ -256,7 +256,7 @@ cout2    OUTIN 0 2p
 cout3    OUTQP 0 2p
 cout4    OUTQN 0 2p
 
-.options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.1
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
 
 .control
 set num_threads=1
@@ -316,7 +316,7 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-.options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.1
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
 
 .control
 set num_threads=1
