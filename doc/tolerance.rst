@@ -1,64 +1,86 @@
 .. ==========================================================================
-.. tolerance.rst   Solver tolerance check of the calibrating benches
+.. tolerance.rst   Solver settings and bench plans of the transient benches
 .. ==========================================================================
 
-Solver tolerances
-=================
+Solver settings and bench plans
+===============================
 
 1 Settings
 ----------
 
 The smallest demodulated signal is the test mode's C_REF current at 10 kHz,
-about 50 nA, so the admittance, band, testmode and retune benches run with
-reltol = 1e-4, abstol = 1e-13 A and vntol = 1e-7 V, and every transient bench
-with trtol = 0.1 (failure_divider_trtol.rst).
+about 50 nA, and the divider's flip-flops lose their states at looser
+settings (failure_divider_trtol.rst), so every bench whose figure depends on
+the LO phase runs with reltol = 1e-4, abstol = 1e-13 A, vntol = 1e-7 V and
+trtol = 0.1, and steps of at most a 400th of a period of f (a 500th in the
+quadrature bench). These are admittance, testmode, tester_sequence, band,
+quadrature, retune, supply_step, lo_drift and the model's clock and channel
+decks. The start-up, power, offset and compression benches run with
+ngspice's default reltol, abstol and vntol and trtol = 0.1. startup_ramp
+runs with reltol = 1e-4 and trtol = 0.5 (failure_power_on_ramp.rst).
 
 2 Rerun at ten times tighter
 ----------------------------
 
-The typical-corner decks of the sign-off run were rerun once with reltol,
-abstol and vntol ten times tighter (1e-5, 1e-14 A, 1e-8 V), on the same
-schematic netlists, and measured by the same posts. No figure moved by more
-than the allowed 0.2 degrees or 0.2 %.
-
-===========================  ===============  =================  ===========
-Figure                       Bench settings   Ten times tighter  Change
-===========================  ===============  =================  ===========
-admittance magnitude error   0.08586 %        0.08550 %          0.0004 %
-admittance phase error       0.02145 deg      0.02151 deg        0.0001 deg
-testmode phase difference    89.28888 deg     89.28886 deg       0.00002 deg
-===========================  ===============  =================  ===========
-
-The band and retune benches were rerun at the typical corner with the same
-three tolerances and with the largest time step also ten times shorter
-(period/4000 of the excitation in place of period/400). ``make tolerance``
-writes the tightened copies of both decks under build/tolerance, stops if a
-copy still holds a committed setting, and runs
-``signoff sim tolerance/primereceiver.toml band retune band_tight retune_tight
---corner tt --samples 0 -j 2``. The netlists are the schematics with the
-mirror and mixer extracted from build/layout. No figure moved by more than
-0.002 degrees or 0.002 %.
+``make tolerance`` writes copies of the band, retune, power and startup
+decks under build/tolerance with reltol, abstol, vntol and the largest step
+ten times smaller (primereceiver/tighten.py, which refuses a deck where it
+finds none of them), and runs both with ``signoff sim
+tolerance/primereceiver.toml`` at tt. The netlists are tia, mirror and
+mixer extracted from build/layout, the other blocks on the schematic and the
+divider as written from the flow's routed netlist. No figure moved by more
+than the allowed 0.2 % or 0.2 degree.
 
 ==================================  ===============  =================  ===========
 Figure                              Bench settings   Ten times tighter  Change
 ==================================  ===============  =================  ===========
-band magnitude error, 100 kHz       1.03633 %        1.03569 %          0.0006 %
-band phase error, 100 kHz           1.49615 deg      1.49597 deg        0.0002 deg
-band magnitude error, 100 Hz        0.06003 %        0.06006 %          0.00003 %
-band phase error, 100 Hz            0.00143 deg      0.00139 deg        0.00004 deg
-retune magnitude error              0.08576 %        0.08415 %          0.0016 %
-retune phase error                  0.03132 deg      0.03293 deg        0.0016 deg
+band magnitude error, 100 kHz       1.09641 %        1.09594 %          0.0005 %
+band phase error, 100 kHz           1.54067 deg      1.54051 deg        0.0002 deg
+band magnitude error, 100 Hz        0.047229 %       0.047238 %         0.00001 %
+band phase error, 100 Hz            0.00088 deg      0.00097 deg        0.0001 deg
+retune magnitude error              0.08830 %        0.08675 %          0.0016 %
+retune phase error                  0.03737 deg      0.03790 deg        0.0005 deg
+supply power                        66.1436 uW       66.1403 uW         0.005 %
+start-up ready time                 577.06 us        577.09 us          0.03 us
 ==================================  ===============  =================  ===========
 
-The tighter settings cost about three times the run time. One run took the
-following wall-clock time on one core of a shared machine.
+The bench settings' figures come from ``make profile`` at tt and the
+tighter ones from ``signoff sim tolerance/primereceiver.toml band_tight
+retune_tight power_tight startup_tight --corner tt --samples 0``, both on
+the same commit. Power and start-up are in the set because their largest
+steps were raised (25 ns to 100 ns, and 200 ns to 1 us); the other benches
+whose settings are given in section 1 kept those of the earlier record, in
+which the admittance, testmode, band and retune benches at these settings
+moved by at most 0.002 degree and 0.002 % at ten times tighter.
 
-=======  ===============  =================
-Bench    Bench settings   Ten times tighter
-=======  ===============  =================
-band     5.0 min          13.8 min
-retune   3.1 min          8.5 min
-=======  ===============  =================
+3 Shorter plans
+---------------
 
-The compression and offset benches were rerun once with reltol ten times
-tighter and the step four times shorter (current_path.rst).
+The calibrating benches now run 3.25 periods a transient in place of nine
+(doc/failure_ci_time.rst, section 3). The figures at tt of the earlier
+plans (commit 535972c) and of the present ones, each from ``make profile``
+on one machine, are compared below. Only the plans changed for the benches
+listed; the start-up figures are not compared, because the power-on circuit
+changed with them.
+
+==================================  ===============  ===============  ===========
+Figure at tt                        Nine periods     Present plan     Change
+==================================  ===============  ===============  ===========
+admittance magnitude error          0.08881 %        0.08695 %        0.002 %
+admittance phase error              0.02247 deg      0.02469 deg      0.002 deg
+testmode C_REF minus R_REF          89.2887 deg      89.2913 deg      0.003 deg
+quadrature error                    0.00731 deg      0.00729 deg      0.0000 deg
+band magnitude error, 100 kHz       1.1475 %         1.0964 %         0.051 %
+band phase error, 100 kHz           1.5298 deg       1.5407 deg       0.011 deg
+retune phase error                  0.00966 deg      0.03737 deg      0.028 deg
+supply_step magnitude error         0.0799 %         0.0215 %         0.058 %
+supply_step phase error             0.2812 deg       0.3013 deg       0.020 deg
+compression point                   7.0364 uA        7.0463 uA        0.14 %
+model, raw electrode phase          -11.949 deg      -11.986 deg      0.037 deg
+model, LO delay                     937.9 ns         926.6 ns         11.3 ns
+==================================  ===============  ===============  ===========
+
+The LO delay moved by 11 ns, 0.04 degree at 10 kHz, because the clock deck
+now measures it 0.7 ms earlier after the start, while the squarer's input
+bias still settles. The model's clock deck and its channel deck share the
+plan, so the agreement row compares phases taken at the same time.

@@ -17,6 +17,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 from primereceiver.waveforms import DataError, read_wrdata
 
 
@@ -36,13 +38,21 @@ def transient_files(folder):
 
 
 def transient_cost(folder):
-    """(accepted time points, simulated seconds) over a run's transients."""
+    """(accepted time points, simulated seconds) over a run's transients.
+
+    Files with the same time column were written from one transient, which
+    is counted once.
+    """
     points = 0
     simulated = 0.0
+    seen = []
     for path in transient_files(folder):
-        data = read_wrdata(path)
-        points += len(data["time"])
-        simulated += float(data["time"][-1] - data["time"][0])
+        time = read_wrdata(path)["time"]
+        if any(len(time) == len(other) and np.array_equal(time, other) for other in seen):
+            continue
+        seen.append(time)
+        points += len(time)
+        simulated += float(time[-1] - time[0])
     return points, simulated
 
 

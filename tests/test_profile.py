@@ -28,6 +28,15 @@ def test_sweeps_and_other_files_left_out(tmp_path):
     assert profile.transient_cost(tmp_path) == (2, pytest.approx(2e-6))
 
 
+def test_two_files_of_one_transient_counted_once(tmp_path):
+    write(tmp_path / "tran_p0.txt", [(0, 1), (1e-6, 2), (3e-6, 3)])
+    write(tmp_path / "tran_clocks.txt", [(0, 0), (1e-6, 1.8), (3e-6, 0)], names=("time", "v(loi)"))
+    write(tmp_path / "tran_p90.txt", [(0, 1), (1e-6, 2), (4e-6, 3)])
+    points, simulated = profile.transient_cost(tmp_path)
+    assert points == 6
+    assert simulated == pytest.approx(7e-6, rel=1e-9)
+
+
 def test_no_transients_costs_nothing(tmp_path):
     assert profile.transient_cost(tmp_path) == (0, 0.0)
 

@@ -213,7 +213,8 @@ listed below.
 | `make plots` | draws the layout pictures in doc/plots |
 | `make curves` | runs the sweeps of plots/primereceiver.toml at tt, ss and ff and draws the input impedance, noise and compression plots in doc/plots (doc/curves.rst, about 13 minutes on two cores) |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (about 40 minutes on two cores) |
-| `make tolerance` | reruns band and retune at ten times tighter tolerances |
+| `make tolerance` | reruns band, retune, power and startup at tt with reltol, abstol, vntol and the largest step ten times smaller, beside the committed decks |
+| `make profile` | runs each channel bench alone at tt on one core and prints its CPU time, time points and simulated time (doc/failure_ci_time.rst) |
 | `make model` | runs the model bench and the band bench at tt, ss and ff, writes doc/model_records.rst from the model and draws doc/plots/admittance_error.png (about 25 minutes on two cores) |
 | `make model-plot` | redraws doc/plots/admittance_error.png from the runs that `make model` left |
 
