@@ -136,8 +136,10 @@ last count, and a calibrated phase can turn by a multiple of 90 degrees.
 Every figure of this section comes from one ``signoff run
 signoff/primereceiver.toml`` (and, for the drawn blocks, ``signoff run
 signoff/BLOCK.toml``), run by ``.ci/run`` in a clean clone on eight cores at
-commit 05c69db, unless a row names another run. The run on commit f3cc8e4
-gave the same figures.
+commit a71e7f5, unless a row names another run. signoff's report words
+these rows "on the schematic" because the benches still hold cells with no
+layout (input_select, ref_squarer, bias and the divider); the source column
+names the netlists.
 
 The source column names the netlist of each figure, as listed below. Each
 figure is the worst over the corners or samples named.
@@ -167,26 +169,26 @@ The rows of the specification are listed below.
 ======================================================================  =================  ====================  ==============  ===================
 Parameter                                                               Limit              Result                Worst at        Source
 ======================================================================  =================  ====================  ==============  ===================
-Admittance magnitude error, 10 kHz, every corner                        at most 3 %        0.098 %               ff              extracted
-Admittance phase error, 10 kHz, every corner                            at most 3 deg      0.028 deg             ff              extracted
-Admittance magnitude error, 10 kHz, 10 mismatch samples                 at most 3 %        0.50 %                tt, sample 3    extracted
-Admittance phase error, 10 kHz, 10 mismatch samples                     at most 3 deg      0.057 deg             tt, sample 3    extracted
-Admittance magnitude error, 100 Hz and 100 kHz, typical                 at most 3 %        1.15 %                tt              extracted
-Admittance phase error, 100 Hz and 100 kHz, typical                     at most 3 deg      1.53 deg              tt              extracted
+Admittance magnitude error, 10 kHz, every corner                        at most 3 %        0.097 %               ff              extracted
+Admittance phase error, 10 kHz, every corner                            at most 3 deg      0.029 deg             ss              extracted
+Admittance magnitude error, 10 kHz, 10 mismatch samples                 at most 3 %        0.49 %                tt, sample 3    extracted
+Admittance phase error, 10 kHz, 10 mismatch samples                     at most 3 deg      0.050 deg             tt, sample 7    extracted
+Admittance magnitude error, 100 Hz and 100 kHz, typical                 at most 3 %        1.10 %                tt              extracted
+Admittance phase error, 100 Hz and 100 kHz, typical                     at most 3 deg      1.54 deg              tt              extracted
 Test mode, C_REF minus R_REF phase, 10 kHz, every corner                88 to 92 deg       89.11 deg             ss              extracted
-Test mode, 10 mismatch samples                                          88 to 92 deg       89.28 deg             tt, sample 6    extracted
+Test mode, 10 mismatch samples                                          88 to 92 deg       89.26 deg             tt, sample 3    extracted
 Input impedance, 100 kHz, every corner                                  at most 1000 Ohm   396 Ohm               ff              extracted
 Input impedance, 100 kHz, stretch                                       at most 300 Ohm    396 Ohm, missed       ff              extracted
 Booster loop phase margin, electrode at the input                       at least 45 deg    82.8 deg              ff              extracted
 Input noise, 10 kHz, electrode as source (.noise, mixers in one phase)  at most 4 pA/rtHz  2.50 pA/rtHz          ff              extracted
 Input noise, 10 kHz, stretch                                            at most 2 pA/rtHz  2.50 pA/rtHz, missed  ff              extracted
-Input amplitude at 1 dB output compression, 100 kHz                     at least 2.5 uA    6.88 uA               ff              extracted
-I/Q quadrature error, 100 kHz, every corner                             at most 1 deg      0.0074 deg            ff              extracted
-I/Q quadrature error, 10 mismatch samples                               at most 1 deg      0.015 deg             tt, sample 8    extracted
+Input amplitude at 1 dB output compression, 100 kHz                     at least 2.5 uA    6.89 uA               ff              extracted
+I/Q quadrature error, 100 kHz, every corner                             at most 1 deg      0.0075 deg            ff              extracted
+I/Q quadrature error, 10 mismatch samples                               at most 1 deg      0.017 deg             tt, sample 8    extracted
 Supply power, 100 kHz, typical                                          at most 90 uW      66.1 uW               tt              extracted
-Start-up to running clocks, settled bias and pad                        at most 1000 us    252 us                ff              extracted
+Start-up to running clocks, settled bias and pad                        at most 1000 us    636 us                ss              extracted
 Mixer output offset, one sigma, before calibration                      reported           0.491 mV              tt, 20 samples  extracted
-Model against transistors, raw electrode phase, 10 kHz                  at most 1 deg      0.015 deg             ss              model and extracted
+Model against transistors, raw electrode phase, 10 kHz                  at most 1 deg      0.023 deg             ss              model and extracted
 Divider testbench failures                                              at most 0          0                     no corner       Icarus, RTL
 Divider outputs unknown after reset                                     at most 0          0                     no corner       Icarus, RTL
 Divider setup slack, slow and fast, 5 % derate                          at least 0 ns      1250.1 ns             slow Liberty    flow
@@ -208,17 +210,21 @@ Booster phase margin, R_REF selected                                     at leas
 Booster phase margin, C_REF selected                                     at least 45 deg    60.7 deg         ff            extracted
 Booster phase margin, pad open                                           at least 45 deg    48.7 deg         ff            extracted
 Pad DC potential from VCM                                                at most 5 mV       0.20 mV          ff            extracted
-Pad DC potential from VCM, 10 mismatch samples (reported)                at most 5 mV       6.13 mV, missed  tt, sample 9  extracted
-Admittance magnitude error, 100 Hz and 100 kHz, every corner (reported)  at most 3 %        2.40 %           ff            extracted
+Pad DC potential from VCM, 10 mismatch samples (reported)                at most 5 mV       6.15 mV, missed  tt, sample 1  extracted
+Admittance magnitude error, 100 Hz and 100 kHz, every corner (reported)  at most 3 %        2.39 %           ff            extracted
 Admittance phase error, 100 Hz and 100 kHz, every corner (reported)      at most 3 deg      1.69 deg         ff            extracted
 Supply power, 100 kHz, every corner (reported)                           at most 90 uW      74.6 uW          ff            extracted
 Current-source headroom above V_DS,sat                                   at least 0.05 V    0.17 V           ss            extracted
 M_CG gate level above the booster's floor                                at least 0.3 V     0.75 V           ss            extracted
 Front-end input noise, 10 kHz, tia and mirror alone (reported)           at most 4 pA/rtHz  2.39 pA/rtHz     ff            extracted
-Electrode phase after a retune and a RESET_N pulse                       at most 3 deg      0.0097 deg       tt            extracted
-Magnitude error 0.5 ms after a 0.1 V supply step                         at most 3 %        0.082 %          ff            extracted
-Phase error 0.5 ms after a 0.1 V supply step                             at most 3 deg      0.39 deg         ss            extracted
+Electrode phase after a retune and a RESET_N pulse                       at most 3 deg      0.0374 deg       tt            extracted
+Test mode in one transient, C_REF then R_REF, TESTCAP switched           88 to 92 deg       89.07 deg        ss            extracted
+Magnitude error 0.5 ms after a 0.1 V supply step                         at most 3 %        0.173 %          ss            extracted
+Phase error 0.5 ms after a 0.1 V supply step                             at most 3 deg      0.44 deg         ss            extracted
 LOI phase drift over 200 ms after power-up, 100 Hz                       at most 1 deg      0.10 deg         ss            schematic
+Ready after a 1 us supply ramp, from the end of the ramp                 at most 1000 us    625 us           ss            extracted
+Ready after a 10 us supply ramp, from the end of the ramp                at most 1000 us    627 us           ss            extracted
+Ready after a 1 ms supply ramp, from the end of the ramp                 at most 1000 us    527 us           ss            extracted
 Divider testbench failures, routed netlist                               at most 0          0                no corner     Icarus, flow netlist
 Divider outputs unknown after reset, routed netlist                      at most 0          0                no corner     Icarus, flow netlist
 Model's worst calibrated magnitude error, 100 Hz to 100 kHz              at most 3 %        2.17 %           ff            model
@@ -255,13 +261,13 @@ except the second, which comes from the channel's transistors (extracted).
 =======================================================  ======  ======  =====
 Figure                                                   tt      ss      ff
 =======================================================  ======  ======  =====
-Raw electrode phase at 10 kHz, model (deg)               -11.96  -19.45  -8.37
-Raw electrode phase at 10 kHz, transistors (deg)         -11.95  -19.44  -8.37
-Model against transistors (deg)                          0.008   0.015   0.008
+Raw electrode phase at 10 kHz, model (deg)               -11.99  -19.50  -8.39
+Raw electrode phase at 10 kHz, transistors (deg)         -11.99  -19.48  -8.38
+Model against transistors (deg)                          0.008   0.023   0.008
 Input impedance at 100 kHz (Ohm)                         372.3   374.3   397.7
-LO delay after the reference edge (ns)                   937.9   936.2   862.2
-Worst calibrated magnitude error, 100 Hz to 100 kHz (%)  1.34    0.53    2.17
-Worst calibrated phase error, 100 Hz to 100 kHz (deg)    1.51    0.85    1.80
+LO delay after the reference edge (ns)                   926.6   920.7   856.9
+Worst calibrated magnitude error, 100 Hz to 100 kHz (%)  1.34    0.52    2.17
+Worst calibrated phase error, 100 Hz to 100 kHz (deg)    1.51    0.89    1.80
 Input noise at 10 kHz, one phase (pA/rtHz)               2.32    2.21    2.48
 Input noise at 10 kHz, switching channel (pA/rtHz)       2.50    2.38    2.66
 Minimum detectable admittance, 10 kHz, 1 s (nS)          0.125   0.119   0.133
@@ -356,14 +362,13 @@ Input impedance at 100 kHz, stretch    300 Ohm              396 Ohm at ff       
                                                                                 phase margin (48.7 deg at ff)
 Input noise at 10 kHz, stretch         2 pA/rtHz            2.50 pA/rtHz at ff  booster pair and the bias filter resistors
                                                                                 dominate (doc/noise.rst)
-Pad DC from VCM under mismatch         5 mV (reported row)  6.13 mV             four recorded attempts
+Pad DC from VCM under mismatch         5 mV (reported row)  6.15 mV             four recorded attempts
                                                                                 (doc/failure_dc_hold_mismatch.rst)
 Band at ss, 1.62 V, 70 C (a crossing   3 % and 3 deg        4.55 %, 2.20 deg    design review DR-14, doc/crossings.rst
 outside the sign-off corners)                               at 100 kHz
-CI time on eight cores                 30 minutes           38 minutes          doc/failure_ci_time.rst
+CPU time of a clean-clone .ci/run      200 minutes          239 minutes         doc/failure_ci_time.rst
 =====================================  ===================  ==================  ==============================================
 
-Two further rows record faults of the sign-off tool: its report words every
-row of the channel's configuration as on the schematic although tia, mirror
-and mixer are extracted, and Magic's extraction adds about 4.5 % of each MIM
-unit's capacitance again between its plates, which every row passes with.
+A further row records a fault of the sign-off tool: Magic's extraction
+adds about 4.5 % of each MIM unit's capacitance again between its plates,
+which every row passes with.

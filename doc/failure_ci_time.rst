@@ -128,9 +128,12 @@ total                                                     262.1
 
 The channel's benches of commit 535972c now cost 0.55 of their
 earlier CPU time by this profile, and 0.63 with the two new benches.
-lo_drift and supply_step kept their settings and plans, so their ratios
-show the spread of the machine's speed between the two profiles, about a
-fifth. The whole clean-clone ``.ci/run`` is given in the README, section 3.
+lo_drift kept its settings and plan, so its ratio shows the spread of the
+machine's load between the two profiles, about a fifth. The whole
+clean-clone ``.ci/run`` of commit a71e7f5 (``time bash .ci/run`` with
+CI=true and an empty HOME, eight cores) took 36.4 minutes of wall time and
+239 CPU minutes (user 236.8, sys 2.1), against 515 for commit 535972c, and
+every configuration ended in SIGNOFF PASS.
 
 5 Attempts
 ----------
@@ -157,5 +160,5 @@ first (46 to 41 minutes on eight cores), no clock tree (the stock flow
 always builds one), and KLU (4 %). With the divider's flip-flops needing
 reltol = 1e-4 at every corner, the calibrating benches are now at the
 shortest plans that their settling allows, and the 200 CPU minutes remain
-out of reach with the two new benches. The miss stays in signoff/pending as
-ci_time with the best figure.
+out of reach with the two new benches, which take about 36 of the 239. The
+miss stays in signoff/pending as ci_time with the best figure.

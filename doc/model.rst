@@ -166,7 +166,10 @@ by 3.1 to 3.4 degrees. Zin turns the electrode current by under
 
 The runs of this table were made with the earlier hand netlist of the
 divider, before cells/divider.spice was generated from the flow
-(divider.rst). The model's figures from the CI run with the generated
+(divider.rst), and with the nine-period plan of the earlier benches. The CI
+run of commit a71e7f5, with the generated netlist and the present plan,
+gives 0.008, 0.023 and 0.008 degrees at tt, ss and ff (datasheet,
+section 7). The model's figures from the CI run with the generated
 netlist are given in the datasheet, section 7, and the records below were
 written by ``make model`` at commit 1b8f675 with the generated netlist. The
 records' figures moved by at most 0.3 ns of LO delay, 0.0001 degree and

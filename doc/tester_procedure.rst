@@ -109,16 +109,16 @@ booster's input offset between the two references. Row
 testmode_sequence_phase holds its phase to 88 to 92 degrees at every
 corner.
 
-Both benches are compared below at each corner, from ``signoff sim
-signoff/primereceiver.toml BENCH --corner tt,ss,ff --samples 0`` with tia,
-mirror and mixer extracted from ``make layout`` and the other blocks on the
-schematic (the divider as written from the flow's routed netlist).
+Both benches are compared below at each corner, from the CI run of
+section 5 (commit a71e7f5), with tia, mirror and mixer extracted and the
+other blocks on the schematic (the divider as written from the flow's
+routed netlist).
 
 ======  =====================  ======================  ============
 Corner  testmode, phi (deg)    tester_sequence (deg)   Difference
 ======  =====================  ======================  ============
-tt      89.291                 89.263                  -0.028
-ss      89.111                 89.078                  -0.033
+tt      89.291                 89.258                  -0.033
+ss      89.113                 89.068                  -0.044
 ff      89.449                 89.433                  -0.016
 ======  =====================  ======================  ============
 
@@ -151,8 +151,7 @@ judged, because no limit is set on them.
 --------------------
 
 The simulated phase at each corner and under mismatch is given below, from
-``signoff run signoff/primereceiver.toml`` in CI (commit 05c69db, and
-f3cc8e4 with the same figures), rows
+``signoff run signoff/primereceiver.toml`` in CI (commit a71e7f5), rows
 testmode_phase_10k and testmode_phase_10k_mismatch, with tia, mirror and
 mixer extracted, input_select, ref_squarer and bias on the schematic, and
 the divider as written from the flow's routed netlist. The corners are tt (1.8 V,
@@ -165,8 +164,8 @@ Case                 phi (deg)   Margin to 88 deg  Margin to 92 deg
 tt                   89.29       1.29              2.71
 ss                   89.11       1.11              2.89
 ff                   89.45       1.45              2.55
-tt, 10 samples       89.28 to    1.28              2.70
-                     89.30
+tt, 10 samples       89.26 to    1.26              2.69
+                     89.31
 ===================  ==========  ================  ================
 
 The logged quantities from the same runs, read from the testmode bench's

@@ -73,43 +73,51 @@ sequence.
 ## 3 Results
 
 The figures below come from one `signoff run signoff/primereceiver.toml`, run
-by `.ci/run` in a clean clone on eight cores (commit 05c69db; the run on
-f3cc8e4 gave the same figures), where every configuration ended in SIGNOFF
-PASS. The netlists are the extracted tia, mirror and mixer (`make layout`,
-Magic extraction of capacitance only), input_select, ref_squarer and bias on
-the schematic, and the divider as written from the flow's routed netlist. Note
-that signoff's own report words every row of this configuration as "on the
-schematic" whatever its netlists are (listed in signoff/pending). The corners
-are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff
-(1.98 V, 70 C, low), with fixed-seed mismatch samples where a row asks for
-them. Each figure is the worst over the corners or samples named; the netlist
-column names where it comes from (model, extracted channel, Icarus or the
-flow). The whole `.ci/run` took 38 minutes (41 on f3cc8e4), over the 30-minute
-aim (doc/failure_ci_time.rst, listed in signoff/pending). doc/datasheet.rst
-gives the same figures as a datasheet.
+by `.ci/run` in a clean clone on eight cores at commit a71e7f5, where every
+configuration ended in SIGNOFF PASS. The netlists are the extracted tia,
+mirror and mixer (`make layout`, Magic extraction of capacitance only),
+input_select, ref_squarer and bias on the schematic, and the divider as
+written from the flow's routed netlist. signoff's report words the rows of
+this configuration "on the schematic" because its benches still hold cells
+with no layout (input_select, ref_squarer, bias and the divider), which its
+notes list; the netlist column below names each figure's netlists. The
+corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors
+high) and ff (1.98 V, 70 C, low), with fixed-seed mismatch samples where a
+row asks for them. Each figure is the worst over the corners or samples
+named; the netlist column names where it comes from (model, extracted
+channel, Icarus or the flow). doc/datasheet.rst gives the same figures as a
+datasheet.
+
+The whole `.ci/run` of that commit took 36.4 minutes of wall time and 239
+CPU minutes (user 236.8 plus sys 2.1, from `time bash .ci/run` in a clean
+clone with CI=true and an empty HOME). That is over the 200 CPU minutes that
+would let a two-core machine finish within CI's 120 minutes, and against 515
+CPU minutes for commit 535972c. The benches' own profile, run side by side
+on one machine, puts their cost at 0.55 of 535972c's, and 0.63 with the two
+benches added since (doc/failure_ci_time.rst, listed in signoff/pending).
 
 | Row | Limit | Result | Worst at | Netlist |
 |---|---|---|---|---|
-| Admittance magnitude error, 10 kHz, every corner | at most 3 % | 0.098 % | ff | extracted |
-| Admittance phase error, 10 kHz, every corner | at most 3 deg | 0.028 deg | ff | extracted |
-| Admittance magnitude error, 10 kHz, 10 mismatch samples | at most 3 % | 0.50 % | tt, sample 3 | extracted |
-| Admittance phase error, 10 kHz, 10 mismatch samples | at most 3 deg | 0.057 deg | tt, sample 3 | extracted |
-| Admittance magnitude error, 100 Hz and 100 kHz, typical | at most 3 % | 1.15 % | tt | extracted |
-| Admittance phase error, 100 Hz and 100 kHz, typical | at most 3 deg | 1.53 deg | tt | extracted |
+| Admittance magnitude error, 10 kHz, every corner | at most 3 % | 0.097 % | ff | extracted |
+| Admittance phase error, 10 kHz, every corner | at most 3 deg | 0.029 deg | ss | extracted |
+| Admittance magnitude error, 10 kHz, 10 mismatch samples | at most 3 % | 0.49 % | tt, sample 3 | extracted |
+| Admittance phase error, 10 kHz, 10 mismatch samples | at most 3 deg | 0.050 deg | tt, sample 7 | extracted |
+| Admittance magnitude error, 100 Hz and 100 kHz, typical | at most 3 % | 1.10 % | tt | extracted |
+| Admittance phase error, 100 Hz and 100 kHz, typical | at most 3 deg | 1.54 deg | tt | extracted |
 | Test mode, C_REF minus R_REF phase, 10 kHz, every corner | 88 to 92 deg | 89.11 deg | ss | extracted |
-| Test mode, 10 mismatch samples | 88 to 92 deg | 89.28 deg | tt, sample 6 | extracted |
+| Test mode, 10 mismatch samples | 88 to 92 deg | 89.26 deg | tt, sample 3 | extracted |
 | Input impedance, 100 kHz, every corner | at most 1000 Ohm | 396 Ohm | ff | extracted |
 | Input impedance, 100 kHz, stretch | at most 300 Ohm | 396 Ohm, missed | ff | extracted |
 | Booster loop phase margin, electrode at the input | at least 45 deg | 82.8 deg | ff | extracted |
 | Input noise, 10 kHz, electrode as source (.noise, mixers in one phase) | at most 4 pA/rtHz | 2.50 pA/rtHz | ff | extracted |
 | Input noise, 10 kHz, stretch | at most 2 pA/rtHz | 2.50 pA/rtHz, missed | ff | extracted |
-| Input amplitude at 1 dB output compression, 100 kHz | at least 2.5 uA | 6.88 uA | ff | extracted |
-| I/Q quadrature error, 100 kHz, every corner | at most 1 deg | 0.0074 deg | ff | extracted |
-| I/Q quadrature error, 10 mismatch samples | at most 1 deg | 0.015 deg | tt, sample 8 | extracted |
+| Input amplitude at 1 dB output compression, 100 kHz | at least 2.5 uA | 6.89 uA | ff | extracted |
+| I/Q quadrature error, 100 kHz, every corner | at most 1 deg | 0.0075 deg | ff | extracted |
+| I/Q quadrature error, 10 mismatch samples | at most 1 deg | 0.017 deg | tt, sample 8 | extracted |
 | Supply power, 100 kHz, typical | at most 90 uW | 66.1 uW | tt | extracted |
-| Start-up to running clocks, settled bias and pad | at most 1000 us | 252 us | ff | extracted |
+| Start-up to running clocks, settled bias and pad | at most 1000 us | 636 us | ss | extracted |
 | Mixer output offset, one sigma, before calibration | reported | 0.491 mV | tt, 20 samples | extracted |
-| Model against transistors, raw electrode phase, 10 kHz | at most 1 deg | 0.015 deg | ss | model and extracted |
+| Model against transistors, raw electrode phase, 10 kHz | at most 1 deg | 0.023 deg | ss | model and extracted |
 | Divider testbench failures | at most 0 | 0 | no corner | Icarus, RTL |
 | Divider outputs unknown after reset | at most 0 | 0 | no corner | Icarus, RTL |
 | Divider setup slack, slow and fast, 5 % derate | at least 0 ns | 1250.1 ns | slow Liberty | flow |
@@ -126,17 +134,21 @@ same run.
 | Booster phase margin, C_REF selected | at least 45 deg | 60.7 deg | ff | extracted |
 | Booster phase margin, pad open | at least 45 deg | 48.7 deg | ff | extracted |
 | Pad DC potential from VCM | at most 5 mV | 0.20 mV | ff | extracted |
-| Pad DC potential from VCM, 10 mismatch samples (reported) | at most 5 mV | 6.13 mV, missed | tt, sample 9 | extracted |
-| Admittance magnitude error, 100 Hz and 100 kHz, every corner (reported) | at most 3 % | 2.40 % | ff | extracted |
+| Pad DC potential from VCM, 10 mismatch samples (reported) | at most 5 mV | 6.15 mV, missed | tt, sample 1 | extracted |
+| Admittance magnitude error, 100 Hz and 100 kHz, every corner (reported) | at most 3 % | 2.39 % | ff | extracted |
 | Admittance phase error, 100 Hz and 100 kHz, every corner (reported) | at most 3 deg | 1.69 deg | ff | extracted |
 | Supply power, 100 kHz, every corner (reported) | at most 90 uW | 74.6 uW | ff | extracted |
 | Current-source headroom above V_DS,sat | at least 0.05 V | 0.17 V | ss | extracted |
 | M_CG gate level above the booster's floor | at least 0.3 V | 0.75 V | ss | extracted |
 | Front-end input noise, 10 kHz, tia and mirror alone (reported) | at most 4 pA/rtHz | 2.39 pA/rtHz | ff | extracted |
-| Electrode phase after a retune and a RESET_N pulse | at most 3 deg | 0.0097 deg | tt | extracted |
-| Magnitude error 0.5 ms after a 0.1 V supply step | at most 3 % | 0.082 % | ff | extracted |
-| Phase error 0.5 ms after a 0.1 V supply step | at most 3 deg | 0.39 deg | ss | extracted |
+| Electrode phase after a retune and a RESET_N pulse | at most 3 deg | 0.0374 deg | tt | extracted |
+| Test mode in one transient, C_REF then R_REF, TESTCAP switched | 88 to 92 deg | 89.07 deg | ss | extracted |
+| Magnitude error 0.5 ms after a 0.1 V supply step | at most 3 % | 0.173 % | ss | extracted |
+| Phase error 0.5 ms after a 0.1 V supply step | at most 3 deg | 0.44 deg | ss | extracted |
 | LOI phase drift over 200 ms after power-up, 100 Hz | at most 1 deg | 0.10 deg | ss | schematic |
+| Ready after a 1 us supply ramp, from the end of the ramp | at most 1000 us | 625 us | ss | extracted |
+| Ready after a 10 us supply ramp, from the end of the ramp | at most 1000 us | 627 us | ss | extracted |
+| Ready after a 1 ms supply ramp, from the end of the ramp | at most 1000 us | 527 us | ss | extracted |
 | Divider testbench failures, routed netlist | at most 0 | 0 | no corner | Icarus, flow netlist |
 | Divider outputs unknown after reset, routed netlist | at most 0 | 0 | no corner | Icarus, flow netlist |
 | Model's worst calibrated magnitude error, 100 Hz to 100 kHz | at most 3 % | 2.17 % | ff | model |
@@ -145,7 +157,7 @@ same run.
 The quadrature bench also prints the LO-gate figure (lo_quadrature_error_deg),
 and the start-up bench the time of each of its four criteria. The channel's
 main job at typical (the admittance bench at tt in the same run, which
-`make demo` repeats) reads 15.473 uS at 75.71 degrees for the electrode at
+`make demo` repeats) reads 15.472 uS at 75.72 degrees for the electrode at
 10 kHz, against 15.459 uS at 75.69 degrees from the analytic Randles cell.
 The model bench prints its own figures with the prefix `model_`, and those
 from the channel's transistors with the prefix `transistor_`; the datasheet,
