@@ -133,7 +133,9 @@ machine's load between the two profiles, about a fifth. The whole
 clean-clone ``.ci/run`` of commit a71e7f5 (``time bash .ci/run`` with
 CI=true and an empty HOME, eight cores) took 36.4 minutes of wall time and
 239 CPU minutes (user 236.8, sys 2.1), against 515 for commit 535972c, and
-every configuration ended in SIGNOFF PASS.
+every configuration ended in SIGNOFF PASS. A second run of commit 74be41c,
+with documents changed only, took 34.9 minutes and 228 CPU minutes and gave
+the same values, so the machine's load moves the figure by about 5 %.
 
 5 Attempts
 ----------

@@ -90,7 +90,9 @@ datasheet.
 
 The whole `.ci/run` of that commit took 36.4 minutes of wall time and 239
 CPU minutes (user 236.8 plus sys 2.1, from `time bash .ci/run` in a clean
-clone with CI=true and an empty HOME). That is over the 200 CPU minutes that
+clone with CI=true and an empty HOME); a second such run, of commit 74be41c,
+which changes only documents and the pending list, took 34.9 minutes and 228
+CPU minutes and gave the same values. That is over the 200 CPU minutes that
 would let a two-core machine finish within CI's 120 minutes, and against 515
 CPU minutes for commit 535972c. The benches' own profile, run side by side
 on one machine, puts their cost at 0.55 of 535972c's, and 0.63 with the two
