@@ -366,6 +366,9 @@ Pad DC from VCM under mismatch         5 mV (reported row)  6.15 mV             
                                                                                 (doc/failure_dc_hold_mismatch.rst)
 Band at ss, 1.62 V, 70 C (a crossing   3 % and 3 deg        4.55 %, 2.20 deg    design review DR-14, doc/crossings.rst
 outside the sign-off corners)                               at 100 kHz
+Open-pad booster margin at ss,         45 deg               44.98 deg           design review DR-26, tia extracted; 48.6 deg
+1.62 V, 0 C, low passives (a                                                    with the tia on the schematic
+crossing)
 CPU time of a clean-clone .ci/run      200 minutes          239 minutes         doc/failure_ci_time.rst
 =====================================  ===================  ==================  ==============================================
 
