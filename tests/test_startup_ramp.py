@@ -10,7 +10,7 @@ import pytest
 
 from primereceiver import startup
 from primereceiver.posts import startup_ramp
-from test_posts import run_post
+from test_posts import failed, run_post
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.8
@@ -137,10 +137,8 @@ def test_pon_that_never_falls_fails(tmp_path):
     wave = record(10e-6, 10e-6 + 100e-6, 10e-6 + 50e-6, 10e-6 + 60e-6, 10e-6 + 350e-6,
                   pon_fall=1.0)
     write_run(tmp_path, {"10us": wave})
-    done, figures = run_post("startup_ramp", tmp_path)
-    assert done.returncode != 0
-    assert "ramp 10us" in done.stderr and "never falls" in done.stderr
-    assert figures == {}
+    done, _ = run_post("startup_ramp", tmp_path)
+    assert failed(done, "ramp 10us", "never falls")
 
 
 @pytest.mark.parametrize("late, early", [("pbf", "dr"), ("dr", "pbf")])
@@ -198,10 +196,8 @@ def test_lo_clock_at_half_rate_fails(tmp_path):
     wave = record(1e-3, 1e-3 + 50e-6, 1e-3 + 100e-6, 1e-3 + 200e-6, 1e-3 + 150e-6)
     wave["v(xdut.loqb)"] = square(wave["time"], 2 / FREQUENCY, 1e-3 + 125e-6)
     write_run(tmp_path, {"1ms": wave})
-    done, figures = run_post("startup_ramp", tmp_path)
-    assert done.returncode != 0
-    assert "ramp 1ms" in done.stderr and "CK4 periods" in done.stderr
-    assert figures == {}
+    done, _ = run_post("startup_ramp", tmp_path)
+    assert failed(done, "ramp 1ms", "CK4 periods")
 
 
 # --------------------------------------------------------------------------
@@ -211,34 +207,26 @@ def test_lo_clock_at_half_rate_fails(tmp_path):
 def test_missing_record_fails(tmp_path):
     known_run(tmp_path)
     (tmp_path / "tran_ramp_10us.txt").unlink()
-    done, figures = run_post("startup_ramp", tmp_path)
-    assert done.returncode != 0
-    assert "tran_ramp_10us.txt" in done.stderr
-    assert figures == {}
+    done, _ = run_post("startup_ramp", tmp_path)
+    assert failed(done, "tran_ramp_10us.txt")
 
 
 def test_garbled_record_fails(tmp_path):
     known_run(tmp_path)
     shutil.copy(CASES / "wrdata_text.txt", tmp_path / "tran_ramp_1ms.txt")
-    done, figures = run_post("startup_ramp", tmp_path)
-    assert done.returncode != 0
-    assert "tran_ramp_1ms.txt" in done.stderr
-    assert figures == {}
+    done, _ = run_post("startup_ramp", tmp_path)
+    assert failed(done, "tran_ramp_1ms.txt")
 
 
 def test_garbled_log_fails(tmp_path):
     known_run(tmp_path)
     (tmp_path / "run.log").write_text("startup_ramp_frequency_hz = 1e4\nramp_1ms_s = nan\n")
-    done, figures = run_post("startup_ramp", tmp_path)
-    assert done.returncode != 0
-    assert "run.log" in done.stderr
-    assert figures == {}
+    done, _ = run_post("startup_ramp", tmp_path)
+    assert failed(done, "run.log")
 
 
 def test_record_that_ends_before_the_ramp_fails(tmp_path):
     known_run(tmp_path)
     write_run(tmp_path, {}, ramps={"1us": 1e-6, "10us": 10e-6, "1ms": 5e-3})
-    done, figures = run_post("startup_ramp", tmp_path)
-    assert done.returncode != 0
-    assert "outside the record" in done.stderr
-    assert figures == {}
+    done, _ = run_post("startup_ramp", tmp_path)
+    assert failed(done, "outside the record")
