@@ -69,10 +69,14 @@ earlier benches at tt (doc/tolerance.rst, section 3).
   measurement over [2.25, 3.25) at 10 kHz and 100 Hz. One period of the
   output was enough for each window, and the demodulated output settles
   within a quarter period after switch-on at 10 kHz (0.007 degree between
-  windows that start 0.25 and 1 period after it, testmode at ss). The
-  100 kHz band points and the model's large-signal run keep a whole period
-  after switch-on, where the electrode's double layer settles with a time
-  constant of about 2 us.
+  windows that start 0.25 and 1 period after it, read from the waveforms of
+  one testmode run at ss on the four-period plan). The 100 kHz band points
+  and the model's large-signal run keep a whole period after switch-on,
+  where the electrode's double layer settles with a time constant of about
+  2 us. With a quarter period there, the model's worst band magnitude error
+  at ff read 1.93 % in place of 2.17 % (``signoff sim
+  signoff/primereceiver.toml model --corner tt,ss,ff`` on the working tree
+  before commit 35d6856), and with a whole period it read 2.17 % again.
 * Quadrature at 100 kHz over 3.5 periods, offset over 1.75 periods, power
   averaged over two periods, and the start-up record cut from 2 ms to
   1.2 ms, which still leaves 0.5 ms after the latest ready time.

@@ -77,6 +77,12 @@ one-transient run of the tester's sequence at ff with a 1 us step, LOQ fell
 on a falling edge of CK4, 12.8 us after the rising edge that had moved LOI,
 so the counter went from LOI, LOQ = 1, 1 to 0, 0 in one period of CK4.
 
+The supply_step bench at reltol = 1e-3, trtol = 0.1 and 100 ns steps, in
+``signoff sim signoff/primereceiver.toml supply_step --corner tt,ss,ff`` on
+the working tree between commits 620a8ca and 35d6856, read a phase error of
+90.02 degrees at ff after the 0.1 V supply step, where reltol = 1e-4 with
+a 400th of a period read 0.44 degree at ss as its worst.
+
 Settings with a product of 1e-4 kept the counter right in most runs but
 not in every one, and a lost state turns a calibrated phase by 90 or 180
 degrees, so the benches whose figures depend on the LO phase (admittance,

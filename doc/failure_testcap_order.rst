@@ -11,8 +11,9 @@ C_REF's stored charge after a TESTCAP change
 The tester procedure first measured R_REF and then raised TESTCAP to
 measure C_REF within the same run. Simulated as one transient by the
 tester_sequence bench (``signoff sim signoff/primereceiver.toml
-tester_sequence --corner tt``, tia, mirror and mixer extracted, the other
-blocks on the schematic), with the C_REF windows two periods after the
+tester_sequence --corner tt`` at commit 1d7179b, tia, mirror and mixer
+extracted, the other blocks on the schematic), with the C_REF windows two
+periods after the
 change, the phase read 95.6 degrees at tt and at ss against 89.3 and 89.1
 degrees from the testmode bench, whose references each have their own
 transient.
