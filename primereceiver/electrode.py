@@ -90,6 +90,28 @@ def admittance(freq, temp_c):
 
 
 # --------------------------------------------------------------------------
+# Switch-on transient
+# --------------------------------------------------------------------------
+
+# exp(-7) leaves 0.09 % of the switch-on transient
+SWITCH_ON_TIME_CONSTANTS = 7
+
+
+def switch_on_time_constant(temp_c):
+    """Time constant in seconds of the current's switch-on transient with
+    the far side driven and the pad held: C_DL with R_S and R_CT in parallel."""
+    cell = elements(temp_c)
+    return cell.c_dl * cell.r_s * cell.r_ct / (cell.r_s + cell.r_ct)
+
+
+def switch_on_wait(freq, temp_c, time_constants=SWITCH_ON_TIME_CONSTANTS):
+    """Periods of freq to discard after the excitation starts."""
+    if not (math.isfinite(freq) and freq > 0):
+        raise ValueError(f"frequency {freq} is not positive")
+    return time_constants * switch_on_time_constant(temp_c) * freq
+
+
+# --------------------------------------------------------------------------
 # Bench subcircuit
 # --------------------------------------------------------------------------
 

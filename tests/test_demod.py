@@ -327,3 +327,83 @@ def test_off_drift_picks_largest_in_either_order(offsets):
 def test_off_drift_needs_two_transients():
     with pytest.raises(ValueError, match="two"):
         demod.off_drift({"el": 0j})
+
+
+# --------------------------------------------------------------------------
+# Wait after switch-on
+# --------------------------------------------------------------------------
+
+def randles_switch_on(amplitude, f, start, temp_c):
+    """Current of the Randles cell at temp_c for a sine of amplitude that
+    starts at a rising zero crossing at start, with the double layer
+    uncharged: the steady tone plus its decaying switch-on transient."""
+    cell = electrode.elements(temp_c)
+    omega = 2 * np.pi * f
+    tau = electrode.switch_on_time_constant(temp_c)
+    inner = 1 / (1 / cell.r_ct + 1j * omega * cell.c_dl)
+    ratio = inner / (cell.r_s + inner)
+
+    def current(t):
+        age = np.maximum(t - start, 0.0)
+        drive = amplitude * np.sin(omega * age)
+        steady = np.imag(amplitude * ratio * np.exp(1j * omega * age))
+        start_value = np.imag(amplitude * ratio)
+        layer = steady - start_value * np.exp(-age / tau)
+        return np.where(t >= start, (drive - layer) / cell.r_s, 0.0)
+    return current
+
+
+def test_switch_on_time_constant_known_answer():
+    # C_DL (250.1 pF) with R_S (8.28 kOhm) parallel R_CT (517 kOhm) at 27 C
+    assert electrode.switch_on_time_constant(27.0) == pytest.approx(2.038e-6, rel=2e-3)
+
+
+def test_switch_on_wait_in_periods():
+    assert electrode.switch_on_wait(100e3, 27.0) == pytest.approx(1.427, rel=2e-3)
+    assert electrode.switch_on_wait(100e3, 0.0) == pytest.approx(2.847, rel=2e-3)
+    assert electrode.switch_on_wait(10e3, 27.0) == pytest.approx(0.1427, rel=2e-3)
+    assert electrode.switch_on_wait(100e3, 27.0, time_constants=1) == pytest.approx(
+        0.2038, rel=2e-3)
+
+
+@pytest.mark.parametrize("frequency", [0.0, -1.0, math.nan])
+def test_switch_on_wait_needs_a_frequency(frequency):
+    with pytest.raises(ValueError, match="not positive"):
+        electrode.switch_on_wait(frequency, 27.0)
+
+
+@pytest.mark.parametrize("temp_c", [0.0, 27.0])
+def test_wait_after_switch_on_removes_the_transient(temp_c):
+    f = 100e3
+    start = 2 / f
+    wait = electrode.switch_on_wait(f, temp_c)
+    t = time_grid(f, start + (math.ceil(wait) + 2) / f, points_per_cycle=4000)
+    wave = mixer_outputs(t, f, randles_switch_on(EXCITE, f, start, temp_c))
+    steady = mixer_outputs(t, f, randles_switch_on(EXCITE, f, -1e3, temp_c))
+    reference = demod.demodulate(steady, f, start + 1 / f, 1)
+
+    early = demod.demodulate_after(wave, f, start, 0.25, 1)
+    settled = demod.demodulate_after(wave, f, start, wait, 1)
+    assert abs(cmath.phase(early / reference)) > math.radians(1.0)
+    assert abs(settled / reference - 1) < 1e-3
+    assert abs(cmath.phase(settled / reference)) < math.radians(0.02)
+    assert abs(reference) == pytest.approx(
+        abs(electrode.admittance(f, temp_c)) * EXCITE * R_LOAD * 2 / math.pi, rel=1e-5)
+
+
+def test_wait_is_counted_from_switch_on_in_periods():
+    f = 10e3
+    t = time_grid(f, 5 / f)
+    wave = mixer_outputs(t, f, tone(1e-6, 30.0, f, start=2 / f))
+    assert demod.demodulate_after(wave, f, 2 / f, 1.0, 1) == pytest.approx(
+        demod.demodulate(wave, f, 3 / f, 1))
+    assert abs(demod.demodulate_after(wave, f, 0.0, 1.0, 1)) < 1e-9
+
+
+@pytest.mark.parametrize("wait", [-0.25, math.nan, math.inf])
+def test_bad_wait_after_switch_on_raises(wait):
+    f = 10e3
+    t = time_grid(f, 5 / f)
+    wave = mixer_outputs(t, f, tone(1e-6, 30.0, f))
+    with pytest.raises(ValueError, match="wait"):
+        demod.demodulate_after(wave, f, 1 / f, wait, 1)
