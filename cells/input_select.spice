@@ -44,6 +44,13 @@ xcref4  CM    VTEST     sky130_fd_pr__cap_mim_m3_1  w=70.5 l=70.5
 * 5 kOhm outside the sense point keeps the booster loop damped with C_REF selected
 xrcs    SC    CM    VSS sky130_fd_pr__res_high_po   w=1.41 l=20.5
 
+* Park switch, on while C_REF is deselected
+* CM is held at VTEST so C_REF stores no charge between selections. A pfet,
+* because an nfet_01v8 barely conducts at 1.25 V. Minimum size: it only
+* holds CM against leakage and parks 40 pF within about a microsecond, and
+* its junction and charge injection sit on CM, which moves under 0.5 mV.
+xpark   CM    REF_C   VTEST VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * --------------------------------------------------------------------------
 * Force switches, under 2 kOhm at ss
 * --------------------------------------------------------------------------
