@@ -1,11 +1,12 @@
-tester_sequence: C_REF then R_REF in one transient, as the tester runs them
+tester_sequence: R_REF, C_REF and R_REF again in one transient, as a tester runs them
 * ==========================================================================
-* tester_sequence.sp   Test-mode sequence with TESTCAP switched in one run
+* tester_sequence.sp   Test-mode references in both orders, one run
 * ==========================================================================
 
 .include cells/receiver.spice
 
-.param fexc=10k aexc=20m trst=0 ton_c=0 toff_c=0 ton_r=0 tcap=0
+.param fexc=10k aexc=20m trst=0 ton_1=0 toff_1=0 ton_2=0 toff_2=0 ton_3=0
+.param tcap_on=0 tcap_off=0
 
 xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OUTQN receiver
 
@@ -20,9 +21,9 @@ rvcm   VCMS VCMP 10k
 vsel   TESTS 0 {vdd}
 rsel   TESTS TEST 1k
 
-* TESTCAP falls between the two references. C_REF goes first because its
-* node floats once deselected and kicks the input when selected again.
-vcap   CAPS 0 pwl(0 {vdd} {tcap} {vdd} {tcap+10n} 0)
+* R_REF, then C_REF, then R_REF again. The first change selects C_REF after
+* R_REF, the order that kicked the input while C_REF's node floated.
+vcap   CAPS 0 pwl(0 0 {tcap_on} 0 {tcap_on+10n} {vdd} {tcap_off} {vdd} {tcap_off+10n} 0)
 rcap   CAPS TESTCAP 1k
 
 * --------------------------------------------------------------------------
@@ -38,12 +39,14 @@ rrst   RSTS RESET_N 1k
 * Test excitation on VTEST, no liquid at the pad
 * --------------------------------------------------------------------------
 
-* Three tones in series from one time base. The second cancels the first
-* after a whole number of periods, so the excitation stops and restarts at
+* Five tones in series from one time base. Each stop cancels the tone before
+* it after a whole number of periods, so the excitation stops and restarts at
 * rising zero crossings and stays coherent with the reference.
-vexcc  VTS  EX1 sin(1.25 {aexc} {fexc} {ton_c})
-vstop  EX1  EX2 sin(0 {-aexc} {fexc} {toff_c})
-vexcr  EX2  0   sin(0 {aexc} {fexc} {ton_r})
+vexc1  VTS  EX1 sin(1.25 {aexc} {fexc} {ton_1})
+vstop1 EX1  EX2 sin(0 {-aexc} {fexc} {toff_1})
+vexc2  EX2  EX3 sin(0 {aexc} {fexc} {ton_2})
+vstop2 EX3  EX4 sin(0 {-aexc} {fexc} {toff_2})
+vexc3  EX4  0   sin(0 {aexc} {fexc} {ton_3})
 rtest  VTS  VTEST 10
 cpad   ELEC 0 1p
 
@@ -65,44 +68,57 @@ set wr_vecnames
 * repeat in the time column with signoff's ten
 set numdgt=15
 
-* Plan in periods of f, after doc/tester_procedure.rst, section 3: C_REF off
-* over [0.75, 1.75), on from 2, measured over [2.25, 3.25); excitation off and
-* TESTCAP low at 4; R_REF off over [4.75, 5.75), on from 6, measured over
-* [6.25, 7.25)
+* Plan in periods of f, after doc/tester_procedure.rst, section 3, with the
+* references in turn every four periods. Each is off over [0.75, 1.75) of
+* its slot, on from 2 and measured over [2.25, 3.25); the excitation stops
+* and TESTCAP changes at the end of the slot.
 let frequency = 10e3
 let period = 1/frequency
 let cycles = 1
+let slot = 4*period
 let t_reset = 0.125*period
-let cref_off = 0.75*period
-let cref_start = 2*period
-let cref_on = 2.25*period
-let rref_switch = 4*period
-let rref_off = 4.75*period
-let rref_start = 6*period
-let rref_on = 6.25*period
-let t_stop = 7.25*period
+let rref_off = 0.75*period
+let rref_start = 2*period
+let rref_on = 2.25*period
+let cref_off = rref_off + slot
+let cref_start = rref_start + slot
+let cref_on = rref_on + slot
+let again_off = rref_off + 2*slot
+let again_start = rref_start + 2*slot
+let again_on = rref_on + 2*slot
+let rref_stop = slot
+let cref_stop = 2*slot
+let t_stop = again_on + cycles*period
 let t_max = period/400
 alterparam fexc = $&frequency
 alterparam trst = $&t_reset
-alterparam ton_c = $&cref_start
-alterparam toff_c = $&rref_switch
-alterparam tcap = $&rref_switch
-alterparam ton_r = $&rref_start
+alterparam ton_1 = $&rref_start
+alterparam toff_1 = $&rref_stop
+alterparam ton_2 = $&cref_start
+alterparam toff_2 = $&cref_stop
+alterparam ton_3 = $&again_start
+alterparam tcap_on = $&rref_stop
+alterparam tcap_off = $&cref_stop
 reset
 
 tran $&t_max $&t_stop 0 $&t_max
 wrdata tran_sequence.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
 
 setplot const
-let cref_frequency_hz = frequency
-let cref_off_start_s = cref_off
-let cref_on_start_s = cref_on
-let cref_cycles = cycles
 let rref_frequency_hz = frequency
 let rref_off_start_s = rref_off
 let rref_on_start_s = rref_on
 let rref_cycles = cycles
-print cref_frequency_hz cref_off_start_s cref_on_start_s cref_cycles
+let cref_frequency_hz = frequency
+let cref_off_start_s = cref_off
+let cref_on_start_s = cref_on
+let cref_cycles = cycles
+let rref_again_frequency_hz = frequency
+let rref_again_off_start_s = again_off
+let rref_again_on_start_s = again_on
+let rref_again_cycles = cycles
 print rref_frequency_hz rref_off_start_s rref_on_start_s rref_cycles
+print cref_frequency_hz cref_off_start_s cref_on_start_s cref_cycles
+print rref_again_frequency_hz rref_again_off_start_s rref_again_on_start_s rref_again_cycles
 .endc
 .end

@@ -1,21 +1,23 @@
 # ==========================================================================
-# tester_sequence.py   Test-mode phase from the tester's one-run sequence
+# tester_sequence.py   Test-mode phase in both orders from one run
 # ==========================================================================
-"""Phase of C_REF against R_REF with TESTCAP switched within one transient.
+"""Phase of C_REF against R_REF in both orders of the tester's sequence.
 
-Windows of tran_sequence.txt: cref (C_REF selected) and then rref (R_REF
-selected), each with its excitation-off window ahead of its on window.
+Windows of tran_sequence.txt, in time: rref (R_REF selected), cref (C_REF
+selected after R_REF) and rref_again (R_REF selected after C_REF), each
+with its excitation-off window ahead of its on window. C_REF first pairs
+cref with rref_again, R_REF first pairs rref with cref.
 """
 
 from primereceiver import demod, posts
-from primereceiver.posts.testmode import reference_figures
 from primereceiver.waveforms import DataError, read_figures
 
-ORDER = (("cref", "off"), ("cref", "on"), ("rref", "off"), ("rref", "on"))
+LABELS = ("rref", "cref", "rref_again")
+ORDER = tuple((label, kind) for label in LABELS for kind in ("off", "on"))
 
 
 def check_order(plan):
-    """Refuse windows that overlap or leave the procedure's order."""
+    """Refuse windows that overlap or leave the sequence's order."""
     windows = []
     for label, kind in ORDER:
         start = plan[f"{label}_{kind}_start_s"]
@@ -28,13 +30,29 @@ def check_order(plan):
                             f"window '{first}' ends at {end:.6g} s")
 
 
+def sequence_figures(transients):
+    """Both orders' phases and the off figures of all three windows."""
+    off = posts.off_figures(transients)
+    posts.common_frequency(transients)
+
+    signals = {label: transients[label].signal for label in LABELS}
+    for label, signal in signals.items():
+        if signal == 0:
+            raise ValueError(f"window '{label}' gave no signal above its excitation-off result")
+
+    return [
+        ("mim_minus_resistor_deg",            posts.degrees(signals["cref"] / signals["rref_again"])),
+        ("mim_minus_resistor_rref_first_deg", posts.degrees(signals["cref"] / signals["rref"])),
+        *off,
+    ]
+
+
 def measure():
     directory = posts.run_directory()
-    labels = ("cref", "rref")
-    transients = posts.measure(directory, labels, waveform="sequence")
+    transients = posts.measure(directory, LABELS, waveform="sequence")
     check_order(read_figures(directory / "run.log",
-                             [f"{label}_{item}" for label in labels for item in posts.PLAN]))
-    return reference_figures(transients)
+                             [f"{label}_{item}" for label in LABELS for item in posts.PLAN]))
+    return sequence_figures(transients)
 
 
 if __name__ == "__main__":
