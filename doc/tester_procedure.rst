@@ -61,38 +61,41 @@ The sequence below is given in periods T of the excitation (T = 100 us at
 =====================  ==========================================================
 Time                   Step
 =====================  ==========================================================
-0                      Supply ramp, RESET_N low, TEST = 1, TESTCAP = 1 (C_REF),
-                       REFIN running, VTEST at 1.25 V with no excitation
+0                      Supply ramp, RESET_N low, TEST = 1, TESTCAP selecting the
+                       first reference, REFIN running, VTEST at 1.25 V with no
+                       excitation
 1 ms                   Channel ready (start-up row, 1 ms limit)
 ready + 0.125 T        RESET_N released, one eighth of a period after a rising
                        zero crossing of the (not yet applied) excitation, midway
                        between two rising edges of CK4
-ready + 0.75 T to      C_REF, excitation off: average the outputs (V_off,C)
-1.75 T
+ready + 0.75 T to      First reference, excitation off: average the outputs
+1.75 T                 (V_off,R or V_off,C)
 ready + 2 T            Excitation on, starting at a rising zero crossing
-ready + 2.25 T to      C_REF, excitation on: average the outputs (V_on,C)
-3.25 T
-ready + 4 T            Excitation off at a rising zero crossing, TESTCAP = 0
-ready + 4.75 T to      R_REF, excitation off: average the outputs (V_off,R)
-5.75 T
+ready + 2.25 T to      First reference, excitation on: average the outputs
+3.25 T                 (V_on,R or V_on,C)
+ready + 4 T            Excitation off at a rising zero crossing, TESTCAP changed
+                       to select the other reference
+ready + 4.75 T to      Second reference, excitation off: average the outputs
+5.75 T                 (V_off,C or V_off,R)
 ready + 6 T            Excitation on, starting at a rising zero crossing
-ready + 6.25 T to      R_REF, excitation on: average the outputs (V_on,R)
-7.25 T
+ready + 6.25 T to      Second reference, excitation on: average the outputs
+7.25 T                 (V_on,C or V_on,R)
 =====================  ==========================================================
 
 RESET_N is released once and not pulsed between the two references, so both
 are demodulated with the same LO phase. The test time at 10 kHz is 1 ms of
 start-up and 0.73 ms of measurement, plus the tester's own settling.
 
-C_REF is measured first. While R_REF is selected, both switches of C_REF are
-off and its inner node floats to the level that the switches' leakage sets,
-0.81 to 0.95 V over the corners against the 1.25 V of VTEST. Selecting C_REF
-after R_REF then pulls the sense node down by 0.3 to 0.4 V, and the outputs
-return to their excitation-off level with a time constant of about two
-periods, so an R_REF-first sequence with the C_REF windows two periods
-after the change read 95.6 degrees at tt and ss. R_REF's inner node is held
-at VTEST through the resistor, so selecting it after C_REF leaves no stored
-charge, and a quarter period of settling after each change suffices.
+The references can be measured in either order, and either can be measured
+again later in the same run, at a second supply, or after TEST has been
+raised at any time after power-up. A deselected reference stores no charge.
+R_REF's inner node is held at VTEST through the resistor, and while C_REF is
+deselected a pfet in input_select (xpark) holds C_REF's inner node CM at
+VTEST, so both plates of C_REF sit at 1.25 V. Selecting either reference
+then moves the input by no more than its signal, and a quarter period of
+settling after each TESTCAP change suffices. Without the park switch CM
+floated to 0.81 to 0.95 V, and C_REF selected after R_REF read 85.90 degrees
+at tt (doc/failure_testcap_order.rst).
 
 3.1 Simulation of the sequence
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -101,30 +104,36 @@ The testmode bench (benches/testmode.sp) simulates each reference as its own
 transient from the same reset plan: reset released at 0.125 T, excitation
 off over [0.75 T, 1.75 T), on from 2 T, measured over [2.25 T, 3.25 T). The
 tester_sequence bench (benches/tester_sequence.sp) runs the sequence above
-as one transient, with RESET_N released once, TESTCAP lowered through
-1 kOhm with a 10 ns edge at 4 T, and the excitation stopped and restarted
-at rising zero crossings. Its post (primereceiver/posts/tester_sequence.py)
-demodulates the four windows with the testmode bench's code and checks the
-booster's input offset between the two references. Row
-testmode_sequence_phase holds its phase to 88 to 92 degrees at every
-corner.
+as one transient with a third slot, R_REF, then C_REF, then R_REF again,
+four periods each. RESET_N is released once, TESTCAP rises at 4 T and falls
+at 8 T through 1 kOhm with 10 ns edges, and the excitation stops and
+restarts at rising zero crossings. Its post
+(primereceiver/posts/tester_sequence.py) demodulates the six windows with
+the testmode bench's code and checks the booster's input offset between the
+three slots. C_REF against the R_REF slot after it is the C_REF-first order
+(row testmode_sequence_phase), and against the R_REF slot before it the
+R_REF-first order (row testmode_sequence_phase_rref_first). Both rows hold
+the phase to 88 to 92 degrees at every corner. One transient of three slots
+took 287.6 CPU seconds at tt (user plus system time of ``signoff sim`` alone
+on one core, commit d5e5841), against about 376 for two transients of two
+slots, twice the 187.8 seconds of the two-slot bench of commit 8acf09b.
 
-Both benches are compared below at each corner, from the CI run of
-section 5 (commit a71e7f5), with tia, mirror and mixer extracted and the
-other blocks on the schematic (the divider as written from the flow's
-routed netlist).
+Both benches are compared below at each corner (``signoff sim
+signoff/primereceiver.toml BENCH --corner CORNER --samples 0`` at commit
+d5e5841, tia, mirror and mixer extracted, the other blocks on the
+schematic, the divider as written from the flow's routed netlist).
 
-======  =====================  ======================  ============
-Corner  testmode, phi (deg)    tester_sequence (deg)   Difference
-======  =====================  ======================  ============
-tt      89.291                 89.258                  -0.033
-ss      89.113                 89.068                  -0.044
-ff      89.449                 89.433                  -0.016
-======  =====================  ======================  ============
+======  ===================  ===================  ===================
+Corner  testmode, phi (deg)  C_REF first (deg)    R_REF first (deg)
+======  ===================  ===================  ===================
+tt      89.291               89.273               89.323
+ss      89.113               89.084               89.155
+ff      89.449               89.442               89.465
+======  ===================  ===================  ===================
 
-The booster's input offset agrees between the two references within
-0.01 uV at every corner, so the TESTCAP change leaves no DC change at the
-input.
+The booster's input offset agrees between the three slots within
+0.01 uV at every corner, so the TESTCAP changes leave no DC change at the
+input, and the excitation-off outputs agree within 0.1 uV.
 
 4 Measurement and computation
 -----------------------------
@@ -206,6 +215,9 @@ phi near -90 deg                                 I or Q channel inverted (swappe
                                                  pair), so the result is conjugated
 phi near 0 deg                                   TESTCAP stuck, so both windows measure the same
                                                  reference
+phi below 88 deg with R_REF measured first only  C_REF's park switch open, so CM floats while
+                                                 R_REF is selected and kicks the input when C_REF
+                                                 follows
 abs(V_off) above about 10 mV                     mixer load or mirror leg mismatch beyond the
                                                  simulated spread (0.49 mV sigma)
 ===============================================  ==================================================
