@@ -114,9 +114,10 @@ three slots. C_REF against the R_REF slot after it is the C_REF-first order
 (row testmode_sequence_phase), and against the R_REF slot before it the
 R_REF-first order (row testmode_sequence_phase_rref_first). Both rows hold
 the phase to 88 to 92 degrees at every corner. One transient of three slots
-took 287.6 CPU seconds at tt (user plus system time of ``signoff sim`` alone
-on one core, commit d5e5841), against about 376 for two transients of two
-slots, twice the 187.8 seconds of the two-slot bench of commit 8acf09b.
+took 299.5 CPU seconds at tt (user plus system time of ``signoff sim``, one
+thread, commit d5e5841 with input_select of 8acf09b), against about 376 for
+two transients of two slots, twice the 187.8 seconds of the two-slot bench
+of commit 8acf09b timed beside it on the same machine.
 
 Both benches are compared below at each corner (``signoff sim
 signoff/primereceiver.toml BENCH --corner CORNER --samples 0`` at commit
