@@ -190,17 +190,22 @@ fix carried into the design and the bench or test that covers it. Figures come f
        run showed that C_REF's floating node kicks the input when C_REF is
        selected after R_REF.
      - moderate
-     - The procedure measures C_REF first (doc/tester_procedure.rst).
-     - tester_sequence bench, row testmode_sequence_phase at every corner,
-       beside the two-transient figure.
+     - C_REF's node parked at VTEST while deselected (DR-29), so the
+       procedure names no order of the references (doc/tester_procedure.rst).
+     - tester_sequence bench (R_REF, C_REF and R_REF again in one
+       transient), rows testmode_sequence_phase and
+       testmode_sequence_phase_rref_first at every corner.
    * - DR-18
      - A fresh-clone .ci/run took 515 CPU minutes, so a two-core machine could
        not finish it within CI's 120 minutes.
      - serious
-     - Calibrating transients of about three periods at reltol 1e-3 with
-       steps of at most 100 ns into CK4 edges, a stepped compression run and
-       the pad DC hold on its own .op bench; every row, corner and sample
-       kept (doc/failure_ci_time.rst, doc/tolerance.rst).
+     - Calibrating transients of 3.25 periods, kept at reltol 1e-4 and
+       trtol 0.1 with steps of at most a 400th of a period because looser
+       settings lost the routed divider's states at ss and ff
+       (doc/failure_divider_trtol.rst), a stepped compression run and the
+       pad DC hold on its own .op bench; every row, corner and sample kept
+       (doc/failure_ci_time.rst, doc/tolerance.rst). The cost stayed over
+       the bound and is carried on by DR-33.
      - ``time bash .ci/run`` in a fresh clone (README section 3); the reruns
        at ten times tighter tolerances of ``make tolerance``.
    * - DR-19
