@@ -7,7 +7,9 @@ A deck writes tran_LABEL.txt for each transient, with the four outputs,
 v(xdut.sense) and v(vcmp), and prints its plan into run.log as
 LABEL_frequency_hz, LABEL_off_start_s, LABEL_on_start_s and LABEL_cycles.
 Both windows last LABEL_cycles periods. A deck that runs several labelled
-measurements in one transient writes one file for all of them.
+measurements in one transient writes one file for all of them. A deck on
+the divider's logic view also writes CK4 and the four LO clocks, which are
+checked over every window.
 """
 
 import cmath
@@ -17,10 +19,16 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from primereceiver import demod, electrode
+from primereceiver.startup import rising_edges
 from primereceiver.waveforms import DataError, read_figures, read_wrdata
 
 PLAN = ("frequency_hz", "off_start_s", "on_start_s", "cycles")
+CLOCK = "v(xdut.ck4)"
+LO = ("v(xdut.loi)", "v(xdut.loq)", "v(xdut.loib)", "v(xdut.loqb)")
+RATIO = 4
 
 
 @dataclass(frozen=True)
@@ -72,16 +80,74 @@ def temperature():
 # Measurement
 # --------------------------------------------------------------------------
 
-def measure(directory, labels, waveform=None):
+def lo_sequence(t, clock, clocks, frequency, start, stop, vdd):
+    """Number of rising clock edges in [start, stop), each checked to be
+    followed within half a clock period by the rising edge of exactly one of
+    clocks, taken in their cyclic order.
+
+    For the LO clocks in the order LOI, LOQ, LOIB, LOQB this holds only if
+    each of them rises on every fourth clock edge. clocks maps names to
+    waveforms, and the clock runs at RATIO times frequency.
+    """
+    if not (frequency > 0 and stop > start):
+        raise ValueError(f"no window to check ({start:g} to {stop:g} s at {frequency:g} Hz)")
+    half = 1 / (2 * RATIO * frequency)
+    names = list(clocks)
+    clock_edges = rising_edges(t, clock, vdd / 2)
+    inside = np.nonzero((clock_edges >= start) & (clock_edges < stop))[0]
+    if len(inside) < RATIO:
+        raise ValueError(f"{len(inside)} clock edges from {start:.6g} to {stop:.6g} s, "
+                         f"fewer than {RATIO}")
+
+    owner = {}
+    for position, name in enumerate(names):
+        for edge in rising_edges(t, clocks[name], vdd / 2):
+            index = int(np.searchsorted(clock_edges, edge)) - 1
+            if index < inside[0] or index > inside[-1]:
+                continue
+            if edge - clock_edges[index] > half:
+                raise ValueError(f"{name} rises at {edge:.6g} s, more than half a clock "
+                                 "period after the last clock edge")
+            if index in owner:
+                raise ValueError(f"{names[owner[index]]} and {name} both rise after the "
+                                 f"clock edge at {clock_edges[index]:.6g} s")
+            owner[index] = position
+
+    first = owner.get(int(inside[0]))
+    for step, index in enumerate(inside):
+        if index not in owner:
+            raise ValueError(f"no LO clock rises after the clock edge at "
+                             f"{clock_edges[index]:.6g} s")
+        if owner[index] != (first + step) % len(names):
+            raise ValueError(f"{names[owner[index]]} rises out of order after the clock "
+                             f"edge at {clock_edges[index]:.6g} s")
+    return len(inside)
+
+
+def check_lo(wave, frequency, windows, vdd):
+    """Check the LO clocks of wave against CK4 over each (start, stop) window."""
+    for start, stop in windows:
+        try:
+            lo_sequence(wave["time"], wave[CLOCK], {name: wave[name] for name in LO},
+                        frequency, start, stop, vdd)
+        except ValueError as error:
+            raise DataError(f"LO against {CLOCK}: {error}") from None
+
+
+def measure(directory, labels, waveform=None, clocks=False):
     """Demodulate the off and on windows of each labelled transient.
 
     The booster's input offset is averaged over the off window. With
-    waveform given, every label is read from tran_WAVEFORM.txt.
+    waveform given, every label is read from tran_WAVEFORM.txt. With clocks,
+    the LO clocks must divide CK4 by four over every window.
     """
     names = [f"{label}_{item}" for label in labels for item in PLAN]
     plan = read_figures(directory / "run.log", names)
+    vdd = number("SIGNOFF_VDD") if clocks else None
 
     columns = ("time",) + demod.OUTPUTS + demod.INPUT_OFFSET
+    if clocks:
+        columns += (CLOCK,) + LO
     shared = None if waveform is None else read_wrdata(
         directory / f"tran_{waveform}.txt", columns)
 
@@ -92,12 +158,16 @@ def measure(directory, labels, waveform=None):
         wave = shared if shared is not None else read_wrdata(
             directory / f"tran_{label}.txt", columns)
         off_start = plan[f"{label}_off_start_s"]
+        on_start = plan[f"{label}_on_start_s"]
         try:
             off = demod.demodulate(wave, frequency, off_start, cycles)
-            on = demod.demodulate(wave, frequency, plan[f"{label}_on_start_s"], cycles)
+            on = demod.demodulate(wave, frequency, on_start, cycles)
             offset = demod.input_offset(wave, frequency, off_start, cycles)
         except ValueError as error:
             raise DataError(f"transient '{label}': {error}") from None
+        if clocks:
+            check_lo(wave, frequency, [(start, start + cycles / frequency)
+                                       for start in (off_start, on_start)], vdd)
         transients[label] = Transient(frequency, on, off, offset)
     return transients
 
