@@ -105,17 +105,18 @@ crossings: layout
 # Transient benches at ten times tighter tolerances, runs under build/tolerance
 # --------------------------------------------------------------------------
 
-TIGHT_BENCHES := band retune power startup
+TIGHT_BENCHES := admittance testmode band retune power startup
 TIGHT_DECKS   := $(TIGHT_BENCHES:%=build/tolerance/%.sp)
 
 # The copies hold reltol, abstol, vntol and the largest step ten times smaller,
-# and tighten.py refuses a deck where it finds none of them to change
+# and tighten.py refuses a deck where it finds none of them to change. The
+# model bench tightens its channel deck itself (model_tight).
 build/tolerance/%.sp: benches/%.sp primereceiver/tighten.py
 	$(PYTHON) -m primereceiver.tighten $< $@
 
 tolerance: layout $(TIGHT_DECKS)
 	$(SIM) tolerance/primereceiver.toml $(TIGHT_BENCHES) $(TIGHT_BENCHES:%=%_tight) \
-	  --corner tt --out build/tolerance/runs
+	  model model_tight --corner tt --out build/tolerance/runs
 
 # --------------------------------------------------------------------------
 # Cost of each channel bench at tt, one core each, runs under build/profile

@@ -3,12 +3,17 @@ admittance: electrode admittance at 10 kHz after one-point calibration
 * admittance.sp   Calibrated electrode admittance, 10 kHz
 * ==========================================================================
 
+* The divider runs as its RTL (receiver_logic), because the figure is a
+* calibrated ratio through one LO and no transistor of the counter decides
+* it. Icarus runs once a process, so calibration and electrode share one
+* transient.
 .include cells/receiver.spice
+.include cells/divider_logic.spice
 .include benches/electrode.sp
 
-.param fexc=10k aexc=20m ton=0 trst=0 rsw_el=1e12 rsw_cal=1e-3
+.param fexc=10k aexc=20m trst=0 ton_cal=0 toff_cal=0 ton_el=0 tswap=0
 
-xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OUTQN receiver
+xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OUTQN receiver_logic
 
 * --------------------------------------------------------------------------
 * Supply, bias, static pins
@@ -35,29 +40,38 @@ vrst   RSTS 0 pwl(0 0 {trst} 0 {trst+10n} {vdd})
 rrst   RSTS RESET_N 1k
 
 * --------------------------------------------------------------------------
-* Excitation: electrode or 50 kOhm calibration resistor at the pad
+* Excitation: 50 kOhm calibration resistor, then the electrode
 * --------------------------------------------------------------------------
 
-* The excitation starts at a zero crossing after a whole number of periods, so
-* it stays coherent with the reference. Bench resistors of 1 mOhm or 1 TOhm
-* connect the electrode or the calibration resistor, as swapping them would.
-vexc   EXC  0 sin(1.25 {aexc} {fexc} {ton})
+* Three tones in series from one time base. The second cancels the first
+* after a whole number of periods, so the excitation stops and restarts at
+* rising zero crossings and stays coherent with the reference.
+vexcc  EXC  EX1 sin(1.25 {aexc} {fexc} {ton_cal})
+vstop  EX1  EX2 sin(0 {-aexc} {fexc} {toff_cal})
+vexce  EX2  0   sin(0 {aexc} {fexc} {ton_el})
 rexc   EXC  RE 10
 xel    WE   RE electrode
-rswel  WE   ELEC {rsw_el}
 rcal   RE   CALN 50k
-rswcal CALN ELEC {rsw_cal}
 cpad   ELEC 0 1p
+
+* Bench switches of 1 mOhm and 1 TOhm swap the calibration resistor for the
+* electrode while the excitation is off, as a relay on the test fixture would
+vswcal SWCAL 0 pwl(0 1 {tswap} 1 {tswap+10n} 0)
+vswel  SWEL  0 pwl(0 0 {tswap} 0 {tswap+10n} 1)
+swcal  CALN ELEC SWCAL 0 fixture
+swel   WE   ELEC SWEL  0 fixture
+.model fixture sw(vt=0.5 vh=0 ron=1e-3 roff=1e12)
 
 cout1  OUTIP 0 2p
 cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* reltol = 1e-4 with trtol = 0.1 and steps of at most a 400th of a period
-* keep the divider's flip-flops right at every corner and sample; looser
-* settings lost its states at ss and ff (doc/failure_divider_trtol.rst)
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
+* The flip-flops no longer set the step: trtol = 1 (ngspice's ceiling with
+* XSPICE devices) and steps of at most a 100th of a period held every figure
+* within 0.01 % and 0.01 degree of a rerun at ten times tighter settings
+* (doc/tolerance.rst). reltol = 1e-4 stays for the 50 nA C_REF signal.
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1
 
 .control
 set wr_singlescale
@@ -67,43 +81,46 @@ set wr_vecnames
 * repeat in the time column with signoff's ten
 set numdgt=15
 
-* Plan, in periods of f: reset released midway between CK4 edges, excitation
-* off over [0.75, 1.75), on from 2, measured over [2.25, 3.25)
+* Counter compiled into the run folder
+shell bash $ROOT/rtl/cosim/build.sh
+
+* Plan in periods of f. The power-on hold releases the tia's bias filters
+* 510 us (ff) to 625 us (ss) after the start, so the windows follow it:
+* calibration off over [7.75, 8.75), on from 9, measured over [9.25, 10.25);
+* excitation off and electrode switched in at 11; electrode off over
+* [11.75, 12.75), on from 13, measured over [13.25, 14.25)
 let frequency = 10e3
 let period = 1/frequency
-let t_reset = 0.125*period
-let t_off = 0.75*period
-let t_on = 2*period
-let t_meas = 2.25*period
 let cycles = 1
-let t_stop = 3.25*period
-let t_max = period/400
+let t_reset = 0.125*period
+let cal_off = 7.75*period
+let cal_start = 9*period
+let cal_on = 9.25*period
+let el_switch = 11*period
+let el_off = 11.75*period
+let el_start = 13*period
+let el_on = 13.25*period
+let t_stop = 14.25*period
+let t_max = period/100
 alterparam fexc = $&frequency
-alterparam ton = $&t_on
 alterparam trst = $&t_reset
-
-* Calibration transient
-alterparam rsw_el = 1e12
-alterparam rsw_cal = 1e-3
+alterparam ton_cal = $&cal_start
+alterparam toff_cal = $&el_switch
+alterparam tswap = $&el_switch
+alterparam ton_el = $&el_start
 reset
+save v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp) v(xdut.ck4) v(xdut.loi) v(xdut.loib) v(xdut.loq) v(xdut.loqb)
 tran $&t_max $&t_stop 0 $&t_max
-wrdata tran_cal.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
-
-* Electrode transient
-alterparam rsw_el = 1e-3
-alterparam rsw_cal = 1e12
-reset
-tran $&t_max $&t_stop 0 $&t_max
-wrdata tran_el.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
+wrdata tran_sequence.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp) v(xdut.ck4) v(xdut.loi) v(xdut.loib) v(xdut.loq) v(xdut.loqb)
 
 setplot const
 let cal_frequency_hz = frequency
-let cal_off_start_s = t_off
-let cal_on_start_s = t_meas
+let cal_off_start_s = cal_off
+let cal_on_start_s = cal_on
 let cal_cycles = cycles
 let el_frequency_hz = frequency
-let el_off_start_s = t_off
-let el_on_start_s = t_meas
+let el_off_start_s = el_off
+let el_on_start_s = el_on
 let el_cycles = cycles
 print cal_frequency_hz cal_off_start_s cal_on_start_s cal_cycles
 print el_frequency_hz el_off_start_s el_on_start_s el_cycles

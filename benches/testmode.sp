@@ -3,15 +3,19 @@ testmode: C_REF against R_REF phase at 10 kHz from the VTEST pin
 * testmode.sp   On-chip reference phase difference, 10 kHz
 * ==========================================================================
 
+* The divider runs as its RTL (receiver_logic), because the figure is a
+* ratio of two references through one LO and no transistor of the counter
+* decides it. Icarus runs once a process, so both references share one
+* transient, C_REF first as the tester procedure orders them.
 .include cells/receiver.spice
-.include benches/electrode.sp
+.include cells/divider_logic.spice
 
-.param fexc=10k aexc=20m ton=0 trst=0 selcap=0
+.param fexc=10k aexc=20m trst=0 ton_c=0 toff_c=0 ton_r=0 tcap=0
 
-xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OUTQN receiver
+xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OUTQN receiver_logic
 
 * --------------------------------------------------------------------------
-* Supply, bias, static pins
+* Supply, bias, test select
 * --------------------------------------------------------------------------
 
 vdd    VDD  0 {vdd}
@@ -20,7 +24,10 @@ vcm    VCMS 0 1.25
 rvcm   VCMS VCMP 10k
 vsel   TESTS 0 {vdd}
 rsel   TESTS TEST 1k
-vcap   CAPS 0 {selcap*vdd}
+
+* TESTCAP high from power-up and low for R_REF, whose inner node stores no
+* charge (doc/failure_testcap_order.rst)
+vcap   CAPS 0 pwl(0 {vdd} {tcap} {vdd} {tcap+10n} 0)
 rcap   CAPS TESTCAP 1k
 
 * --------------------------------------------------------------------------
@@ -36,9 +43,12 @@ rrst   RSTS RESET_N 1k
 * Test excitation on VTEST, no liquid at the pad
 * --------------------------------------------------------------------------
 
-* The excitation starts at a zero crossing after a whole number of periods, so
-* it stays coherent with the reference.
-vtest  VTS  0 sin(1.25 {aexc} {fexc} {ton})
+* Three tones in series from one time base. The second cancels the first
+* after a whole number of periods, so the excitation stops and restarts at
+* rising zero crossings and stays coherent with the reference.
+vexcc  VTS  EX1 sin(1.25 {aexc} {fexc} {ton_c})
+vstop  EX1  EX2 sin(0 {-aexc} {fexc} {toff_c})
+vexcr  EX2  0   sin(0 {aexc} {fexc} {ton_r})
 rtest  VTS  VTEST 10
 cpad   ELEC 0 1p
 
@@ -47,10 +57,11 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* reltol = 1e-4 with trtol = 0.1 and steps of at most a 400th of a period
-* keep the divider's flip-flops right at every corner and sample; looser
-* settings lost its states at ss and ff (doc/failure_divider_trtol.rst)
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
+* The flip-flops no longer set the step: trtol = 1 (ngspice's ceiling with
+* XSPICE devices) and steps of at most a 100th of a period held every figure
+* within 0.01 % and 0.01 degree of a rerun at ten times tighter settings
+* (doc/tolerance.rst). reltol = 1e-4 stays for the 50 nA C_REF signal.
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1
 
 .control
 set wr_singlescale
@@ -60,43 +71,48 @@ set wr_vecnames
 * repeat in the time column with signoff's ten
 set numdgt=15
 
-* Plan, in periods of f: reset released midway between CK4 edges, excitation
-* off over [0.75, 1.75), on from 2, measured over [2.25, 3.25)
+* Counter compiled into the run folder
+shell bash $ROOT/rtl/cosim/build.sh
+
+* Plan in periods of f. The power-on hold releases the tia's bias filters
+* 510 us (ff) to 625 us (ss) after the start, so the windows follow it:
+* C_REF off over [7.75, 8.75), on from 9, measured over [9.25, 10.25);
+* excitation off and TESTCAP low at 11; R_REF off over [11.75, 12.75), on
+* from 13, measured over [13.25, 14.25)
 let frequency = 10e3
 let period = 1/frequency
-let t_reset = 0.125*period
-let t_off = 0.75*period
-let t_on = 2*period
-let t_meas = 2.25*period
 let cycles = 1
-let t_stop = 3.25*period
-let t_max = period/400
+let t_reset = 0.125*period
+let cref_off = 7.75*period
+let cref_start = 9*period
+let cref_on = 9.25*period
+let rref_switch = 11*period
+let rref_off = 11.75*period
+let rref_start = 13*period
+let rref_on = 13.25*period
+let t_stop = 14.25*period
+let t_max = period/100
 alterparam fexc = $&frequency
-alterparam ton = $&t_on
 alterparam trst = $&t_reset
-
-* R_REF selected
-alterparam selcap = 0
+alterparam ton_c = $&cref_start
+alterparam toff_c = $&rref_switch
+alterparam tcap = $&rref_switch
+alterparam ton_r = $&rref_start
 reset
+save v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp) v(xdut.ck4) v(xdut.loi) v(xdut.loib) v(xdut.loq) v(xdut.loqb)
 tran $&t_max $&t_stop 0 $&t_max
-wrdata tran_rref.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
-
-* C_REF selected
-alterparam selcap = 1
-reset
-tran $&t_max $&t_stop 0 $&t_max
-wrdata tran_cref.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
+wrdata tran_sequence.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp) v(xdut.ck4) v(xdut.loi) v(xdut.loib) v(xdut.loq) v(xdut.loqb)
 
 setplot const
-let rref_frequency_hz = frequency
-let rref_off_start_s = t_off
-let rref_on_start_s = t_meas
-let rref_cycles = cycles
 let cref_frequency_hz = frequency
-let cref_off_start_s = t_off
-let cref_on_start_s = t_meas
+let cref_off_start_s = cref_off
+let cref_on_start_s = cref_on
 let cref_cycles = cycles
-print rref_frequency_hz rref_off_start_s rref_on_start_s rref_cycles
+let rref_frequency_hz = frequency
+let rref_off_start_s = rref_off
+let rref_on_start_s = rref_on
+let rref_cycles = cycles
 print cref_frequency_hz cref_off_start_s cref_on_start_s cref_cycles
+print rref_frequency_hz rref_off_start_s rref_on_start_s rref_cycles
 .endc
 .end

@@ -18,8 +18,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares, nnls
 
-from primereceiver import clocks, demod, electrode, model
+from primereceiver import clocks, demod, electrode, model, posts
 from primereceiver.posts import number, setting
+from primereceiver.tighten import tighten
 from primereceiver.model import Parameters
 from primereceiver.waveforms import DataError, read_figures, read_wrdata
 
@@ -38,6 +39,9 @@ MEAS_PERIODS   = 2.25
 CYCLES         = 1
 STOP_PERIODS   = 3.25
 STEPS_A_PERIOD = 400
+
+# The channel deck runs the divider as logic, whose flip-flops set no step
+CHANNEL_STEPS_A_PERIOD = 100
 
 LARGE_SIGNAL_FREQUENCY = 100e3
 
@@ -280,14 +284,18 @@ wrdata clock.txt v(loi) v(loib) v(loq) v(loqb) v(outip) v(outin) v(outqp) v(outq
 .end
 """
 
+# The whole channel with the divider as its RTL (receiver_logic), because the
+# raw phase is compared with the model's, whose LO delay the clock deck takes
+# from the routed divider. The counter's transistors decide neither.
 CHANNEL_DECK = """model_channel: raw electrode phase of the whole receiver at 10 kHz
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@ROOT@/cells/receiver.spice"
+.include "@ROOT@/cells/divider_logic.spice"
 .include "@ROOT@/benches/electrode.sp"
 .param fexc=10k aexc=20m ton=0 trst=0
 
-xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OUTQN receiver
+xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OUTQN receiver_logic
 
 vdd    VDD  0 {vdd}
 ibias  VDD  IBIAS 1u
@@ -316,7 +324,7 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1
 
 .control
 set num_threads=1
@@ -328,14 +336,15 @@ let period = 1/frequency
 let t_reset = @RESET@*period
 let t_on = @ON@*period
 let t_stop = @STOP@*period
-let t_max = period/@STEPS@
+let t_max = period/@CHANNEL_STEPS@
 alterparam fexc = $&frequency
 alterparam ton = $&t_on
 alterparam trst = $&t_reset
+shell bash "@ROOT@/rtl/cosim/build.sh" "@ROOT@"
 reset
-save v(outip) v(outin) v(outqp) v(outqn)
+save v(outip) v(outin) v(outqp) v(outqn) v(xdut.ck4) v(xdut.loi) v(xdut.loib) v(xdut.loq) v(xdut.loqb)
 tran $&t_max $&t_stop 0 $&t_max
-wrdata channel.txt v(outip) v(outin) v(outqp) v(outqn)
+wrdata channel.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.ck4) v(xdut.loi) v(xdut.loib) v(xdut.loq) v(xdut.loqb)
 .endc
 .end
 """
@@ -352,6 +361,7 @@ def deck_text(template, header, netlist, frequency=FREQUENCY):
         "@ON@":        f"{ON_PERIODS:g}",
         "@STOP@":      f"{STOP_PERIODS:g}",
         "@STEPS@":     f"{STEPS_A_PERIOD:d}",
+        "@CHANNEL_STEPS@": f"{CHANNEL_STEPS_A_PERIOD:d}",
         "@LARGE_ON@":    f"{LARGE_ON_PERIODS:g}",
         "@LARGE_STOP@":  f"{LARGE_STOP_PERIODS:g}",
         "@LARGE_STEPS@": f"{LARGE_STEPS_A_PERIOD:d}",
@@ -924,10 +934,15 @@ def clock_parameters(directory, load_resistance):
     )
 
 
-def channel_phase(directory):
-    """Raw phase in degrees of the electrode in the channel transient."""
-    wave = read_wrdata(directory / "channel.txt", ("time",) + demod.OUTPUTS)
+def channel_phase(directory, supply):
+    """Raw phase in degrees of the electrode in the channel transient, whose
+    LO clocks must divide CK4 by four over both windows."""
+    wave = read_wrdata(directory / "channel.txt",
+                       ("time",) + demod.OUTPUTS + (posts.CLOCK,) + posts.LO)
     period = 1 / FREQUENCY
+    posts.check_lo(wave, FREQUENCY,
+                   [(start * period, (start + CYCLES) * period)
+                    for start in (OFF_PERIODS, MEAS_PERIODS)], supply)
     on = demod.demodulate(wave, FREQUENCY, MEAS_PERIODS * period, CYCLES)
     off = demod.demodulate(wave, FREQUENCY, OFF_PERIODS * period, CYCLES)
     signal = on - off
@@ -944,8 +959,12 @@ def wrapped(angle):
     return (angle + 180) % 360 - 180
 
 
-def run():
-    """Run the decks at the corner that signoff sets and return the figures."""
+def run(tight_channel=False):
+    """Run the decks at the corner that signoff sets and return the figures.
+
+    With tight_channel, the channel deck runs at ten times tighter
+    tolerances and step, as `make tolerance` runs the plain decks.
+    """
     directory = Path(setting("SIGNOFF_DIR"))
     header = Path(setting("SIGNOFF_HEADER"))
     netlist = Path(setting("SIGNOFF_NETLIST"))
@@ -963,8 +982,11 @@ def run():
     # rerun of this bench short
     simulate(directory, {"model_front": deck(AC_DECK),
                          "model_large_signal": deck(LARGE_SIGNAL_DECK, LARGE_SIGNAL_FREQUENCY)})
+    channel = deck(CHANNEL_DECK)
+    if tight_channel:
+        channel = tighten(channel)
     simulate(directory, {"model_clock": deck(CLOCK_DECK),
-                         "model_channel": deck(CHANNEL_DECK)})
+                         "model_channel": channel})
     return analyse(directory, netlist, corner, temp_c, supply)
 
 
@@ -980,7 +1002,7 @@ def analyse(directory, netlist, corner, temp_c, supply):
     path = directory / PARAMETER_FILE
     model.save_parameters(parameters, path, corner)
     parameters = model.load_parameters(path)
-    return figures(parameters, measured, noise_check, channel_phase(directory))
+    return figures(parameters, measured, noise_check, channel_phase(directory, supply))
 
 
 def figures(p, measured, noise_check, transistor_phase):
@@ -1032,9 +1054,13 @@ def figures(p, measured, noise_check, transistor_phase):
     ]
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--tight-channel"]):
+        print("usage: python3 -m primereceiver.model_bench [--tight-channel]", file=sys.stderr)
+        sys.exit(2)
     try:
-        results = run()
+        results = run(tight_channel=bool(argv))
     except (BenchError, DataError, model.ParameterError, ValueError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         sys.exit(1)

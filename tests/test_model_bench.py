@@ -11,10 +11,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from primereceiver import model, model_bench
+from primereceiver import model, model_bench, posts
 from primereceiver.model_bench import BenchError
 from primereceiver.waveforms import DataError
 from test_demod import CENTRED, mixer_outputs, time_grid, tone
+from test_posts import clock_waves
 
 CASES = Path(__file__).parent / "cases"
 F_PLAN = model_bench.FREQUENCY
@@ -371,25 +372,76 @@ def test_large_signal_parameters_known_answer(tmp_path):
     assert complex(values["large_signal_real"], values["large_signal_imag"]) == pytest.approx(beta, rel=1e-3)
 
 
+def channel_wave(t, current, lo_delay=CENTRED):
+    """Channel outputs with the CK4 and LO clocks of the divider's logic view."""
+    wave = mixer_outputs(t, F_PLAN, current, lo_delay=lo_delay)
+    wave.update(clock_waves(t, F_PLAN, lo_delay=lo_delay, vdd=1.8))
+    return wave
+
+
 @pytest.mark.parametrize("phase_deg", [-11.95, 75.7, -150.0])
 def test_channel_phase_known_answer(tmp_path, phase_deg):
     start = model_bench.ON_PERIODS * PERIOD
     t = time_grid(F_PLAN, 9 * PERIOD, points_per_cycle=4000, lo_delay=CENTRED)
-    wave = mixer_outputs(t, F_PLAN, tone(0.3e-6, phase_deg, F_PLAN, start=start))
-    write_wave(tmp_path / "channel.txt", wave)
-    assert model_bench.channel_phase(tmp_path) == pytest.approx(phase_deg, abs=0.02)
+    write_wave(tmp_path / "channel.txt", channel_wave(t, tone(0.3e-6, phase_deg, F_PLAN, start=start)))
+    assert model_bench.channel_phase(tmp_path, 1.8) == pytest.approx(phase_deg, abs=0.02)
 
 
 def test_channel_phase_needs_a_signal(tmp_path):
     t = time_grid(F_PLAN, 9 * PERIOD, lo_delay=CENTRED)
-    write_wave(tmp_path / "channel.txt", mixer_outputs(t, F_PLAN, lambda t: 0 * t))
+    write_wave(tmp_path / "channel.txt", channel_wave(t, lambda t: 0 * t))
     with pytest.raises(DataError, match="no electrode signal"):
-        model_bench.channel_phase(tmp_path)
+        model_bench.channel_phase(tmp_path, 1.8)
+
+
+@pytest.mark.parametrize("column", [posts.CLOCK, posts.LO[1]])
+def test_channel_phase_needs_the_lo_clocks(tmp_path, column):
+    start = model_bench.ON_PERIODS * PERIOD
+    t = time_grid(F_PLAN, 9 * PERIOD, lo_delay=CENTRED)
+    wave = channel_wave(t, tone(0.3e-6, 10.0, F_PLAN, start=start))
+    del wave[column]
+    write_wave(tmp_path / "channel.txt", wave)
+    with pytest.raises(DataError, match="missing column"):
+        model_bench.channel_phase(tmp_path, 1.8)
+
+
+def test_channel_phase_refuses_a_stopped_lo(tmp_path):
+    start = model_bench.ON_PERIODS * PERIOD
+    t = time_grid(F_PLAN, 9 * PERIOD, lo_delay=CENTRED)
+    wave = channel_wave(t, tone(0.3e-6, 10.0, F_PLAN, start=start))
+    wave[posts.LO[2]] = np.zeros_like(t)
+    write_wave(tmp_path / "channel.txt", wave)
+    with pytest.raises(DataError, match="no LO clock rises"):
+        model_bench.channel_phase(tmp_path, 1.8)
 
 
 def test_bench_fails_without_its_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit) as stop:
-        model_bench.main()
+        model_bench.main([])
     assert stop.value.code == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_bench_refuses_an_unknown_argument(capsys):
+    with pytest.raises(SystemExit) as stop:
+        model_bench.main(["--tight"])
+    assert stop.value.code == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def test_channel_deck_runs_the_logic_view():
+    text = model_bench.deck_text(model_bench.CHANNEL_DECK, "header.spice", "cells.spice")
+    assert re.search(r"^xdut .* receiver_logic$", text, re.MULTILINE)
+    assert "cells/divider_logic.spice" in text
+    assert "rtl/cosim/build.sh" in text
+    assert text.count("\ntran ") == 1
+    for name in (posts.CLOCK, *posts.LO):
+        assert name in text.split("wrdata channel.txt")[1].splitlines()[0]
+
+
+def test_tight_channel_deck_is_ten_times_tighter():
+    text = model_bench.deck_text(model_bench.CHANNEL_DECK, "header.spice", "cells.spice")
+    tight = model_bench.tighten(text)
+    assert "reltol=1e-05 abstol=1e-14 vntol=1e-08" in tight
+    assert f"let t_max = (period/{model_bench.CHANNEL_STEPS_A_PERIOD})/10" in tight

@@ -21,6 +21,7 @@ EXCITE = 20e-3
 CYCLES = 10
 
 NAMES = ["time", "v(outip)", "v(outin)", "v(outqp)", "v(outqn)", "v(xdut.sense)", "v(vcmp)"]
+CLOCK_NAMES = [posts.CLOCK, *posts.LO]
 
 # Channel gain and lag common to every transient, and the LO timing
 CHANNEL      = 0.91 * cmath.exp(-1j * math.radians(11.0))
@@ -33,8 +34,17 @@ INPUT_OFFSET = 0.4e-3
 # Synthetic run folder
 # --------------------------------------------------------------------------
 
+def clock_waves(t, f, lo_delay=LO_DELAY, vdd=1.8):
+    """CK4 and the LO clocks of the divider, CK4 rising just ahead of each LO edge."""
+    phase = t * f - lo_delay
+    waves = {posts.CLOCK: np.where((4 * (phase + 0.01)) % 1.0 < 0.5, vdd, 0.0)}
+    for index, name in enumerate(posts.LO):
+        waves[name] = np.where((phase - index / 4) % 1.0 < 0.5, vdd, 0.0)
+    return waves
+
+
 def write_transient(folder, label, f, admittance, offsets=OFFSETS,
-                    input_offset=INPUT_OFFSET, seed=1, names=NAMES):
+                    input_offset=INPUT_OFFSET, seed=1, names=NAMES, clocks=False):
     """Write tran_LABEL.txt for a source of the given admittance and its plan lines."""
     period = 1 / f
     off_start, excite_start, on_start = 2 * period, 12.5 * period, 14 * period
@@ -46,6 +56,9 @@ def write_transient(folder, label, f, admittance, offsets=OFFSETS,
     wave = mixer_outputs(t, f, tone(current, phase, f, start=excite_start),
                          lo_delay=LO_DELAY, offsets=offsets)
     wave.update(booster_inputs(t, f, input_offset, excite_start))
+    if clocks:
+        wave.update(clock_waves(t, f))
+        names = names + CLOCK_NAMES
     np.savetxt(folder / f"tran_{label}.txt", np.column_stack([wave[n] for n in names]),
                fmt="% .10e", header=" ".join(names), comments=" ")
 
@@ -53,6 +66,43 @@ def write_transient(folder, label, f, admittance, offsets=OFFSETS,
         for name, value in (("frequency_hz", f), ("off_start_s", off_start),
                             ("on_start_s", on_start), ("cycles", CYCLES)):
             log.write(f"{label}_{name} = {value:.10e}\n")
+
+
+def join_sequence(folder, labels):
+    """Join tran_LABEL.txt of each label, in order, into tran_sequence.txt.
+
+    Each part starts a whole number of its own periods after the last one
+    ends, so its LO clocks stay in phase, and its plan lines move with it.
+    """
+    log = folder / "run.log"
+    lines = log.read_text().splitlines()
+    plan = {line.partition(" = ")[0]: float(line.partition(" = ")[2]) for line in lines}
+    header, blocks, end = None, [], 0.0
+    for label in labels:
+        path = folder / f"tran_{label}.txt"
+        header = path.read_text().splitlines()[0]
+        data = np.loadtxt(path, skiprows=1)
+        path.unlink()
+        period = 1 / plan[f"{label}_frequency_hz"]
+        shift = (math.floor(end / period + 1e-6) + 1) * period
+        data[:, 0] += shift
+        blocks.append(data)
+        end = data[-1, 0]
+        for item in ("off_start_s", "on_start_s"):
+            plan[f"{label}_{item}"] += shift
+    np.savetxt(folder / "tran_sequence.txt", np.vstack(blocks), fmt="% .12e",
+               header=header.strip(), comments=" ")
+    log.write_text("".join(f"{name} = {value:.12e}\n" for name, value in plan.items()))
+    return folder
+
+
+def drop_column(folder, column):
+    """Remove one column from tran_sequence.txt."""
+    path = folder / "tran_sequence.txt"
+    header = path.read_text().splitlines()[0].split()
+    keep = [index for index, name in enumerate(header) if name != column]
+    data = np.loadtxt(path, skiprows=1)[:, keep]
+    np.savetxt(path, data, fmt="% .12e", header=" ".join(header[i] for i in keep), comments=" ")
 
 
 def run_post(module, folder, temp_c=27.0, **changes):
@@ -94,9 +144,9 @@ def electrode_admittance(f, temp_c, gain=1.0, extra_deg=0.0):
 
 @pytest.fixture
 def admittance_run(tmp_path):
-    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL)
-    write_transient(tmp_path, "el", 10e3, electrode_admittance(10e3, 27.0), seed=2)
-    return tmp_path
+    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL, clocks=True)
+    write_transient(tmp_path, "el", 10e3, electrode_admittance(10e3, 27.0), seed=2, clocks=True)
+    return join_sequence(tmp_path, ("cal", "el"))
 
 
 # --------------------------------------------------------------------------
@@ -119,8 +169,9 @@ def test_admittance_exact(admittance_run):
 
 
 def test_admittance_known_error(tmp_path):
-    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL)
-    write_transient(tmp_path, "el", 10e3, electrode_admittance(10e3, 27.0, 1.05, 2.0))
+    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL, clocks=True)
+    write_transient(tmp_path, "el", 10e3, electrode_admittance(10e3, 27.0, 1.05, 2.0), clocks=True)
+    join_sequence(tmp_path, ("cal", "el"))
     done, figures = run_post("admittance", tmp_path)
     assert passed(done)
     assert figures["magnitude_error_pct"] == pytest.approx(5.0, abs=0.01)
@@ -129,8 +180,9 @@ def test_admittance_known_error(tmp_path):
 
 
 def test_admittance_uses_corner_temperature(tmp_path):
-    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL)
-    write_transient(tmp_path, "el", 10e3, electrode_admittance(10e3, 70.0))
+    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL, clocks=True)
+    write_transient(tmp_path, "el", 10e3, electrode_admittance(10e3, 70.0), clocks=True)
+    join_sequence(tmp_path, ("cal", "el"))
     done, figures = run_post("admittance", tmp_path, temp_c=70.0)
     assert passed(done)
     assert figures["magnitude_error_pct"] < 0.01 and figures["phase_error_deg"] < 0.01
@@ -141,18 +193,20 @@ def test_admittance_uses_corner_temperature(tmp_path):
 
 
 def test_admittance_off_drift_reported(tmp_path):
-    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL)
+    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL, clocks=True)
     shifted = (OFFSETS[0], OFFSETS[1], OFFSETS[2] + 6e-6, OFFSETS[3])
-    write_transient(tmp_path, "el", 10e3, electrode_admittance(10e3, 27.0), offsets=shifted)
+    write_transient(tmp_path, "el", 10e3, electrode_admittance(10e3, 27.0), offsets=shifted, clocks=True)
+    join_sequence(tmp_path, ("cal", "el"))
     done, figures = run_post("admittance", tmp_path)
     assert passed(done)
     assert figures["off_drift_uv"] == pytest.approx(6.0, abs=0.01)
 
 
 def test_admittance_output_off_drift_over_limit_is_reported(tmp_path):
-    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL)
+    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL, clocks=True)
     shifted = (OFFSETS[0], OFFSETS[1], OFFSETS[2], OFFSETS[3] + 25e-6)
-    write_transient(tmp_path, "el", 10e3, electrode_admittance(10e3, 27.0), offsets=shifted)
+    write_transient(tmp_path, "el", 10e3, electrode_admittance(10e3, 27.0), offsets=shifted, clocks=True)
+    join_sequence(tmp_path, ("cal", "el"))
     done, figures = run_post("admittance", tmp_path)
     assert passed(done)
     assert figures["off_drift_uv"] == pytest.approx(25.0, abs=0.01)
@@ -166,9 +220,10 @@ def test_admittance_output_off_drift_over_limit_is_reported(tmp_path):
     (-0.4e-3,  -0.4e-3,   -400.0),
 ])
 def test_admittance_input_offset_known_answer(tmp_path, cal_offset, el_offset, expected):
-    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL, input_offset=cal_offset)
+    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL, input_offset=cal_offset, clocks=True)
     write_transient(tmp_path, "el", 10e3, electrode_admittance(10e3, 27.0),
-                    input_offset=el_offset, seed=2)
+                    input_offset=el_offset, seed=2, clocks=True)
+    join_sequence(tmp_path, ("cal", "el"))
     done, figures = run_post("admittance", tmp_path)
     assert passed(done)
     assert figures["input_offset_uv"] == pytest.approx(expected, abs=0.01)
@@ -178,33 +233,43 @@ def test_admittance_input_offset_known_answer(tmp_path, cal_offset, el_offset, e
 
 @pytest.mark.parametrize("cal_offset, el_offset", [(0.4e-3, 0.415e-3), (0.415e-3, 0.4e-3)])
 def test_admittance_input_offset_drift_fails(tmp_path, cal_offset, el_offset):
-    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL, input_offset=cal_offset)
+    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL, input_offset=cal_offset, clocks=True)
     write_transient(tmp_path, "el", 10e3, electrode_admittance(10e3, 27.0),
-                    input_offset=el_offset, seed=2)
+                    input_offset=el_offset, seed=2, clocks=True)
+    join_sequence(tmp_path, ("cal", "el"))
     done, _ = run_post("admittance", tmp_path)
     assert failed(done, "input_offset_drift_uv = 15.000", "'cal' and 'el'")
 
 
-@pytest.mark.parametrize("column", ["v(xdut.sense)", "v(vcmp)"])
-def test_admittance_missing_input_column_fails(tmp_path, column):
-    write_transient(tmp_path, "cal", 10e3, 1 / demod.R_CAL)
-    write_transient(tmp_path, "el", 10e3, electrode_admittance(10e3, 27.0), seed=2,
-                    names=[name for name in NAMES if name != column])
-    done, _ = run_post("admittance", tmp_path)
-    assert failed(done, "tran_el.txt", column)
+@pytest.mark.parametrize("column", ["v(xdut.sense)", "v(vcmp)", "v(xdut.ck4)", "v(xdut.loqb)"])
+def test_admittance_missing_input_column_fails(admittance_run, column):
+    drop_column(admittance_run, column)
+    done, _ = run_post("admittance", admittance_run)
+    assert failed(done, "tran_sequence.txt", column)
+
+
+@pytest.mark.parametrize("column", ["v(xdut.loi)", "v(xdut.loqb)"])
+def test_admittance_stopped_lo_fails(admittance_run, column):
+    path = admittance_run / "tran_sequence.txt"
+    header = path.read_text().splitlines()[0].split()
+    data = np.loadtxt(path, skiprows=1)
+    data[:, header.index(column)] = 0.0
+    np.savetxt(path, data, fmt="% .12e", header=" ".join(header), comments=" ")
+    done, _ = run_post("admittance", admittance_run)
+    assert failed(done, "v(xdut.ck4)", "no LO clock rises")
 
 
 def test_admittance_missing_waveform_fails(admittance_run):
-    (admittance_run / "tran_el.txt").unlink()
+    (admittance_run / "tran_sequence.txt").unlink()
     done, _ = run_post("admittance", admittance_run)
-    assert failed(done, "tran_el.txt")
+    assert failed(done, "tran_sequence.txt")
 
 
 def test_admittance_garbled_waveform_fails(admittance_run):
-    with open(admittance_run / "tran_cal.txt", "a") as handle:
-        handle.write(" 1.0e+00  nan  0  0  0  0  0\n")
+    with open(admittance_run / "tran_sequence.txt", "a") as handle:
+        handle.write(" 1.0e+00  nan" + "  0" * 10 + "\n")
     done, _ = run_post("admittance", admittance_run)
-    assert failed(done, "tran_cal.txt", "NaN")
+    assert failed(done, "tran_sequence.txt", "NaN")
 
 
 def test_admittance_missing_plan_fails(admittance_run):
@@ -223,7 +288,8 @@ def test_admittance_window_outside_data_fails(admittance_run):
 
     log_text = (admittance_run / "run.log").read_text().replace(
         "cal_cycles = 1.5000000000e+01\n", "")
-    log_text = log_text.replace("cal_on_start_s = 1.4000000000e-03", "cal_on_start_s = 1.6000000000e-03")
+    log_text = "".join(line if not line.startswith("cal_on_start_s") else
+                       "cal_on_start_s = 1.0e+00\n" for line in log_text.splitlines(True))
     (admittance_run / "run.log").write_text(log_text)
     done, _ = run_post("admittance", admittance_run)
     assert failed(done, "'cal'", "not inside")
@@ -256,7 +322,10 @@ def test_admittance_empty_folder_fails(tmp_path):
 # band
 # --------------------------------------------------------------------------
 
-def band_run(folder, low_error, high_error, input_offsets=None):
+BAND_ORDER = ("cal_lo", "el_lo", "el_hi", "cal_hi")
+
+
+def band_run(folder, low_error, high_error, input_offsets=None, join=True):
     """Electrode errors (gain, degrees) at 100 Hz and 100 kHz.
 
     input_offsets maps a label to its own input offset.
@@ -264,10 +333,10 @@ def band_run(folder, low_error, high_error, input_offsets=None):
     input_offsets = input_offsets or {}
     for edge, f, (gain, extra) in (("lo", 100.0, low_error), ("hi", 100e3, high_error)):
         write_transient(folder, f"cal_{edge}", f, 1 / demod.R_CAL,
-                        input_offset=input_offsets.get(f"cal_{edge}", INPUT_OFFSET))
+                        input_offset=input_offsets.get(f"cal_{edge}", INPUT_OFFSET), clocks=True)
         write_transient(folder, f"el_{edge}", f, electrode_admittance(f, 27.0, gain, extra),
-                        input_offset=input_offsets.get(f"el_{edge}", INPUT_OFFSET), seed=3)
-    return folder
+                        input_offset=input_offsets.get(f"el_{edge}", INPUT_OFFSET), seed=3, clocks=True)
+    return join_sequence(folder, BAND_ORDER) if join else folder
 
 
 @pytest.mark.parametrize("low, high", [
@@ -292,9 +361,10 @@ def test_band_worst_in_either_order(tmp_path, low, high):
 
 
 def test_band_output_off_drift_over_limit_is_reported(tmp_path):
-    band_run(tmp_path, (1, 0), (1, 0))
+    band_run(tmp_path, (1, 0), (1, 0), join=False)
     shifted = (OFFSETS[0] - 11e-6, OFFSETS[1], OFFSETS[2], OFFSETS[3])
-    write_transient(tmp_path, "cal_hi", 100e3, 1 / demod.R_CAL, offsets=shifted)
+    write_transient(tmp_path, "cal_hi", 100e3, 1 / demod.R_CAL, offsets=shifted, clocks=True)
+    join_sequence(tmp_path, BAND_ORDER)
     done, figures = run_post("band", tmp_path)
     assert passed(done)
     assert figures["off_drift_uv"] == pytest.approx(11.0, abs=0.01)
@@ -312,25 +382,26 @@ def test_band_input_offset_drift_fails(tmp_path, steps_uv):
 
 def test_band_missing_input_column_fails(tmp_path):
     band_run(tmp_path, (1, 0), (1, 0))
-    write_transient(tmp_path, "cal_hi", 100e3, 1 / demod.R_CAL, names=NAMES[:-1])
+    drop_column(tmp_path, "v(vcmp)")
     done, _ = run_post("band", tmp_path)
-    assert failed(done, "tran_cal_hi.txt", "v(vcmp)")
+    assert failed(done, "tran_sequence.txt", "v(vcmp)")
 
 
 def test_band_wrong_frequency_fails(tmp_path):
     for label in ("cal_lo", "el_lo"):
-        write_transient(tmp_path, label, 1e3, 1 / demod.R_CAL)
+        write_transient(tmp_path, label, 1e3, 1 / demod.R_CAL, clocks=True)
     for label in ("cal_hi", "el_hi"):
-        write_transient(tmp_path, label, 100e3, 1 / demod.R_CAL)
+        write_transient(tmp_path, label, 100e3, 1 / demod.R_CAL, clocks=True)
+    join_sequence(tmp_path, BAND_ORDER)
     done, _ = run_post("band", tmp_path)
     assert failed(done, "1000 Hz", "not 100 Hz")
 
 
 def test_band_missing_transient_fails(tmp_path):
     band_run(tmp_path, (1, 0), (1, 0))
-    (tmp_path / "tran_el_lo.txt").unlink()
+    (tmp_path / "tran_sequence.txt").unlink()
     done, _ = run_post("band", tmp_path)
-    assert failed(done, "tran_el_lo.txt")
+    assert failed(done, "tran_sequence.txt")
 
 
 # --------------------------------------------------------------------------
@@ -344,8 +415,9 @@ def reference_admittances(f=10e3):
 
 def test_testmode_positive_phase(tmp_path):
     rref, cref = reference_admittances()
-    write_transient(tmp_path, "rref", 10e3, rref)
-    write_transient(tmp_path, "cref", 10e3, cref, seed=4)
+    write_transient(tmp_path, "rref", 10e3, rref, clocks=True)
+    write_transient(tmp_path, "cref", 10e3, cref, seed=4, clocks=True)
+    join_sequence(tmp_path, ("cref", "rref"))
     done, figures = run_post("testmode", tmp_path)
     assert passed(done)
     expected = math.degrees(math.atan(1 / (2 * np.pi * 10e3 * 40e-12 * 5e3)))
@@ -358,9 +430,10 @@ def test_testmode_positive_phase(tmp_path):
 
 def test_testmode_output_off_drift_over_limit_is_reported(tmp_path):
     rref, cref = reference_admittances()
-    write_transient(tmp_path, "rref", 10e3, rref)
+    write_transient(tmp_path, "rref", 10e3, rref, clocks=True)
     shifted = (OFFSETS[0], OFFSETS[1] + 15e-6, OFFSETS[2], OFFSETS[3])
-    write_transient(tmp_path, "cref", 10e3, cref, offsets=shifted)
+    write_transient(tmp_path, "cref", 10e3, cref, offsets=shifted, clocks=True)
+    join_sequence(tmp_path, ("cref", "rref"))
     done, figures = run_post("testmode", tmp_path)
     assert passed(done)
     assert figures["off_drift_uv"] == pytest.approx(15.0, abs=0.01)
@@ -371,22 +444,26 @@ def test_testmode_output_off_drift_over_limit_is_reported(tmp_path):
 @pytest.mark.parametrize("rref_offset, cref_offset", [(0.4e-3, 0.385e-3), (0.385e-3, 0.4e-3)])
 def test_testmode_input_offset_drift_fails(tmp_path, rref_offset, cref_offset):
     rref, cref = reference_admittances()
-    write_transient(tmp_path, "rref", 10e3, rref, input_offset=rref_offset)
-    write_transient(tmp_path, "cref", 10e3, cref, input_offset=cref_offset, seed=4)
+    write_transient(tmp_path, "rref", 10e3, rref, input_offset=rref_offset, clocks=True)
+    write_transient(tmp_path, "cref", 10e3, cref, input_offset=cref_offset, seed=4, clocks=True)
+    join_sequence(tmp_path, ("cref", "rref"))
     done, _ = run_post("testmode", tmp_path)
-    assert failed(done, "input_offset_drift_uv = 15.000", "'rref' and 'cref'")
+    assert failed(done, "input_offset_drift_uv = 15.000", "'cref' and 'rref'")
 
 
 def test_testmode_missing_input_column_fails(tmp_path):
     rref, cref = reference_admittances()
-    write_transient(tmp_path, "rref", 10e3, rref, names=NAMES[:-2] + NAMES[-1:])
-    write_transient(tmp_path, "cref", 10e3, cref, seed=4)
+    write_transient(tmp_path, "rref", 10e3, rref, clocks=True)
+    write_transient(tmp_path, "cref", 10e3, cref, seed=4, clocks=True)
+    join_sequence(tmp_path, ("cref", "rref"))
+    drop_column(tmp_path, "v(xdut.sense)")
     done, _ = run_post("testmode", tmp_path)
-    assert failed(done, "tran_rref.txt", "v(xdut.sense)")
+    assert failed(done, "tran_sequence.txt", "v(xdut.sense)")
 
 
 def test_testmode_missing_waveform_fails(tmp_path):
     rref, _ = reference_admittances()
-    write_transient(tmp_path, "rref", 10e3, rref)
+    write_transient(tmp_path, "rref", 10e3, rref, clocks=True)
+    join_sequence(tmp_path, ("rref",))
     done, _ = run_post("testmode", tmp_path)
     assert failed(done, "cref")

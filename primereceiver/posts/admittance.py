@@ -3,7 +3,8 @@
 # ==========================================================================
 """Electrode admittance against its analytic value, after calibration.
 
-Transients: cal (50 kOhm bench resistor at the pad) and el (electrode).
+Windows of tran_sequence.txt: cal (50 kOhm bench resistor at the pad) and
+then el (electrode), in one transient on the divider's logic view.
 """
 
 from primereceiver import posts
@@ -12,7 +13,7 @@ from primereceiver import posts
 def measure():
     directory = posts.run_directory()
     temp_c = posts.temperature()
-    transients = posts.measure(directory, ("cal", "el"))
+    transients = posts.measure(directory, ("cal", "el"), waveform="sequence", clocks=True)
     off = posts.off_figures(transients)
     posts.common_frequency(transients)
     return posts.electrode_figures(transients, temp_c) + off

@@ -3,8 +3,9 @@
 # ==========================================================================
 """Phase of the C_REF current minus that of the R_REF current.
 
-Transients: rref (R_REF selected) and cref (C_REF selected). No calibration
-is needed because both share the channel's gain and phase.
+Windows of tran_sequence.txt: cref (C_REF selected) and then rref (R_REF
+selected), in one transient on the divider's logic view. No calibration is
+needed because both share the channel's gain and phase.
 """
 
 from primereceiver import posts
@@ -27,7 +28,8 @@ def reference_figures(transients):
 
 def measure():
     directory = posts.run_directory()
-    return reference_figures(posts.measure(directory, ("rref", "cref")))
+    return reference_figures(posts.measure(directory, ("cref", "rref"),
+                                           waveform="sequence", clocks=True))
 
 
 if __name__ == "__main__":
