@@ -223,3 +223,64 @@ sign-off run with the hand netlist gave 0.0075 degree and 252 us. The CI
 run of the netlist with the clkbuf_1 tree (README, section 3) gives a
 quadrature error of 0.0074 degree at ff, a start-up of 252 us and an
 admittance phase error of 0.0225 degree at tt.
+
+6 Logic view
+------------
+
+The calibrating benches simulate the divider as logic, because their
+figures are ratios through one LO and no transistor of the counter decides
+them. cells/divider_logic.spice holds the logic view, with the ports of
+cells/divider.spice, and ``receiver_logic`` in cells/receiver.spice is
+``receiver`` with this view in place of the routed divider. The benches
+whose figure is the LO's own timing or the supply current (quadrature,
+offset, power, startup, startup_ramp, supply_step, lo_drift, tester_sequence
+and the model's clock deck) keep the routed netlist.
+
+The view keeps the cells at both ends of the counter as kit transistors and
+runs the counter itself as its RTL in Icarus, through ngspice's d_cosim. Its
+parts are listed below.
+
+=========================  ============================================  ==========================
+Part                       Contents                                      Reason
+=========================  ============================================  ==========================
+clock root                 xclkbuf_0_CK4, sky130_fd_sc_hd__clkbuf_1,     the squarer drives its
+                           with the CK4 and root wire loads              real load
+input bridges              adc_bridge on the root's output and on        one threshold avoids an
+                           RESET_N, threshold VDD/2, 1 ps delay          unknown state on CK4
+counter                    rtl/divider.sv with the kit's functional      the committed RTL, no
+                           models, under rtl/cosim/divider_logic.sv      hand model
+output bridges             dac_bridge, 0 to VDD, 140 ps ramp;            the drivers' pfets turn
+                           complements inverted, 0 mapped to VDD         off at every corner
+LO drivers                 four sky130_fd_sc_hd__clkbuf_2 with the       the mixers see real edges
+                           LO wire loads
+=========================  ============================================  ==========================
+
+The leaf buffers and flip-flops of the routed netlist are replaced by the
+Verilog's delay. The flip-flops' unit delay is 40 ps and the co-simulation
+hands each output over 200 ps after Icarus makes it, so with half of the
+output ramp the clock root to Q delay is the routed netlist's 0.31 ns at tt
+(10 to 90 % edge of Q 110 ps, CK4 to LOI 0.55 ns in a transistor run of
+cells/divider.spice). The delay moves with the corner in the routed netlist
+and not in the view, which changes the LO delay by a few tens of picoseconds,
+0.0001 degree at 10 kHz, common to calibration and measurement.
+
+rtl/cosim/build.sh compiles divider_logic.vvp into the run folder from the
+committed RTL and the kit's functional models (``iverilog -g2012
+-DFUNCTIONAL``), and each deck calls it from its control block with
+``$ROOT``. A missing tool or file, or RTL that does not compile, prints an
+ngspice-style error line, which voids the run, and no vvp file is left, so
+the counter never acts and the LO check below fails.
+
+Three limits of the co-simulation shape the decks. Icarus runs once in an
+ngspice process, so every deck on the view runs one transient
+(failure_cosim_restart.rst). d_cosim holds its outputs at 0 in the operating
+point, so the complements cross the boundary inverted
+(failure_cosim_operating_point.rst). The output delay must be far above a
+picosecond, because Icarus cannot step back (failure_cosim_time_reversal.rst).
+
+Every post that reads a logic-view bench checks the LO clocks against CK4
+over each of its windows (primereceiver/posts/__init__.py, lo_sequence).
+Every rising CK4 edge in a window must be followed within half a CK4 period
+by the rising edge of exactly one of LOI, LOQ, LOIB and LOQB, in that
+cyclic order, which holds only if each LO period holds four CK4 periods.
+A missing, doubled, late or reordered edge fails the run.

@@ -9,15 +9,19 @@ Solver settings and bench plans
 ----------
 
 The smallest demodulated signal is the test mode's C_REF current at 10 kHz,
-about 50 nA, and the divider's flip-flops lose their states at looser
-settings (failure_divider_trtol.rst), so every bench whose figure depends on
-the LO phase runs with reltol = 1e-4, abstol = 1e-13 A, vntol = 1e-7 V and
-trtol = 0.1, and steps of at most a 400th of a period of f (a 500th in the
-quadrature bench). These are admittance, testmode, tester_sequence, band,
-quadrature, retune, supply_step, lo_drift and the model's clock and channel
-decks. The start-up, power, offset and compression benches run with
-ngspice's default reltol, abstol and vntol and trtol = 0.1. startup_ramp
-runs with reltol = 1e-4 and trtol = 0.5 (failure_power_on_ramp.rst).
+about 50 nA, so every bench whose figure depends on the LO phase runs with
+reltol = 1e-4, abstol = 1e-13 A and vntol = 1e-7 V. The benches on the
+divider's logic view (doc/divider.rst, section 6) run with trtol = 1 and
+steps of at most a 100th of a period of f (of the 100 Hz period in the band
+bench). These are admittance, testmode, band, retune and the model's channel
+deck. The benches on the routed divider keep trtol = 0.1 and steps of at most
+a 400th of a period (a 500th in the quadrature bench), because its
+flip-flops lose their states at looser settings
+(failure_divider_trtol.rst). These are tester_sequence, quadrature,
+supply_step, lo_drift and the model's clock deck. The start-up, power,
+offset and compression benches run with ngspice's default reltol, abstol and
+vntol and trtol = 0.1. startup_ramp runs with reltol = 1e-4 and trtol = 0.5
+(failure_power_on_ramp.rst).
 
 2 Rerun at ten times tighter
 ----------------------------
