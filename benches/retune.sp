@@ -65,11 +65,11 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* The flip-flops no longer set the step: trtol = 1 (ngspice's ceiling with
-* XSPICE devices) and steps of at most a 100th of a period held every figure
-* within 0.01 % and 0.01 degree of a rerun at ten times tighter settings
-* (doc/tolerance.rst). reltol = 1e-4 stays for the 50 nA C_REF signal.
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1
+* The flip-flops no longer set the step, so steps of at most a 100th of a
+* period suffice. trtol stays at 0.1, because trtol = 1 moved the magnitude
+* error by 0.021 % from a rerun at ten times tighter settings
+* (doc/tolerance.rst).
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
 
 .control
 set wr_singlescale
