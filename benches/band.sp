@@ -11,7 +11,7 @@ band: electrode admittance at 100 Hz and 100 kHz after one-point calibration
 .include cells/divider_logic.spice
 .include benches/electrode.sp
 
-.param flo=100 fhi=100k aexc=20m thi=1 trst=0 tlow=1 trel=1
+.param flo=100 fhi=100k aexc=20m thi=1 trst=0 tlow=1 trel=1 tstep=1
 .param ton1=1 toff1=1 ton2=1 ton3=1 toff3=1 ton4=1 tsw1=1 tsw2=1
 
 xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OUTQN receiver_logic
@@ -65,16 +65,21 @@ swcal  CALN ELEC SWCAL 0 fixture
 swel   WE   ELEC SWEL  0 fixture
 .model fixture sw(vt=0.5 vh=0 ron=1e-3 roff=1e12)
 
+* One transient holds both edges, so its step cap is the 100 Hz one. From
+* thi these breakpoints cap the step at a 400th of the 100 kHz period, which
+* the demodulation needs there (doc/tolerance.rst).
+vstep  STEP 0 pulse(0 1 {thi} {tstep} {tstep} {tstep} {4*tstep})
+rstep  STEP 0 1k
+
 cout1  OUTIP 0 2p
 cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* The flip-flops no longer set the step: trtol = 1 (ngspice's ceiling with
-* XSPICE devices) and steps of at most a 100th of a period held every figure
-* within 0.01 % and 0.01 degree of a rerun at ten times tighter settings
-* (doc/tolerance.rst). reltol = 1e-4 stays for the 50 nA C_REF signal.
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1
+* The flip-flops no longer set the step, so the 100 Hz part runs with steps
+* of at most a 100th of its period. trtol stays at 0.1, because trtol = 1 left
+* the 100 kHz phase 1.5 degrees off (doc/tolerance.rst).
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
 
 .control
 set wr_singlescale
@@ -125,6 +130,7 @@ let t_on4 = t_hi + 12*p_hi
 let t_sw2 = t_hi + 9*p_hi
 let t_stop = t_hi + 14*p_hi
 let t_max = p_lo/100
+let t_step = p_hi/400
 
 alterparam flo = $&f_lo
 alterparam fhi = $&f_hi
@@ -140,6 +146,7 @@ alterparam toff3 = $&t_off3
 alterparam ton4 = $&t_on4
 alterparam tsw1 = $&t_sw1
 alterparam tsw2 = $&t_sw2
+alterparam tstep = $&t_step
 reset
 save v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp) v(xdut.ck4) v(xdut.loi) v(xdut.loib) v(xdut.loq) v(xdut.loqb)
 tran $&t_max $&t_stop 0 $&t_max

@@ -88,3 +88,37 @@ The LO delay moved by 11 ns, 0.04 degree at 10 kHz, because the clock deck
 now measures it 0.7 ms earlier after the start, while the squarer's input
 bias still settles. The model's clock deck and its channel deck share the
 plan, so the agreement row compares phases taken at the same time.
+
+4 Logic view
+------------
+
+The benches on the divider's logic view were rerun with their settings
+changed one at a time, from the testmode and admittance decks that
+``signoff sim signoff/primereceiver.toml BENCH --corner tt --samples 0``
+wrote (tia, mirror and mixer extracted, the other blocks on the schematic,
+the divider as logic), each run alone with ngspice and measured by the
+bench's post. The first row holds the settings of the routed divider. The
+results are listed below.
+
+===============================  ===========  ===========  =================  ==================
+Settings (reltol, trtol, step)   Points       testmode     admittance         admittance
+                                              (deg)        magnitude (%)      phase (deg)
+===============================  ===========  ===========  =================  ==================
+1e-4, 0.1, period/400            35842        89.27917     0.08532            0.03226
+1e-4, 0.1, period/100            35187        89.27922
+1e-4, 1, period/100              17455        89.27941     0.10487            0.03222
+1e-4, 1, period/25               17350        89.28279
+1e-3, 1, period/100              7956         89.29470     0.12456            0.00222
+1e-5, 1, period/1000             44123        89.27901     0.08402            0.03235
+===============================  ===========  ===========  =================  ==================
+
+The points are those of the testmode transient. abstol and vntol moved
+with reltol (1e-12 A and 1e-6 V at reltol = 1e-3, 1e-14 A and 1e-8 V at
+1e-5). trtol = 1 is the largest that ngspice accepts with XSPICE devices in
+the circuit, and it halves the points. The step cap costs no points at
+trtol = 1, because the edges of CK4, the LO drivers and the mixers set the
+steps, and a 100th of a period was kept. The last row is the tenfold
+tighter rerun of the third. It moved the testmode phase by 0.0004 degree,
+but the admittance magnitude error by 0.021 %, so admittance and retune
+keep trtol = 0.1 with a 100th of a period, and testmode, band and the
+model's channel deck run at trtol = 1.

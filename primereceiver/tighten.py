@@ -5,9 +5,10 @@
 largest time step are each ten times smaller.
 
 Every `reltol=A abstol=B vntol=C` triple is divided, on .options and on
-option lines alike, and every `let t_max = EXPR` becomes `(EXPR)/10`. A deck
-with no triple or no t_max is refused, so a copy never reruns silently at
-the committed settings.
+option lines alike, and every `let t_max = EXPR` becomes `(EXPR)/10`, as
+does a `let t_step = EXPR` that sets breakpoints within part of a transient.
+A deck with no triple or no t_max is refused, so a copy never reruns
+silently at the committed settings.
 """
 
 import re
@@ -16,6 +17,7 @@ from pathlib import Path
 
 TRIPLE = re.compile(r"reltol=(\S+) abstol=(\S+) vntol=(\S+)")
 STEP = re.compile(r"^(let t_max = )(.+?)\s*$", re.MULTILINE)
+BREAKPOINTS = re.compile(r"^(let t_step = )(.+?)\s*$", re.MULTILINE)
 
 
 def _tenth(text):
@@ -34,6 +36,7 @@ def tighten(text):
         lambda m: " ".join(f"{name}={_tenth(value)}" for name, value in
                            zip(("reltol", "abstol", "vntol"), m.groups())), text)
     text, steps = STEP.subn(lambda m: f"{m.group(1)}({m.group(2)})/10", text)
+    text = BREAKPOINTS.sub(lambda m: f"{m.group(1)}({m.group(2)})/10", text)
     if triples == 0:
         raise ValueError("no 'reltol=.. abstol=.. vntol=..' setting to tighten")
     if steps == 0:

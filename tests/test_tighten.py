@@ -46,3 +46,10 @@ def test_deck_without_settings_refused(deck, message):
 def test_command_fails_on_missing_deck(tmp_path):
     assert tighten.main(["tighten", str(tmp_path / "none.sp"), str(tmp_path / "copy.sp")]) == 1
     assert not (tmp_path / "copy.sp").exists()
+
+
+def test_breakpoint_step_is_tightened_too():
+    deck = ".options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1\nlet t_max = p_lo/100\nlet t_step = p_hi/400\n"
+    text = tighten.tighten(deck)
+    assert "let t_max = (p_lo/100)/10" in text
+    assert "let t_step = (p_hi/400)/10" in text
