@@ -67,10 +67,9 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* The flip-flops no longer set the step, so steps of at most a 100th of a
-* period suffice. trtol stays at 0.1, because trtol = 1 moved the magnitude
-* error by 0.021 % from a rerun at ten times tighter settings
-* (doc/tolerance.rst).
+* The routed divider's settings stay, because the magnitude error moved by
+* 0.021 % at trtol = 1 and by 0.012 % with steps of a 100th of a period,
+* against the allowed 0.01 % (doc/tolerance.rst)
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
 
 .control
@@ -101,7 +100,7 @@ let el_off = 11.75*period
 let el_start = 13*period
 let el_on = 13.25*period
 let t_stop = 14.25*period
-let t_max = period/100
+let t_max = period/400
 alterparam fexc = $&frequency
 alterparam trst = $&t_reset
 alterparam ton_cal = $&cal_start

@@ -96,29 +96,64 @@ The benches on the divider's logic view were rerun with their settings
 changed one at a time, from the testmode and admittance decks that
 ``signoff sim signoff/primereceiver.toml BENCH --corner tt --samples 0``
 wrote (tia, mirror and mixer extracted, the other blocks on the schematic,
-the divider as logic), each run alone with ngspice and measured by the
-bench's post. The first row holds the settings of the routed divider. The
-results are listed below.
+the divider as logic), each run with ngspice and measured by the bench's
+post. The first row holds the settings of the routed divider. The results
+are listed below.
 
-===============================  ===========  ===========  =================  ==================
-Settings (reltol, trtol, step)   Points       testmode     admittance         admittance
-                                              (deg)        magnitude (%)      phase (deg)
-===============================  ===========  ===========  =================  ==================
-1e-4, 0.1, period/400            35842        89.27917     0.08532            0.03226
-1e-4, 0.1, period/100            35187        89.27922
-1e-4, 1, period/100              17455        89.27941     0.10487            0.03222
-1e-4, 1, period/25               17350        89.28279
-1e-3, 1, period/100              7956         89.29470     0.12456            0.00222
-1e-5, 1, period/1000             44123        89.27901     0.08402            0.03235
-===============================  ===========  ===========  =================  ==================
+===============================  ========  ===========  ===============  ===============
+Settings (reltol, trtol, step)   Points    testmode     admittance       admittance
+                                           (deg)        magnitude (%)    phase (deg)
+===============================  ========  ===========  ===============  ===============
+1e-4, 0.1, period/400            35842     89.27917     0.08532          0.03226
+1e-4, 0.1, period/100            35187     89.27922
+1e-4, 1, period/100              17455     89.27941     0.10487          0.03222
+1e-4, 1, period/25               17350     89.28279
+1e-3, 1, period/100              7956      89.29470     0.12456          0.00222
+1e-5, 1, period/1000             44123     89.27901     0.08402          0.03235
+===============================  ========  ===========  ===============  ===============
 
 The points are those of the testmode transient. abstol and vntol moved
 with reltol (1e-12 A and 1e-6 V at reltol = 1e-3, 1e-14 A and 1e-8 V at
-1e-5). trtol = 1 is the largest that ngspice accepts with XSPICE devices in
+1e-5). trtol = 1 is the largest that ngspice keeps with XSPICE devices in
 the circuit, and it halves the points. The step cap costs no points at
 trtol = 1, because the edges of CK4, the LO drivers and the mixers set the
 steps, and a 100th of a period was kept. The last row is the tenfold
-tighter rerun of the third. It moved the testmode phase by 0.0004 degree,
-but the admittance magnitude error by 0.021 %, so admittance and retune
-keep trtol = 0.1 with a 100th of a period, and testmode, band and the
-model's channel deck run at trtol = 1.
+tighter rerun of the third (for admittance, ``signoff sim
+tolerance/primereceiver.toml admittance_tight`` on the deck with trtol = 1).
+It moved the testmode phase by 0.0004 degree, within the allowed 0.01
+degree, but the admittance magnitude error by 0.021 %, over the allowed
+0.01 %. Admittance and retune therefore keep trtol = 0.1 with a 100th of a
+period, and the testmode bench and the model's channel deck, whose figures
+are phases, run at trtol = 1.
+
+The band bench runs its 100 Hz and 100 kHz edges in one transient, whose
+step cap is set for 100 Hz. At trtol = 1 with a 100th of the 100 Hz period
+it read a 100 kHz phase error of 3.018 degrees at tt, against 1.541 degrees
+from the routed two-transient bench. Copies of that deck with a 10 kHz
+preamble in place of the 100 Hz edge, trtol = 0.1 and a 400th of the
+100 kHz period read 1.691 degrees with the 100 kHz windows after the
+power-on release and 1.672 degrees with them inside the hold, so the step,
+not the power-on state, had moved the figure. The band deck now runs at
+trtol = 0.1, and from the start of its 100 kHz part a pulse source's
+breakpoints cap the step at a 400th of the 100 kHz period. tighten.py
+divides that step too.
+
+The testmode bench was profiled at ss before the other benches moved to
+the logic view, each run by ``/usr/bin/time signoff sim
+signoff/primereceiver.toml testmode --corner ss --samples 0`` on one shared
+eight-core machine. The runs are listed below.
+
+========================================  ==========  ========  ==========  ==========
+Run at ss                                 CPU (s)     Points    Simulated   Phase (deg)
+========================================  ==========  ========  ==========  ==========
+routed, two transients, commit 8acf09b    161.5       18151     0.65 ms     89.113
+logic, one transient, routed settings     209.3       35842     1.425 ms    89.092
+logic, one transient, trtol = 1           233.7       16653     1.425 ms    89.092
+========================================  ==========  ========  ==========  ==========
+
+The logic view costs 5.8 ms of CPU a point against 8.9 ms for the routed
+divider, where both ran under the same load, but the one-transient plan
+must wait out the power-on hold (failure_power_on_windows.rst) and
+simulates 2.2 times as long. The last run was made under a heavier load of
+the machine, about twelve jobs on eight cores, and its CPU time a point
+rose to 14 ms, so only runs made side by side compare.
