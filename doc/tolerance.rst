@@ -12,13 +12,16 @@ The smallest demodulated signal is the test mode's C_REF current at 10 kHz,
 about 50 nA, so every bench whose figure depends on the LO phase runs with
 reltol = 1e-4, abstol = 1e-13 A and vntol = 1e-7 V. The benches on the
 divider's logic view (doc/divider.rst, section 6) run with trtol = 1 and
-steps of at most a 100th of a period of f (of the 100 Hz period in the band
-bench). These are admittance, testmode, band, retune and the model's channel
-deck. The benches on the routed divider keep trtol = 0.1 and steps of at most
+steps of at most a 100th of a period of f. These are testmode and the
+model's channel deck. The band bench runs with trtol = 0.1, steps of at most
+a 100th of the 100 Hz period and, in its 100 kHz part, a 400th of the
+100 kHz period. The benches on the routed divider keep trtol = 0.1 and steps of at most
 a 400th of a period (a 500th in the quadrature bench), because its
 flip-flops lose their states at looser settings
 (failure_divider_trtol.rst). These are tester_sequence, quadrature,
-supply_step, lo_drift and the model's clock deck. The start-up, power,
+supply_step, lo_drift and the model's clock deck. The admittance and retune
+benches keep the same settings on the logic view, because their magnitude
+error needs them (section 4). The start-up, power,
 offset and compression benches run with ngspice's default reltol, abstol and
 vntol and trtol = 0.1. startup_ramp runs with reltol = 1e-4 and trtol = 0.5
 (failure_power_on_ramp.rst).
@@ -105,7 +108,7 @@ Settings (reltol, trtol, step)   Points    testmode     admittance       admitta
                                            (deg)        magnitude (%)    phase (deg)
 ===============================  ========  ===========  ===============  ===============
 1e-4, 0.1, period/400            35842     89.27917     0.08532          0.03226
-1e-4, 0.1, period/100            35187     89.27922
+1e-4, 0.1, period/100            35187     89.27922     0.09701          0.03099
 1e-4, 1, period/100              17455     89.27941     0.10487          0.03222
 1e-4, 1, period/25               17350     89.28279
 1e-3, 1, period/100              7956      89.29470     0.12456          0.00222
@@ -122,9 +125,12 @@ tighter rerun of the third (for admittance, ``signoff sim
 tolerance/primereceiver.toml admittance_tight`` on the deck with trtol = 1).
 It moved the testmode phase by 0.0004 degree, within the allowed 0.01
 degree, but the admittance magnitude error by 0.021 %, over the allowed
-0.01 %. Admittance and retune therefore keep trtol = 0.1 with a 100th of a
-period, and the testmode bench and the model's channel deck, whose figures
-are phases, run at trtol = 1.
+0.01 %. With trtol = 0.1 and a 100th of a period the magnitude error still
+stood 0.012 % from the first row and 0.013 % from the last. The admittance
+and retune benches therefore keep the routed divider's settings, whose
+figures lie within 0.0013 % and 0.0002 degree of the last row. The testmode
+bench and the model's channel deck, whose figures are phases, run at
+trtol = 1 with a 100th of a period.
 
 The band bench runs its 100 Hz and 100 kHz edges in one transient, whose
 step cap is set for 100 Hz. At trtol = 1 with a 100th of the 100 Hz period
