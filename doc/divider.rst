@@ -233,8 +233,11 @@ them. cells/divider_logic.spice holds the logic view, with the ports of
 cells/divider.spice, and ``receiver_logic`` in cells/receiver.spice is
 ``receiver`` with this view in place of the routed divider. The benches
 whose figure is the LO's own timing or the supply current (quadrature,
-offset, power, startup, startup_ramp, supply_step, lo_drift, tester_sequence
-and the model's clock deck) keep the routed netlist.
+offset, power, startup, startup_ramp, supply_step, lo_drift and the model's
+clock deck) keep the routed netlist. The admittance, testmode and retune
+benches and the model's channel deck run on the logic view. The band bench
+and the tester_sequence bench still run on the routed netlist
+(failure_band_logic_step.rst).
 
 The view keeps the cells at both ends of the counter as kit transistors and
 runs the counter itself as its RTL in Icarus, through ngspice's d_cosim. Its

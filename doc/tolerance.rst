@@ -13,12 +13,10 @@ about 50 nA, so every bench whose figure depends on the LO phase runs with
 reltol = 1e-4, abstol = 1e-13 A and vntol = 1e-7 V. The benches on the
 divider's logic view (doc/divider.rst, section 6) run with trtol = 1 and
 steps of at most a 100th of a period of f. These are testmode and the
-model's channel deck. The band bench runs with trtol = 0.1, steps of at most
-a 100th of the 100 Hz period and, in its 100 kHz part, a 400th of the
-100 kHz period. The benches on the routed divider keep trtol = 0.1 and steps of at most
+model's channel deck. The benches on the routed divider keep trtol = 0.1 and steps of at most
 a 400th of a period (a 500th in the quadrature bench), because its
 flip-flops lose their states at looser settings
-(failure_divider_trtol.rst). These are tester_sequence, quadrature,
+(failure_divider_trtol.rst). These are tester_sequence, band, quadrature,
 supply_step, lo_drift and the model's clock deck. The admittance and retune
 benches keep the same settings on the logic view, because their magnitude
 error needs them (section 4). The start-up, power,
@@ -132,17 +130,8 @@ figures lie within 0.0013 % and 0.0002 degree of the last row. The testmode
 bench and the model's channel deck, whose figures are phases, run at
 trtol = 1 with a 100th of a period.
 
-The band bench runs its 100 Hz and 100 kHz edges in one transient, whose
-step cap is set for 100 Hz. At trtol = 1 with a 100th of the 100 Hz period
-it read a 100 kHz phase error of 3.018 degrees at tt, against 1.541 degrees
-from the routed two-transient bench. Copies of that deck with a 10 kHz
-preamble in place of the 100 Hz edge, trtol = 0.1 and a 400th of the
-100 kHz period read 1.691 degrees with the 100 kHz windows after the
-power-on release and 1.672 degrees with them inside the hold, so the step,
-not the power-on state, had moved the figure. The band deck now runs at
-trtol = 0.1, and from the start of its 100 kHz part a pulse source's
-breakpoints cap the step at a 400th of the 100 kHz period. tighten.py
-divides that step too.
+The band bench was tried on the logic view as one transient and stays on
+the routed divider (failure_band_logic_step.rst).
 
 The testmode bench was profiled at ss before the other benches moved to
 the logic view, each run by ``/usr/bin/time signoff sim

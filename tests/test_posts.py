@@ -322,10 +322,7 @@ def test_admittance_empty_folder_fails(tmp_path):
 # band
 # --------------------------------------------------------------------------
 
-BAND_ORDER = ("cal_lo", "el_lo", "el_hi", "cal_hi")
-
-
-def band_run(folder, low_error, high_error, input_offsets=None, join=True):
+def band_run(folder, low_error, high_error, input_offsets=None):
     """Electrode errors (gain, degrees) at 100 Hz and 100 kHz.
 
     input_offsets maps a label to its own input offset.
@@ -333,10 +330,10 @@ def band_run(folder, low_error, high_error, input_offsets=None, join=True):
     input_offsets = input_offsets or {}
     for edge, f, (gain, extra) in (("lo", 100.0, low_error), ("hi", 100e3, high_error)):
         write_transient(folder, f"cal_{edge}", f, 1 / demod.R_CAL,
-                        input_offset=input_offsets.get(f"cal_{edge}", INPUT_OFFSET), clocks=True)
+                        input_offset=input_offsets.get(f"cal_{edge}", INPUT_OFFSET))
         write_transient(folder, f"el_{edge}", f, electrode_admittance(f, 27.0, gain, extra),
-                        input_offset=input_offsets.get(f"el_{edge}", INPUT_OFFSET), seed=3, clocks=True)
-    return join_sequence(folder, BAND_ORDER) if join else folder
+                        input_offset=input_offsets.get(f"el_{edge}", INPUT_OFFSET), seed=3)
+    return folder
 
 
 @pytest.mark.parametrize("low, high", [
@@ -361,10 +358,9 @@ def test_band_worst_in_either_order(tmp_path, low, high):
 
 
 def test_band_output_off_drift_over_limit_is_reported(tmp_path):
-    band_run(tmp_path, (1, 0), (1, 0), join=False)
+    band_run(tmp_path, (1, 0), (1, 0))
     shifted = (OFFSETS[0] - 11e-6, OFFSETS[1], OFFSETS[2], OFFSETS[3])
-    write_transient(tmp_path, "cal_hi", 100e3, 1 / demod.R_CAL, offsets=shifted, clocks=True)
-    join_sequence(tmp_path, BAND_ORDER)
+    write_transient(tmp_path, "cal_hi", 100e3, 1 / demod.R_CAL, offsets=shifted)
     done, figures = run_post("band", tmp_path)
     assert passed(done)
     assert figures["off_drift_uv"] == pytest.approx(11.0, abs=0.01)
@@ -382,26 +378,25 @@ def test_band_input_offset_drift_fails(tmp_path, steps_uv):
 
 def test_band_missing_input_column_fails(tmp_path):
     band_run(tmp_path, (1, 0), (1, 0))
-    drop_column(tmp_path, "v(vcmp)")
+    write_transient(tmp_path, "cal_hi", 100e3, 1 / demod.R_CAL, names=NAMES[:-1])
     done, _ = run_post("band", tmp_path)
-    assert failed(done, "tran_sequence.txt", "v(vcmp)")
+    assert failed(done, "tran_cal_hi.txt", "v(vcmp)")
 
 
 def test_band_wrong_frequency_fails(tmp_path):
     for label in ("cal_lo", "el_lo"):
-        write_transient(tmp_path, label, 1e3, 1 / demod.R_CAL, clocks=True)
+        write_transient(tmp_path, label, 1e3, 1 / demod.R_CAL)
     for label in ("cal_hi", "el_hi"):
-        write_transient(tmp_path, label, 100e3, 1 / demod.R_CAL, clocks=True)
-    join_sequence(tmp_path, BAND_ORDER)
+        write_transient(tmp_path, label, 100e3, 1 / demod.R_CAL)
     done, _ = run_post("band", tmp_path)
     assert failed(done, "1000 Hz", "not 100 Hz")
 
 
 def test_band_missing_transient_fails(tmp_path):
     band_run(tmp_path, (1, 0), (1, 0))
-    (tmp_path / "tran_sequence.txt").unlink()
+    (tmp_path / "tran_el_lo.txt").unlink()
     done, _ = run_post("band", tmp_path)
-    assert failed(done, "tran_sequence.txt")
+    assert failed(done, "tran_el_lo.txt")
 
 
 # --------------------------------------------------------------------------

@@ -3,8 +3,7 @@
 # ==========================================================================
 """Electrode admittance at 100 Hz and 100 kHz against its analytic value.
 
-Windows of tran_sequence.txt: cal_lo and el_lo at 100 Hz, then el_hi and
-cal_hi at 100 kHz, in one transient on the divider's logic view.
+Transients: cal_lo and el_lo at 100 Hz, cal_hi and el_hi at 100 kHz.
 """
 
 from primereceiver import electrode, posts
@@ -16,7 +15,7 @@ def measure():
     directory = posts.run_directory()
     temp_c = posts.temperature()
     labels = [f"{kind}_{edge}" for edge, _, _ in EDGES for kind in ("cal", "el")]
-    transients = posts.measure(directory, labels, waveform="sequence", clocks=True)
+    transients = posts.measure(directory, labels)
     off = posts.off_figures(transients)
 
     figures = []
