@@ -30,9 +30,9 @@ of the copy loaded first.
 3 Fix
 -----
 
-Every deck on the logic view runs one transient. The admittance, testmode,
-band and retune benches run their calibration and measurement in sequence
-in one transient, with the reference switched by bench switches or by
+Every deck on the logic view runs one transient. The admittance, testmode
+and retune benches run their calibration and measurement in sequence in
+one transient, with the reference switched by bench switches or by
 TESTCAP and the excitation stopped and restarted at zero crossings, as the
 tester_sequence bench does (doc/tester_procedure.rst, section 3.1). The
 model's channel deck had one transient already. The windows now lie after

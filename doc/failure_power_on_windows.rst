@@ -30,6 +30,5 @@ both saw the hold. A one-transient plan of two references is at least
 The one-transient decks on the logic view start their first window at 7.75
 periods of 10 kHz, 150 us after the latest release, so both references see
 the channel as it runs after start-up: admittance, testmode and retune over
-[7.75, 14.25) periods and later. The band bench's 100 Hz windows begin at
-7.5 ms and its 100 kHz windows follow them. The tester_sequence bench keeps
+[7.75, 14.25) periods and later. The tester_sequence bench keeps
 the 7.25-period plan, whose R_REF on window at ss begins at the release.
