@@ -287,3 +287,22 @@ Every rising CK4 edge in a window must be followed within half a CK4 period
 by the rising edge of exactly one of LOI, LOQ, LOIB and LOQB, in that
 cyclic order, which holds only if each LO period holds four CK4 periods.
 A missing, doubled, late or reordered edge fails the run.
+
+The figures of the benches on the logic view are compared below with those
+of the routed netlist's two-transient benches at commit 8acf09b. Each comes
+from ``signoff sim signoff/primereceiver.toml BENCH --corner C --samples 0``
+with tia, mirror and mixer extracted and the other blocks on the schematic,
+and the testmode figure at tt from the same deck run with ngspice alone.
+
+=====================================  ======  ==============  ==============  ===========
+Figure                                 Corner  Routed, 8acf09b Logic view      Change
+=====================================  ======  ==============  ==============  ===========
+testmode C_REF minus R_REF (deg)       tt      89.291          89.279          -0.012
+testmode C_REF minus R_REF (deg)       ss      89.113          89.092          -0.021
+admittance magnitude error (%)         tt      0.0870          0.0853          -0.0017
+admittance phase error (deg)           tt      0.0247          0.0323          +0.0076
+=====================================  ======  ==============  ==============  ===========
+
+The logic view's runs take both references or both loads in one transient,
+after the power-on hold, where the routed benches took each in its own
+transient during the hold.
