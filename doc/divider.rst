@@ -289,18 +289,21 @@ cyclic order, which holds only if each LO period holds four CK4 periods.
 A missing, doubled, late or reordered edge fails the run.
 
 The figures of the benches on the logic view are compared below with those
-of the routed netlist's two-transient benches at commit 8acf09b. Each comes
-from ``signoff sim signoff/primereceiver.toml BENCH --corner C --samples 0``
-with tia, mirror and mixer extracted and the other blocks on the schematic,
-and the testmode figure at tt from the same deck run with ngspice alone.
+of the routed netlist's two-transient benches at commit 8acf09b, from that
+commit's clean-clone CI run. The logic view's figures come from ``signoff
+sim signoff/primereceiver.toml BENCH --corner C --samples 0``. Both have
+tia, mirror and mixer extracted and the other blocks on the schematic.
 
 =====================================  ======  ==============  ==============  ===========
 Figure                                 Corner  Routed, 8acf09b Logic view      Change
 =====================================  ======  ==============  ==============  ===========
 testmode C_REF minus R_REF (deg)       tt      89.291          89.279          -0.012
 testmode C_REF minus R_REF (deg)       ss      89.113          89.092          -0.021
+testmode C_REF minus R_REF (deg)       ff      89.449          89.445          -0.004
 admittance magnitude error (%)         tt      0.0870          0.0853          -0.0017
 admittance phase error (deg)           tt      0.0247          0.0323          +0.0076
+retune phase error (deg)               tt      0.0374          0.0077          -0.0297
+testmode, 10 mismatch samples (deg)    tt      89.256..89.309  89.243..89.337
 =====================================  ======  ==============  ==============  ===========
 
 The logic view's runs take both references or both loads in one transient,
