@@ -304,6 +304,7 @@ admittance magnitude error (%)         tt      0.0870          0.0853          -
 admittance phase error (deg)           tt      0.0247          0.0323          +0.0076
 retune phase error (deg)               tt      0.0374          0.0077          -0.0297
 testmode, 10 mismatch samples (deg)    tt      89.256..89.309  89.243..89.337
+model phase agreement (deg)            tt      0.0079          0.0016          -0.0063
 =====================================  ======  ==============  ==============  ===========
 
 The logic view's runs take both references or both loads in one transient,
