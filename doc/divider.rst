@@ -223,3 +223,90 @@ sign-off run with the hand netlist gave 0.0075 degree and 252 us. The CI
 run of the netlist with the clkbuf_1 tree (README, section 3) gives a
 quadrature error of 0.0074 degree at ff, a start-up of 252 us and an
 admittance phase error of 0.0225 degree at tt.
+
+6 Logic view
+------------
+
+The calibrating benches simulate the divider as logic, because their
+figures are ratios through one LO and no transistor of the counter decides
+them. cells/divider_logic.spice holds the logic view, with the ports of
+cells/divider.spice, and ``receiver_logic`` in cells/receiver.spice is
+``receiver`` with this view in place of the routed divider. The benches
+whose figure is the LO's own timing or the supply current (quadrature,
+offset, power, startup, startup_ramp, supply_step, lo_drift and the model's
+clock deck) keep the routed netlist. The admittance, testmode and retune
+benches and the model's channel deck run on the logic view. The band bench
+and the tester_sequence bench still run on the routed netlist
+(failure_band_logic_step.rst).
+
+The view keeps the cells at both ends of the counter as kit transistors and
+runs the counter itself as its RTL in Icarus, through ngspice's d_cosim. Its
+parts are listed below.
+
+=========================  ============================================  ==========================
+Part                       Contents                                      Reason
+=========================  ============================================  ==========================
+clock root                 xclkbuf_0_CK4, sky130_fd_sc_hd__clkbuf_1,     the squarer drives its
+                           with the CK4 and root wire loads              real load
+input bridges              adc_bridge on the root's output and on        one threshold avoids an
+                           RESET_N, threshold VDD/2, 1 ps delay          unknown state on CK4
+counter                    rtl/divider.sv with the kit's functional      the committed RTL, no
+                           models, under rtl/cosim/divider_logic.sv      hand model
+output bridges             dac_bridge, 0 to VDD, 140 ps ramp;            the drivers' pfets turn
+                           complements inverted, 0 mapped to VDD         off at every corner
+LO drivers                 four sky130_fd_sc_hd__clkbuf_2 with the       the mixers see real edges
+                           LO wire loads
+=========================  ============================================  ==========================
+
+The leaf buffers and flip-flops of the routed netlist are replaced by the
+Verilog's delay. The flip-flops' unit delay is 40 ps and the co-simulation
+hands each output over 200 ps after Icarus makes it, so with half of the
+output ramp the clock root to Q delay is the routed netlist's 0.31 ns at tt
+(10 to 90 % edge of Q 110 ps, CK4 to LOI 0.55 ns in a transistor run of
+cells/divider.spice). The delay moves with the corner in the routed netlist
+and not in the view, which changes the LO delay by a few tens of picoseconds,
+0.0001 degree at 10 kHz, common to calibration and measurement.
+
+rtl/cosim/build.sh compiles divider_logic.vvp into the run folder from the
+committed RTL and the kit's functional models (``iverilog -g2012
+-DFUNCTIONAL``), and each deck calls it from its control block with
+``$ROOT``. A missing tool or file, or RTL that does not compile, prints an
+ngspice-style error line, which voids the run, and no vvp file is left, so
+the counter never acts and the LO check below fails.
+
+Three limits of the co-simulation shape the decks. Icarus runs once in an
+ngspice process, so every deck on the view runs one transient
+(failure_cosim_restart.rst). d_cosim holds its outputs at 0 in the operating
+point, so the complements cross the boundary inverted
+(failure_cosim_operating_point.rst). The output delay must be far above a
+picosecond, because Icarus cannot step back (failure_cosim_time_reversal.rst).
+
+Every post that reads a logic-view bench checks the LO clocks against CK4
+over each of its windows (primereceiver/posts/__init__.py, lo_sequence).
+Every rising CK4 edge in a window must be followed within half a CK4 period
+by the rising edge of exactly one of LOI, LOQ, LOIB and LOQB, in that
+cyclic order, which holds only if each LO period holds four CK4 periods.
+A missing, doubled, late or reordered edge fails the run.
+
+The figures of the benches on the logic view are compared below with those
+of the routed netlist's two-transient benches at commit 8acf09b, from that
+commit's clean-clone CI run. The logic view's figures come from ``signoff
+sim signoff/primereceiver.toml BENCH --corner C --samples 0``. Both have
+tia, mirror and mixer extracted and the other blocks on the schematic.
+
+=====================================  ======  ==============  ==============  ===========
+Figure                                 Corner  Routed, 8acf09b Logic view      Change
+=====================================  ======  ==============  ==============  ===========
+testmode C_REF minus R_REF (deg)       tt      89.291          89.279          -0.012
+testmode C_REF minus R_REF (deg)       ss      89.113          89.092          -0.021
+testmode C_REF minus R_REF (deg)       ff      89.449          89.445          -0.004
+admittance magnitude error (%)         tt      0.0870          0.0853          -0.0017
+admittance phase error (deg)           tt      0.0247          0.0323          +0.0076
+retune phase error (deg)               tt      0.0374          0.0077          -0.0297
+testmode, 10 mismatch samples (deg)    tt      89.256..89.309  89.243..89.337
+model phase agreement (deg)            tt      0.0079          0.0016          -0.0063
+=====================================  ======  ==============  ==============  ===========
+
+The logic view's runs take both references or both loads in one transient,
+after the power-on hold, where the routed benches took each in its own
+transient during the hold.

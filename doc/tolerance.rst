@@ -9,15 +9,20 @@ Solver settings and bench plans
 ----------
 
 The smallest demodulated signal is the test mode's C_REF current at 10 kHz,
-about 50 nA, and the divider's flip-flops lose their states at looser
-settings (failure_divider_trtol.rst), so every bench whose figure depends on
-the LO phase runs with reltol = 1e-4, abstol = 1e-13 A, vntol = 1e-7 V and
-trtol = 0.1, and steps of at most a 400th of a period of f (a 500th in the
-quadrature bench). These are admittance, testmode, tester_sequence, band,
-quadrature, retune, supply_step, lo_drift and the model's clock and channel
-decks. The start-up, power, offset and compression benches run with
-ngspice's default reltol, abstol and vntol and trtol = 0.1. startup_ramp
-runs with reltol = 1e-4 and trtol = 0.5 (failure_power_on_ramp.rst).
+about 50 nA, so every bench whose figure depends on the LO phase runs with
+reltol = 1e-4, abstol = 1e-13 A and vntol = 1e-7 V. The benches on the
+divider's logic view (doc/divider.rst, section 6) run with trtol = 1 and
+steps of at most a 100th of a period of f. These are testmode and the
+model's channel deck. The benches on the routed divider keep trtol = 0.1 and steps of at most
+a 400th of a period (a 500th in the quadrature bench), because its
+flip-flops lose their states at looser settings
+(failure_divider_trtol.rst). These are tester_sequence, band, quadrature,
+supply_step, lo_drift and the model's clock deck. The admittance and retune
+benches keep the same settings on the logic view, because their magnitude
+error needs them (section 4). The start-up, power,
+offset and compression benches run with ngspice's default reltol, abstol and
+vntol and trtol = 0.1. startup_ramp runs with reltol = 1e-4 and trtol = 0.5
+(failure_power_on_ramp.rst).
 
 2 Rerun at ten times tighter
 ----------------------------
@@ -84,3 +89,66 @@ The LO delay moved by 11 ns, 0.04 degree at 10 kHz, because the clock deck
 now measures it 0.7 ms earlier after the start, while the squarer's input
 bias still settles. The model's clock deck and its channel deck share the
 plan, so the agreement row compares phases taken at the same time.
+
+4 Logic view
+------------
+
+The benches on the divider's logic view were rerun with their settings
+changed one at a time, from the testmode and admittance decks that
+``signoff sim signoff/primereceiver.toml BENCH --corner tt --samples 0``
+wrote (tia, mirror and mixer extracted, the other blocks on the schematic,
+the divider as logic), each run with ngspice and measured by the bench's
+post. The first row holds the settings of the routed divider. The results
+are listed below.
+
+===============================  ========  ===========  ===============  ===============
+Settings (reltol, trtol, step)   Points    testmode     admittance       admittance
+                                           (deg)        magnitude (%)    phase (deg)
+===============================  ========  ===========  ===============  ===============
+1e-4, 0.1, period/400            35842     89.27917     0.08532          0.03226
+1e-4, 0.1, period/100            35187     89.27922     0.09701          0.03099
+1e-4, 1, period/100              17455     89.27941     0.10487          0.03222
+1e-4, 1, period/25               17350     89.28279
+1e-3, 1, period/100              7956      89.29470     0.12456          0.00222
+1e-5, 1, period/1000             44123     89.27901     0.08402          0.03235
+===============================  ========  ===========  ===============  ===============
+
+The points are those of the testmode transient. abstol and vntol moved
+with reltol (1e-12 A and 1e-6 V at reltol = 1e-3, 1e-14 A and 1e-8 V at
+1e-5). trtol = 1 is the largest that ngspice keeps with XSPICE devices in
+the circuit, and it halves the points. The step cap costs no points at
+trtol = 1, because the edges of CK4, the LO drivers and the mixers set the
+steps, and a 100th of a period was kept. The last row is the tenfold
+tighter rerun of the third (for admittance, ``signoff sim
+tolerance/primereceiver.toml admittance_tight`` on the deck with trtol = 1).
+It moved the testmode phase by 0.0004 degree, within the allowed 0.01
+degree, but the admittance magnitude error by 0.021 %, over the allowed
+0.01 %. With trtol = 0.1 and a 100th of a period the magnitude error still
+stood 0.012 % from the first row and 0.013 % from the last. The admittance
+and retune benches therefore keep the routed divider's settings, whose
+figures lie within 0.0013 % and 0.0002 degree of the last row. The testmode
+bench and the model's channel deck, whose figures are phases, run at
+trtol = 1 with a 100th of a period.
+
+The band bench was tried on the logic view as one transient and stays on
+the routed divider (failure_band_logic_step.rst).
+
+The testmode bench was profiled at ss before the other benches moved to
+the logic view, each run by ``/usr/bin/time signoff sim
+signoff/primereceiver.toml testmode --corner ss --samples 0`` on one shared
+eight-core machine. The runs are listed below.
+
+========================================  ==========  ========  ==========  ==========
+Run at ss                                 CPU (s)     Points    Simulated   Phase (deg)
+========================================  ==========  ========  ==========  ==========
+routed, two transients, commit 8acf09b    161.5       18151     0.65 ms     89.113
+logic, one transient, routed settings     209.3       35842     1.425 ms    89.092
+logic, one transient, trtol = 1           233.7       16653     1.425 ms    89.092
+========================================  ==========  ========  ==========  ==========
+
+The logic view costs 5.8 ms of CPU a point against 8.9 ms for the routed
+divider, where both ran under the same load, but the one-transient plan
+must wait out the power-on hold (failure_power_on_windows.rst) and
+simulates 2.2 times as long. The last run was made under a heavier load of
+the machine, about twelve jobs on eight cores, and its CPU time a point
+rose to 14 ms, so only runs made side by side compare.
