@@ -13,6 +13,10 @@ admittance: electrode admittance at 10 kHz after one-point calibration
 
 .param fexc=10k aexc=20m trst=0 ton_cal=0 toff_cal=0 ton_el=0 tswap=0
 
+* The operating point is taken with the power-on hold released, the
+* channel's settled state, so the windows need not wait for the hold
+.nodeset v(xdut.xbias.timer)=0
+
 xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OUTQN receiver_logic
 
 * --------------------------------------------------------------------------
@@ -83,23 +87,22 @@ set numdgt=15
 * Counter compiled into the run folder
 shell bash $ROOT/rtl/cosim/build.sh
 
-* Plan in periods of f. The power-on hold releases the tia's bias filters
-* 510 us (ff) to 625 us (ss) after the start, so the windows follow it:
-* calibration off over [7.75, 8.75), on from 9, measured over [9.25, 10.25);
-* excitation off and electrode switched in at 11; electrode off over
-* [11.75, 12.75), on from 13, measured over [13.25, 14.25)
+* Plan in periods of f, from the settled operating point: calibration off
+* over [0.75, 1.75), on from 2, measured over [2.25, 3.25); excitation off
+* and electrode switched in at 4; electrode off over [4.75, 5.75), on from
+* 6, measured over [6.25, 7.25)
 let frequency = 10e3
 let period = 1/frequency
 let cycles = 1
 let t_reset = 0.125*period
-let cal_off = 7.75*period
-let cal_start = 9*period
-let cal_on = 9.25*period
-let el_switch = 11*period
-let el_off = 11.75*period
-let el_start = 13*period
-let el_on = 13.25*period
-let t_stop = 14.25*period
+let cal_off = 0.75*period
+let cal_start = 2*period
+let cal_on = 2.25*period
+let el_switch = 4*period
+let el_off = 4.75*period
+let el_start = 6*period
+let el_on = 6.25*period
+let t_stop = 7.25*period
 let t_max = period/400
 alterparam fexc = $&frequency
 alterparam trst = $&t_reset

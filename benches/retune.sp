@@ -14,6 +14,10 @@ retune: electrode phase after calibrating, retuning the reference and returning
 .param fexc=10k fretune=7k aexc=20m ton_cal=1 toff_cal=1 tret=1 tback=1
 .param trst=0 tlow=1 trel=1 tswap=1
 
+* The operating point is taken with the power-on hold released, the
+* channel's settled state, so the windows need not wait for the hold
+.nodeset v(xdut.xbias.timer)=0
+
 xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OUTQN receiver_logic
 
 vdd    VDD  0 {vdd}
@@ -81,23 +85,22 @@ set numdgt=15
 * Counter compiled into the run folder
 shell bash $ROOT/rtl/cosim/build.sh
 
-* Plan in periods of f. The power-on hold releases the tia's bias filters
-* 510 us (ff) to 625 us (ss) after the start, so the windows follow it.
-* Calibration: off over [7.75, 8.75), on from 9, measured over
-* [9.25, 10.25). Excitation off and electrode switched in at 11, electrode
-* off over [11.75, 12.75). From 13 the excitation is on, retuned to 7 kHz
-* for three of its periods, returned at tback, RESET_N pulsed and released
-* 1/8 period after a zero crossing, measured over [tback+3, tback+4).
+* Plan in periods of f, from the settled operating point. Calibration off
+* over [0.75, 1.75), on from 2, measured over [2.25, 3.25). Excitation off
+* and electrode switched in at 4, electrode off over [4.75, 5.75). From 6
+* the excitation is on, retuned to 7 kHz for three of its periods, returned
+* at tback, RESET_N pulsed and released 1/8 period after a zero crossing,
+* measured over [tback+3, tback+4).
 let frequency = 10e3
 let period = 1/frequency
 let cycles = 1
 let t_reset = 0.125*period
-let cal_off = 7.75*period
-let cal_start = 9*period
-let cal_on = 9.25*period
-let el_switch = 11*period
-let el_off = 11.75*period
-let t_ret = 13*period
+let cal_off = 0.75*period
+let cal_start = 2*period
+let cal_on = 2.25*period
+let el_switch = 4*period
+let el_off = 4.75*period
+let t_ret = 6*period
 let t_back = t_ret + 3/7e3
 let t_low = t_back + 0.5*period
 let t_rel = t_back + 1.125*period

@@ -12,6 +12,10 @@ testmode: C_REF against R_REF phase at 10 kHz from the VTEST pin
 
 .param fexc=10k aexc=20m trst=0 ton_c=0 toff_c=0 ton_r=0 tcap=0
 
+* The operating point is taken with the power-on hold released, the
+* channel's settled state, so the windows need not wait for the hold
+.nodeset v(xdut.xbias.timer)=0
+
 xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OUTQN receiver_logic
 
 * --------------------------------------------------------------------------
@@ -74,23 +78,22 @@ set numdgt=15
 * Counter compiled into the run folder
 shell bash $ROOT/rtl/cosim/build.sh
 
-* Plan in periods of f. The power-on hold releases the tia's bias filters
-* 510 us (ff) to 625 us (ss) after the start, so the windows follow it:
-* C_REF off over [7.75, 8.75), on from 9, measured over [9.25, 10.25);
-* excitation off and TESTCAP low at 11; R_REF off over [11.75, 12.75), on
-* from 13, measured over [13.25, 14.25)
+* Plan in periods of f, from the settled operating point: C_REF off over
+* [0.75, 1.75), on from 2, measured over [2.25, 3.25); excitation off and
+* TESTCAP low at 4; R_REF off over [4.75, 5.75), on from 6, measured over
+* [6.25, 7.25)
 let frequency = 10e3
 let period = 1/frequency
 let cycles = 1
 let t_reset = 0.125*period
-let cref_off = 7.75*period
-let cref_start = 9*period
-let cref_on = 9.25*period
-let rref_switch = 11*period
-let rref_off = 11.75*period
-let rref_start = 13*period
-let rref_on = 13.25*period
-let t_stop = 14.25*period
+let cref_off = 0.75*period
+let cref_start = 2*period
+let cref_on = 2.25*period
+let rref_switch = 4*period
+let rref_off = 4.75*period
+let rref_start = 6*period
+let rref_on = 6.25*period
+let t_stop = 7.25*period
 let t_max = period/100
 alterparam fexc = $&frequency
 alterparam trst = $&t_reset
