@@ -2,7 +2,7 @@
 * bias.spice   Current-source and cascode bias from IBIAS
 * ==========================================================================
 
-.subckt bias IBIAS PB NB VBC PON VDD VSS
+.subckt bias IBIAS PB NB VBC PON DR VDD VSS
 
 * --------------------------------------------------------------------------
 * NB reference
@@ -40,14 +40,21 @@ xnbt  NBC   VBC   VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.5 l=20 ad=0.145 as=0.
 * --------------------------------------------------------------------------
 
 * DET rises once the supply carries a pfet and an nfet diode in series at a
-* few nA, 1.45 V at ss and 1.15 V at ff for a 1 ms ramp, and falls back if
-* the supply drops below that before PON has fallen. Stack and DET sink are
-* switched off with PON, so the detector draws no current once released.
-* Minimum width and 4 um hold the stack to about 1 uA at 1.98 V and ff.
+* few nA, 1.45 V at ss and 1.15 V at ff for a 1 ms ramp, and falls whenever
+* the supply drops below that again. The stack stays armed after release at
+* the current of an NB copy; a longer stack would lift the trip level past
+* 1.62 V at ss and 0 C.
 xdsp    SA    SA    VDD   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdsn    SA    SA    SN    VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Stack switch of 0.5 um, which drops a few mV at the stack's current
-xdsw    SN    PON   VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Stack limit, 13 nA, an NB copy of 0.42 um over 114 um as six 19 um units.
+* It carries the 6 nA of the trip point with a few mV across it.
+xda1    SN    NB    DA1   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xda2    DA1   NB    DA2   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xda3    DA2   NB    DA3   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xda4    DA3   NB    DA4   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xda5    DA4   NB    DA5   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xda6    DA5   NB    VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Three copies of the stack pfet, so that the detector fires when the stack
 * carries a third of the DET sink, about 6 nA. They are units of the stack's
@@ -61,30 +68,61 @@ xdcp3   DET   SA    VDD   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=4    ad=0.1218
 xdk1    DET   NB    DK1   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdk2    DK1   NB    DK2   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdk3    DK2   NB    DK3   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdk4    DK3   NB    DK4   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdkw    DK4   PON   VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdk4    DK3   NB    VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Holds DET high once PON has fallen, against leakage only
-xdhold  DET   PON   VDD   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --------------------------------------------------------------------------
+* Front-end readiness
+* --------------------------------------------------------------------------
+
+* READY is high while the replica branch carries its current. At 5 uA the
+* replica gate DR sits near 0.99 V at every corner, and a starved supply
+* (1.3 V) leaves it 0.2 V lower. The 24 nA PB copy is compared with a DR
+* copy, which rises past it 45 to 130 mV below DR's working level.
+xrpu1   RDYB  PB    RP1   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrpu2   RP1   PB    RP2   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrpu3   RP2   PB    RP3   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrpu4   RP3   PB    RP4   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrpu5   RP4   PB    VDD   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* DR copy, twelve 19 um units in series. DR's gate load is 0.1 pF, against
+* the 30 pF of its filter.
+xrs1    RDYB  DR    RS1   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs2    RS1   DR    RS2   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs3    RS2   DR    RS3   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs4    RS3   DR    RS4   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs5    RS4   DR    RS5   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs6    RS5   DR    RS6   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs7    RS6   DR    RS7   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs8    RS7   DR    RS8   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs9    RS8   DR    RS9   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs10   RS9   DR    RS10  VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs11   RS10  DR    RS11  VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs12   RS11  DR    VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Hysteresis. Once READY is high, two units are shorted, so the copy is a
+* fifth stronger and READY falls only some 30 mV further down.
+xrhys   RS10  READY VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Long inverter to hold the crowbar current while RDYB crosses slowly
+xrdyp   READY RDYB  VDD   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdyn   READY RDYB  VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * --------------------------------------------------------------------------
 * Power-on hold timer
 * --------------------------------------------------------------------------
 
 * PON shorts the tia's bias filters, which would otherwise need 1.5 ms to
-* settle through 6 MOhm. TIMER is held at VDD until DET rises and is then
-* discharged by a 13 nA NB copy, so PON falls 510 us (ff) to 625 us (ss)
-* after the detector fires. The hold must cover the rest of a 1 ms ramp
-* after the earliest detection, 0.42 ms at ff, and the settling of PB and
-* DR after the ramp. The capacitor goes to VDD, so TIMER follows a fast
-* ramp before any device conducts.
+* settle through 6 MOhm. TIMER is held at VDD while DET or READY is low,
+* and once both are high a 13 nA NB copy discharges it. PON falls when
+* TIMER lies a pfet threshold below VDD, a level that does not follow the
+* supply. The capacitor goes to VDD, so TIMER follows a fast ramp before
+* any device conducts.
 xctim1  TIMER VDD          sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xctim2  TIMER VDD          sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xctim3  TIMER VDD          sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xctim4  TIMER VDD          sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
-* Reset while DET is low, many times stronger than the 13 nA sink
+* Reset while DET or READY is low, many times stronger than the sink
 xtrst   TIMER DET   VDD   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrsr   TIMER READY VDD   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Timer sink, 0.42 um over 114 um as six units. The units are 19 um long
 * because the ss model fails its first time point at W = 0.42, L = 20 with
@@ -96,13 +134,22 @@ xtsk4   TS3   NB    TS4   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218
 xtsk5   TS4   NB    TS5   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtsk6   TS5   NB    TEN   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Sink and latch run only once DET has risen, so the reset never fights the
-* latch while the supply is still low. Its 1 um is short beside the sink.
-xten    TEN   DET   VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Sink and latch run only while DET and READY are both high, so the reset
+* never fights the latch. Their 1 um is short beside the sink.
+xten    TEN   DET   TENR  VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtenr   TENR  READY VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Long first inverter to hold the crowbar current while TIMER crosses slowly
-xponbp  PONB  TIMER VDD   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xponbn  PONB  TIMER VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Level sense: a pfet on TIMER against a 13 nA NB copy. Its 4 um holds the
+* current low while TIMER crosses slowly.
+xtsp    PONB  TIMER VDD   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtl1    PONB  NB    TL1   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtl2    TL1   NB    TL2   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtl3    TL2   NB    TL3   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtl4    TL3   NB    TL4   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtl5    TL4   NB    TL5   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtl6    TL5   NB    VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* PON driver
 xponp   PON   PONB  VDD   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xponn   PON   PONB  VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -117,6 +164,8 @@ cw_sa   SA    VSS 3f
 cw_det  DET   VSS 5f
 cw_tim  TIMER VSS 5f
 cw_ponb PONB  VSS 3f
+cw_rdyb RDYB  VSS 3f
+cw_rdy  READY VSS 3f
 cw_pon  PON   VSS 5f
 
 .ends bias
