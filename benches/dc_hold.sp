@@ -15,7 +15,7 @@ xtia    X SENSE VCMP CG CG D DR PB NB PON VDD 0           tia
 xmirror D DR VBC ISI IRI ISQ IRQ 0                        mirror
 xmixi   ISI IRI VDD 0 OUTIP OUTIN VDD 0                   mixer
 xmixq   ISQ IRQ VDD 0 OUTQP OUTQN VDD 0                   mixer
-xbias   IBIAS PB NB VBC PON VDD 0                         bias
+xbias   IBIAS PB NB VBC PON DR VDD 0                         bias
 ibias   VDD IBIAS 1u
 vcm     VCMS 0 1.25
 rvcm    VCMS VCMP 10k

@@ -15,7 +15,7 @@ xdut D DR VBC ISI IRI ISQ IRQ 0 mirror
 
 vdd    VDD   0 {vdd}
 ibias  VDD   IBIAS 1u
-xbias  IBIAS PB NB VBC PON VDD 0 bias
+xbias  IBIAS PB NB VBC PON DR VDD 0 bias
 
 * --------------------------------------------------------------------------
 * Diodes as in the tia, fed like the common-gate drain

@@ -17,7 +17,7 @@ xdut   IS IR LO LOB OUTP OUTN VDD 0 mixer
 
 vdd    VDD    0 {vdd}
 ibias  VDD    IBIAS 1u
-xbias  IBIAS  PB NB VBC PON VDD 0 bias
+xbias  IBIAS  PB NB VBC PON DR VDD 0 bias
 
 * The Q mixer is left out, so its two legs draw from VDD
 xmirror D DR VBC IS IR VDD VDD 0 mirror

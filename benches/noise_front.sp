@@ -8,7 +8,7 @@ noise_front: input noise of the TIA and mirror alone at 10 kHz
 xsel    ELEC VTEST TEST TESTCAP X SENSE VDD 0             input_select
 xtia    X SENSE VCMP CG CG D DR PB NB PON VDD 0             tia
 xmirror D DR VBC ISI IRI ISQ IRQ 0                          mirror
-xbias   IBIAS PB NB VBC PON VDD 0                           bias
+xbias   IBIAS PB NB VBC PON DR VDD 0                           bias
 
 vdd    VDD  0 {vdd}
 ibias  VDD  IBIAS 1u

@@ -16,7 +16,7 @@ tia_input_impedance: impedance into X of the tia alone at 100 kHz
 xtia    X SENSE VCMP BST CG D DR PB NB PON VDD 0             tia
 xsensp  X 0   SENSE VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsensn  X VDD SENSE 0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbias   IBIAS PB NB VBC PON VDD 0                            bias
+xbias   IBIAS PB NB VBC PON DR VDD 0                            bias
 xmirror D DR VBC ISI IRI ISQ IRQ 0                           mirror
 ibias   VDD IBIAS 1u
 vcm     VCMS 0 1.25

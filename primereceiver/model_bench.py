@@ -78,7 +78,7 @@ vpsi     ISI ISIM 0
 vpri     IRI IRIM 0
 xmixi    ISIM IRIM VDD 0 OUTP OUTN VDD 0                   mixer
 xmixq    ISQ IRQ VDD 0 OUTQP OUTQN VDD 0                   mixer
-xbias    IBIAS PB NB VBC PON VDD 0                         bias
+xbias    IBIAS PB NB VBC PON DR VDD 0                         bias
 ibias    VDD IBIAS 1u
 vcm      VCMS 0 1.25
 rvcm     VCMS VCMP 10k
@@ -215,7 +215,7 @@ CLOCK_DECK = """model_clock: LO timing, quadrature and mixer conversion at 10 kH
 
 xsquare REFIN CK4 VDD 0 ref_squarer
 xdiv    CK4 RESET_N LOI LOIB LOQ LOQB VDD 0 divider
-xbias   IBIAS PB NB VBC PON VDD 0 bias
+xbias   IBIAS PB NB VBC PON DR VDD 0 bias
 xmirror D DR VBC ISI IRI ISQ IRQ 0 mirror
 vpsi    ISI ISIP 0
 vpri    IRI IRIP 0
