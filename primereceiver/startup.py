@@ -3,7 +3,7 @@
 # ==========================================================================
 """Time from the start of the supply ramp until the quadrature clocks run, the
 bias and pad nodes have settled and the supply current has reached its final
-value."""
+value, and the LO phase against the reference."""
 
 import numpy as np
 
@@ -13,10 +13,12 @@ CLOCK_EDGES = 2
 
 
 def rising_edges(t, x, threshold):
-    """Times at which x crosses threshold upwards, interpolated."""
-    above = x >= threshold
+    """Times at which x crosses threshold (a number or one per point)
+    upwards, interpolated."""
+    y = x - threshold
+    above = y >= 0
     index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (threshold - x[index]) / (x[index + 1] - x[index])
+    fraction = -y[index] / (y[index + 1] - y[index])
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
@@ -50,6 +52,21 @@ def settled(t, x, tail_s, tolerance=SETTLE_V):
     last = outside[-1]
     if t[last] >= t[-1] - tail_s:
         raise ValueError("node still moves within the final window")
+    return float(t[last + 1])
+
+
+def settled_to(t, x, final, tail_s, tolerance=SETTLE_V):
+    """Time after which x stays within tolerance of final, which must hold
+    for at least the last tail_s of the record."""
+    if t[-1] - t[0] <= tail_s:
+        raise ValueError("record too short to judge settling")
+    outside = np.nonzero(np.abs(x - final) > tolerance)[0]
+    if len(outside) == 0:
+        return float(t[0])
+    last = outside[-1]
+    if t[last] >= t[-1] - tail_s:
+        raise ValueError(f"node lies {1e3 * (x[last] - final):+.3g} mV from its final "
+                         "value within the last part of the record")
     return float(t[last + 1])
 
 
@@ -98,6 +115,25 @@ def current_settled(t, current, window, tail_s, tolerance=SETTLE_CURRENT):
     return float(ends[last + 1])
 
 
+def current_settled_to(t, current, final, window, tail_s, tolerance=SETTLE_CURRENT):
+    """First window end after which every mean of current over one window lies
+    within tolerance (relative) of final, which must hold for at least the
+    last tail_s of the record."""
+    if final == 0 or not np.isfinite(final):
+        raise ValueError(f"final supply current {final} A cannot be a reference")
+    if t[-1] - t[0] <= window + tail_s:
+        raise ValueError("record too short to judge settling")
+    ends, averages = window_averages(t, current, window)
+    outside = np.nonzero(np.abs(averages / final - 1) > tolerance)[0]
+    if len(outside) == 0:
+        return float(ends[0])
+    last = outside[-1]
+    if ends[last] >= t[-1] - tail_s:
+        raise ValueError(f"supply current lies {100 * (averages[last] / final - 1):+.3g} % "
+                         "from its final value within the last part of the record")
+    return float(ends[last + 1])
+
+
 def divider_ratio(t, clock, divided, vdd):
     """Rising clock edges in every period of the divided clock, which must be
     one number for all periods.
@@ -120,3 +156,53 @@ def divider_ratio(t, clock, divided, vdd):
         raise ValueError(f"divided clock periods hold {sorted(set(counts.tolist()))} "
                          "clock periods, not one number")
     return int(counts[0])
+
+
+# --------------------------------------------------------------------------
+# LO phase
+# --------------------------------------------------------------------------
+
+def wrap_degrees(angle):
+    """Angle in degrees folded into (-180, 180]."""
+    folded = np.mod(np.asarray(angle, dtype=float) + 180.0, 360.0) - 180.0
+    return np.where(folded == -180.0, 180.0, folded)
+
+
+def mean_phase(angles):
+    """Circular mean of angles in degrees, in [0, 360)."""
+    angles = np.radians(np.asarray(angles, dtype=float))
+    if angles.size == 0:
+        raise ValueError("no phase to average")
+    mean = np.degrees(np.arctan2(np.mean(np.sin(angles)), np.mean(np.cos(angles))))
+    return float(np.mod(mean, 360.0))
+
+
+def lo_phases(t, lo, reference, frequency, level, mean):
+    """Phase in degrees of f of each rising LO edge (through level) against
+    the rising crossings of the reference (at 4f) through its mean.
+
+    Each reference crossing counts a quarter period of f from the first one
+    in the record, so an LO that slips one reference period moves by 90
+    degrees.
+    """
+    crossings = rising_edges(t, reference, mean)
+    if len(crossings) < 2:
+        raise ValueError(f"reference shows {len(crossings)} rising crossings, needs 2")
+    period = np.median(np.diff(crossings))
+    if not np.isclose(period * 4 * frequency, 1, rtol=0.02):
+        raise ValueError(f"reference period {period:.4g} s is not a quarter of 1/f")
+    edges = rising_edges(t, lo, level)
+    edges = edges[edges >= crossings[0]]
+    index = np.searchsorted(crossings, edges, side="right") - 1
+    phases = 360.0 * frequency * (edges - crossings[index]) + 90.0 * index
+    return edges, np.mod(phases, 360.0)
+
+
+def window_phase(t, lo, reference, frequency, level, mean, start, stop):
+    """Mean LO phase over the LO edges that fall within [start, stop]."""
+    edges, phases = lo_phases(t, lo, reference, frequency, level, mean)
+    chosen = (edges >= start) & (edges <= stop)
+    if not np.any(chosen):
+        raise ValueError(f"LO shows no rising edge between {1e6 * start:.1f} us "
+                         f"and {1e6 * stop:.1f} us")
+    return mean_phase(phases[chosen])
