@@ -78,19 +78,19 @@ let after = 0.5e-3
 let t_max = 1e-6
 
 * The dip records start from the operating point at the corner's supply
-* and run the clocks for 250 us before the dip. That operating point gives
-* the final PBF, DR and pad, and the two periods of f from 50 us the final
+* and run the clocks for 150 us before the dip. That operating point gives
+* the final PBF, DR and pad, and the period of f from 50 us the final
 * supply current with the clocks running, which the operating point alone
 * lacks. They hold for every record, so no record needs a long tail. RESET_N is released 12.5 us after REFIN's first rising zero
 * crossing (midway between rising CK4 edges), and again after the dip at
-* the same phase of f, 550 us after the return.
+* the same phase of f, 450 us after the return.
 let dip_window = 50e-6
-let dip_start = 250e-6
+let dip_start = 150e-6
 let dip_level = 1.2
 let dip_hold = 100e-6
 let dip_fall = 1e-6
 let first_release = 12.5e-6
-let judged = 550e-6
+let judged = 450e-6
 let restored = 160e-6
 
 let stall_level = 1.3

@@ -40,21 +40,20 @@ xnbt  NBC   VBC   VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.5 l=20 ad=0.145 as=0.
 * --------------------------------------------------------------------------
 
 * DET rises once the supply carries a pfet and an nfet diode in series at a
-* few nA, 1.45 V at ss and 1.15 V at ff for a 1 ms ramp, and falls whenever
+* few nA, 1.49 V at ss and 1.20 V at ff for a 1 ms ramp, and falls whenever
 * the supply drops below that again. The stack stays armed after release at
 * the current of an NB copy; a longer stack would lift the trip level past
 * 1.62 V at ss and 0 C.
 xdsp    SA    SA    VDD   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdsn    SA    SA    SN    VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Stack limit, 13 nA, an NB copy of 0.42 um over 114 um as six 19 um units.
-* It carries the 6 nA of the trip point with a few mV across it.
+* Stack limit, 19 nA, an NB copy of 0.42 um over 76 um as four 19 um units.
+* It carries the 6 nA of the trip point with a few tens of mV across it,
+* which lifts the trip level by 40 mV (six units, 13 nA: 67 mV).
 xda1    SN    NB    DA1   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xda2    DA1   NB    DA2   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xda3    DA2   NB    DA3   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xda4    DA3   NB    DA4   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xda5    DA4   NB    DA5   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xda6    DA5   NB    VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xda4    DA3   NB    VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Three copies of the stack pfet, so that the detector fires when the stack
 * carries a third of the DET sink, about 6 nA. They are units of the stack's
