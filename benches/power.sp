@@ -41,7 +41,7 @@ cout4  OUTQN 0 2p
 
 .control
 let t_max = 100e-9
-save v(vdd) i(vdd) @m.xdut.xbias.xdsp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xdcp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xdcp2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xdcp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xrpu5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xrdyp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xtrst.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xtrsr.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xtsp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xponp.msky130_fd_pr__pfet_01v8[id]
+save v(vdd) i(vdd) @m.xdut.xbias.xdsp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xdcp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xdcp2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xdcp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xtsp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xtrst.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xtrsr.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xponp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xrpu.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xrhp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xrdyp.msky130_fd_pr__pfet_01v8[id]
 tran 25n 40u 0 $&t_max
 
 * Average over four whole periods of f (40 us) after start-up
@@ -50,20 +50,23 @@ let supply_current_ua = -1e6*idd_avg
 let supply_power_uw = supply_current_ua*v(vdd)[0]
 print supply_power_uw supply_current_ua
 
-* Power-on circuit once released: the current of every device that joins
-* it to VDD. The operating point has PON released, as the power-on
-* sequence leaves it. The probes name bias's schematic devices.
+* Power-on circuit once released, from the current of every device that
+* joins it to VDD: the detector and the hold timer, and the readiness
+* sense. The operating point has PON released, as the power-on sequence
+* leaves it. The probes name bias's schematic devices.
 meas tran xdsp_avg avg @m.xdut.xbias.xdsp.msky130_fd_pr__pfet_01v8[id] from=20u to=40u
 meas tran xdcp1_avg avg @m.xdut.xbias.xdcp1.msky130_fd_pr__pfet_01v8[id] from=20u to=40u
 meas tran xdcp2_avg avg @m.xdut.xbias.xdcp2.msky130_fd_pr__pfet_01v8[id] from=20u to=40u
 meas tran xdcp3_avg avg @m.xdut.xbias.xdcp3.msky130_fd_pr__pfet_01v8[id] from=20u to=40u
-meas tran xrpu5_avg avg @m.xdut.xbias.xrpu5.msky130_fd_pr__pfet_01v8[id] from=20u to=40u
-meas tran xrdyp_avg avg @m.xdut.xbias.xrdyp.msky130_fd_pr__pfet_01v8[id] from=20u to=40u
+meas tran xtsp_avg avg @m.xdut.xbias.xtsp.msky130_fd_pr__pfet_01v8[id] from=20u to=40u
 meas tran xtrst_avg avg @m.xdut.xbias.xtrst.msky130_fd_pr__pfet_01v8[id] from=20u to=40u
 meas tran xtrsr_avg avg @m.xdut.xbias.xtrsr.msky130_fd_pr__pfet_01v8[id] from=20u to=40u
-meas tran xtsp_avg avg @m.xdut.xbias.xtsp.msky130_fd_pr__pfet_01v8[id] from=20u to=40u
 meas tran xponp_avg avg @m.xdut.xbias.xponp.msky130_fd_pr__pfet_01v8[id] from=20u to=40u
-let power_on_current_na = 1e9*(abs(xdsp_avg) + abs(xdcp1_avg) + abs(xdcp2_avg) + abs(xdcp3_avg) + abs(xrpu5_avg) + abs(xrdyp_avg) + abs(xtrst_avg) + abs(xtrsr_avg) + abs(xtsp_avg) + abs(xponp_avg))
-print power_on_current_na
+meas tran xrpu_avg avg @m.xdut.xbias.xrpu.msky130_fd_pr__pfet_01v8[id] from=20u to=40u
+meas tran xrhp1_avg avg @m.xdut.xbias.xrhp1.msky130_fd_pr__pfet_01v8[id] from=20u to=40u
+meas tran xrdyp_avg avg @m.xdut.xbias.xrdyp.msky130_fd_pr__pfet_01v8[id] from=20u to=40u
+let power_on_current_na = 1e9*(abs(xdsp_avg) + abs(xdcp1_avg) + abs(xdcp2_avg) + abs(xdcp3_avg) + abs(xtsp_avg) + abs(xtrst_avg) + abs(xtrsr_avg) + abs(xponp_avg))
+let ready_sense_current_na = 1e9*(abs(xrpu_avg) + abs(xrhp1_avg) + abs(xrdyp_avg))
+print power_on_current_na ready_sense_current_na
 .endc
 .end

@@ -75,32 +75,19 @@ xdk4    DK3   NB    VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218
 
 * READY is high while the replica branch carries its current. At 5 uA the
 * replica gate DR sits near 0.99 V at every corner, and a starved supply
-* (1.3 V) leaves it 0.2 V lower. The 24 nA PB copy is compared with a DR
-* copy, which rises past it 45 to 130 mV below DR's working level.
-xrpu1   RDYB  PB    RP1   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrpu2   RP1   PB    RP2   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrpu3   RP2   PB    RP3   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrpu4   RP3   PB    RP4   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrpu5   RP4   PB    VDD   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* (1.3 V) leaves it 0.2 V lower. A DR copy is compared with a 220 nA PB
+* copy and rises past it 60 to 125 mV below DR's working level. Both are
+* single devices, because a long series copy leaves its inner nodes
+* floating while DR is near 0 V, on which the solver rang at a 0.2 V supply.
+xrpu    RDYB  PB    VDD   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=9    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs     RDYB  DR    VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* DR copy, twelve 19 um units in series. DR's gate load is 0.1 pF, against
-* the 30 pF of its filter.
-xrs1    RDYB  DR    RS1   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrs2    RS1   DR    RS2   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrs3    RS2   DR    RS3   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrs4    RS3   DR    RS4   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrs5    RS4   DR    RS5   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrs6    RS5   DR    RS6   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrs7    RS6   DR    RS7   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrs8    RS7   DR    RS8   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrs9    RS8   DR    RS9   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrs10   RS9   DR    RS10  VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrs11   RS10  DR    RS11  VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrs12   RS11  DR    VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=19   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* Hysteresis. Once READY is high, two units are shorted, so the copy is a
-* fifth stronger and READY falls only some 30 mV further down.
-xrhys   RS10  READY VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Hysteresis, 85 nA more pull-up while READY is low, so READY falls only
+* some 50 mV below the level at which it rose. The switch sits below the
+* copy, which holds RH1 and RH2 at VDD while it is open.
+xrhp1   RH1   PB    VDD   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=12   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrhp2   RH2   PB    RH1   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=12   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrhs    RDYB  READY RH2   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Long inverter to hold the crowbar current while RDYB crosses slowly
 xrdyp   READY RDYB  VDD   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
