@@ -21,7 +21,7 @@ def settled_values(t, wave, frequency, start, stop):
     """Node values at the operating point (the first point) and the mean
     supply current over [start, stop], whole periods of f."""
     periods = (stop - start) * frequency
-    if periods < 1 or not np.isclose(periods, round(periods), atol=1e-6):
+    if round(periods) < 1 or not np.isclose(periods, round(periods), atol=1e-6):
         raise DataError(f"settled window holds {periods:.4g} periods of f, not a whole number")
     final = {label: float(wave[column][0]) for label, column in NODES.items()}
     final["supply"] = startup.time_average(t, -wave[SUPPLY], start, stop)

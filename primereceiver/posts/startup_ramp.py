@@ -38,7 +38,7 @@ def settled_channel(t, wave, frequency, window_start, dip_start):
     """Final node values from the record's first point, the operating point,
     and the final supply current over [window_start, dip_start]."""
     periods = (dip_start - window_start) * frequency
-    if periods < 1 or not np.isclose(periods, round(periods), atol=1e-6):
+    if round(periods) < 1 or not np.isclose(periods, round(periods), atol=1e-6):
         raise ValueError(f"settled window holds {periods:.4g} periods of f, "
                          "not a whole number")
     final = {label: float(wave[column][0]) for label, column in NODES.items()}
@@ -129,7 +129,11 @@ def dip_figures(label, t, wave, vdd, frequency, final, plan):
     ready, times = ready_times(t[judged], segment, vdd, frequency, final, end, clocks_from=end)
     figures = [(f"ready_{label}_us", 1e6 * ready)]
     figures += [(f"{name}_{label}_us", 1e6 * value) for name, value in times.items()]
-    figures.append((f"ck4_per_lo_{label}", lo_ratio(t[judged], segment, vdd)))
+    # A dip may cost the divider a count, which the phase shows and RESET_N
+    # restores, so the count is checked from the return to the pulse
+    returned = (t >= end) & judged
+    running = {name: values[returned] for name, values in wave.items()}
+    figures.append((f"ck4_per_lo_{label}", lo_ratio(t[returned], running, vdd)))
 
     pon = last_fall(t, wave[PON], vdd, start)
     if pon is None:
