@@ -64,21 +64,21 @@ Limit of six NB units    1.394 V   1.518 V   1.226 V
 Limit of four NB units   1.368 V   1.492 V   1.199 V
 =======================  ========  ========  ========
 
-A readiness sense compares a copy of the DR gate (twelve 0.42 by 19 um
-units) with a 24 nA copy of PB. READY rises when DR is within 45 to 130 mV
-of its working level, which a supply stalled at 1.3 V does not reach at any
-corner. Once READY is high two units of the copy are shorted, so READY falls
-some 30 mV further down. The timer is held at VDD while DET or READY is
-low, and a 13 nA copy of NB discharges it once both are high. PON falls when
+A readiness sense compares a copy of the DR gate (one 0.42 by 19 um nfet)
+with a 220 nA copy of PB. READY rises when DR is within 60 to 125 mV of its
+working level, which a supply stalled at 1.3 V does not reach at any
+corner, and an 85 nA copy of PB switched in while READY is low makes READY
+fall some 50 mV lower. The timer is held at VDD while DET or READY is low,
+and a 13 nA copy of NB discharges it once both are high. PON falls when
 TIMER lies a pfet threshold below VDD, a level that does not follow the
 supply. Two MIM units of 28 um make the hold about 230 us at tt, 300 us at
 ss and 170 us at ff.
 
-Released, the circuit draws the current of the stack, the DET copies, the
-PB copy of the sense and the timer's level sense. The power bench prints it
-from the device currents of bias's schematic (``signoff sim
-signoff/primereceiver.toml power``, commit 230aad3, tia, mirror and mixer
-extracted, the rest on the schematic).
+Released, the detector and timer draw the current of the stack, the DET
+copies and the timer's level sense, and the readiness sense that of its PB
+copy. The power bench prints both from the device currents of bias's
+schematic (``signoff sim signoff/primereceiver.toml power``, tia, mirror and
+mixer extracted, the rest on the schematic).
 
 ===================================  ========  ========  ========
 Figure                               tt        ss        ff
@@ -103,53 +103,81 @@ the dip, after the return and after a RESET_N pulse released midway between
 two rising CK4 edges at the phase of the first release.
 
 The figures below come from ``signoff sim signoff/primereceiver.toml
-startup_ramp --corner ss`` at commit 09da49c (a limit of six NB units, a
-250 us settled window, RESET_N pulsed 550 us after the return). Times are
-from the end of the ramp or of the return.
+startup_ramp --corner tt`` and ``--corner ff`` at commit e4ac5cc (tia,
+mirror and mixer extracted, the rest on the schematic), with the posts of
+the commit that follows it. Times are from the end of the ramp or of the
+return.
 
-===================================  ==========
-Figure, ss                           Value
-===================================  ==========
-Ready, 1 us ramp                     199.0 us
-Ready, 1 ms ramp                     147.8 us
-Ready, stall                         197.8 us
-Ready, dip with 1 us return          199.1 us
-Ready, dip with 10 us return         190.1 us
-PON release, 1 us ramp               410.8 us
-PON release, dips                    344.2 us, 337.9 us
-Detector margin, 1 ms ramp           0.102 V
-LOI phase shift, dips                0.66 deg, 0.67 deg
-LOI phase after RESET_N, dips        0.51 deg, 0.47 deg
-===================================  ==========
+=============================  =====================  ==================
+Figure                         tt                     ff
+=============================  =====================  ==================
+Ready, 1 us ramp               299.7 us               229.6 us
+Ready, 1 ms ramp               151.0 us               missed
+Ready, stall                   230.8 us               201.0 us
+Ready, dip with 1 us return    239.9 us               198.9 us
+Ready, dip with 10 us return   234.4 us               189.9 us
+PON release, 1 us ramp         299.6 us               229.2 us
+PON release, dips              239.8 and 234.3 us     177.1 and 170.2 us
+Detector level, 1 ms ramp      1.368 V                1.199 V
+Detector margin                0.432 V                0.781 V
+LOI phase shift, dips          -89.71 and -89.71 deg  0.16 and 0.16 deg
+LOI phase after RESET_N, dips  0.22 and 0.19 deg      0.06 and 0.04 deg
+=============================  =====================  ==================
 
-At ss the squarer's own POR did not fire in either dip, CK4 ran through
-them and every LO period held four CK4 periods. The LO phase moved by under
-a degree and was still settling with the squarer's input bias.
+The stall holds PON through the 1 ms at 1.3 V at both corners, and PON
+falls 231 us (tt) and 167 us (ff) after the last ramp. In both dips at tt
+the divider gained one count while the supply was at 1.2 V, and the LO came
+back 90 degrees early, with every LO period after the return holding four
+CK4 periods. The squarer's own POR did not fire in any dip. A RESET_N pulse
+released at the phase of the first release restored the LO within 0.22
+degrees, so a RESET_N pulse and a new calibration must follow any dip, as
+the design review asks of the datasheet and the tester procedure.
 
-3.3 Open failure
-~~~~~~~~~~~~~~~~
+At ff the 1 ms ramp is missed. READY rises at 1.14 V and DET at 1.20 V
+while IBIAS, ramped with the supply, is still at 0.6 uA, and the 170 us
+hold releases PON at 1.65 V, 165 us before the ramp ends. DR then lies
+28.7 mV from its operating point 200 us after the ramp and still 10.9 mV
+at the end of the record, because the replica current was short of its
+final value at release and DR recovers through 6 MOhm. The hold of two MIM
+units is too short for a slow ramp at ff; the former hold of four units
+(510 us at ff) released after the end of the ramp. Lengthening the hold
+also lengthens every record, which was not done here.
 
-The 1 ms ramp record does not finish at tt and ff. While the supply passes
-0.1 to 0.3 V, DR is near 0 V, the readiness copy is off and its internal
-nodes float; with the testbench's tolerances (reltol = 1e-4, abstol =
-1e-13, vntol = 1e-7) the solver rings on them (hundreds of sign changes of
-the nodes at the foot of the copy within 60 us) and takes tiny steps. The
-same deck with the former bias crosses the first 0.6 ms of the ramp in
-14 CPU s. The attempts below were each run on the channel without clocks
-(REFIN held at its mean) for the first 0.2 to 0.6 ms of the ramp, with the
-testbench's tolerances.
+The testbench took 907 CPU s at tt and 896 CPU s at ff (user plus system
+from ``/usr/bin/time`` of each ``signoff sim``), on a machine that was
+running other simulations on all of its cores, so they are not the times
+of the testbench alone.
+
+3.3 Solver stall at a low supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first readiness sense was a copy of twelve 0.42 by 19 um nfets in
+series against a 24 nA PB copy. With it the 1 ms ramp record did not finish
+at tt and ff. While the supply passes 0.1 to 0.3 V, DR is near 0 V, the
+copy is off and its eleven inner nodes float; with the testbench's
+tolerances (reltol = 1e-4, abstol = 1e-13, vntol = 1e-7) the solver rang
+on them (hundreds of sign changes of the nodes at the foot of the copy
+within 60 us) and took tiny steps. The same deck with the former bias
+crosses the first 0.6 ms of the ramp in 14 CPU s. The attempts below were
+each run on the channel without clocks (REFIN held at its mean) for the
+first 0.2 to 0.6 ms of the ramp, with the testbench's tolerances.
 
 ===============================================  ===========================
 Change                                           Result
 ===============================================  ===========================
-Limit of six NB units (whole bench)              ss finished; tt stalled
+Limit of six NB units (whole testbench)          ss finished; tt stalled
 Limit of four NB units                           tt stalled
 Limit of three NB units                          tt, ss finished; ff stalled
 Hysteresis across the top two units              ff finished; tt stalled
 rshunt = 1e12, or itl4 = 100                     tt, ff stalled
 method = gear                                    tt finished; ff stalled
 Copy gates held at VSS (no sense)                tt finished
+Copy and reference as single devices             tt, ss, ff finished
 ===============================================  ===========================
 
-None of these holds at every corner, and the fix must remove the floating
-nodes of the readiness copy at a low supply rather than tune the solver.
+The sense was therefore rebuilt from single devices (one DR copy, one PB
+copy of 220 nA, and the switched hysteresis copy below its switch), so no
+node floats. It draws 222 nA once released, inside the power row. With the
+twelve-unit sense and a limit of six NB units, the whole testbench at ss
+(commit 09da49c) read ready times of 147.8 to 199.1 us, a detector margin
+of 0.102 V and LO phase shifts under 0.7 degree.
