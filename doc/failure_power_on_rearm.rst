@@ -83,9 +83,13 @@ mixer extracted, the rest on the schematic).
 ===================================  ========  ========  ========
 Figure                               tt        ss        ff
 ===================================  ========  ========  ========
-Supply power, 100 kHz                66.28 uW  58.40 uW  74.79 uW
-Power-on circuit, released           75.3 nA   66.2 nA   81.6 nA
+Supply power, 100 kHz                66.64 uW  58.72 uW  75.20 uW
+Detector and timer, released         51.2 nA   41.5 nA   57.8 nA
+Readiness sense                      222 nA    218 nA    227 nA
 ===================================  ========  ========  ========
+
+Before the change the power bench read 66.1 uW at tt, 58.3 uW at ss and
+74.6 uW at ff.
 
 3.2 Records
 ~~~~~~~~~~~
