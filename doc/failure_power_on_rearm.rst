@@ -77,8 +77,8 @@ ss and 170 us at ff.
 Released, the detector and timer draw the current of the stack, the DET
 copies and the timer's level sense, and the readiness sense that of its PB
 copy. The power bench prints both from the device currents of bias's
-schematic (``signoff sim signoff/primereceiver.toml power``, tia, mirror and
-mixer extracted, the rest on the schematic).
+schematic (``signoff sim signoff/primereceiver.toml power`` at commit
+e4ac5cc, tia, mirror and mixer extracted, the rest on the schematic).
 
 ===================================  ========  ========  ========
 Figure                               tt        ss        ff
