@@ -3,12 +3,20 @@ tester_sequence: R_REF, C_REF and R_REF again in one transient, as a tester runs
 * tester_sequence.sp   Test-mode references in both orders, one run
 * ==========================================================================
 
+* The divider runs as its RTL (receiver_logic), because the figures are
+* ratios of two references through one LO and no transistor of the counter
+* decides them
 .include cells/receiver.spice
+.include cells/divider_logic.spice
 
 .param fexc=10k aexc=20m trst=0 ton_1=0 toff_1=0 ton_2=0 toff_2=0 ton_3=0
 .param tcap_on=0 tcap_off=0
 
-xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OUTQN receiver
+* The operating point is taken with the power-on hold released, the
+* channel's settled state, so the windows need not wait for the hold
+.nodeset v(xdut.xbias.timer)=0
+
+xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OUTQN receiver_logic
 
 * --------------------------------------------------------------------------
 * Supply, bias, test select
@@ -55,10 +63,10 @@ cout2  OUTIN 0 2p
 cout3  OUTQP 0 2p
 cout4  OUTQN 0 2p
 
-* reltol = 1e-4 with trtol = 0.1 and steps of at most a 400th of a period
-* keep the divider's flip-flops right at every corner and sample; looser
-* settings lost its states at ss and ff (doc/failure_divider_trtol.rst)
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=0.1
+* The flip-flops no longer set the step: trtol = 1 and steps of at most a
+* 100th of a period, as the testmode bench, whose figure this is
+* (doc/tolerance.rst). reltol = 1e-4 stays for the 50 nA C_REF signal.
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1
 
 .control
 set wr_singlescale
@@ -67,6 +75,9 @@ set wr_vecnames
 * Fifteen digits, because steps of a picosecond at tens of milliseconds
 * repeat in the time column with signoff's ten
 set numdgt=15
+
+* Counter compiled into the run folder
+shell bash $ROOT/rtl/cosim/build.sh
 
 * Plan in periods of f, after doc/tester_procedure.rst, section 3, with the
 * references in turn every four periods. Each is off over [0.75, 1.75) of
@@ -89,7 +100,7 @@ let again_on = rref_on + 2*slot
 let rref_stop = slot
 let cref_stop = 2*slot
 let t_stop = again_on + cycles*period
-let t_max = period/400
+let t_max = period/100
 alterparam fexc = $&frequency
 alterparam trst = $&t_reset
 alterparam ton_1 = $&rref_start
@@ -101,8 +112,9 @@ alterparam tcap_on = $&rref_stop
 alterparam tcap_off = $&cref_stop
 reset
 
+save v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp) v(xdut.ck4) v(xdut.loi) v(xdut.loib) v(xdut.loq) v(xdut.loqb)
 tran $&t_max $&t_stop 0 $&t_max
-wrdata tran_sequence.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp)
+wrdata tran_sequence.txt v(outip) v(outin) v(outqp) v(outqn) v(xdut.sense) v(vcmp) v(xdut.ck4) v(xdut.loi) v(xdut.loib) v(xdut.loq) v(xdut.loqb)
 
 setplot const
 let rref_frequency_hz = frequency

@@ -61,7 +61,7 @@ xsquare REFIN CK4 VDD VSS                                    ref_squarer
 xdiv    CK4 RESET_N LOI LOIB LOQ LOQB VDD VSS                divider_logic
 
 * Bias
-xbias   IBIAS PB NB VBC PON VDD VSS                          bias
+xbias   IBIAS PB NB VBC PON DR VDD VSS                       bias
 
 * Wire loads between blocks (estimates, before layout)
 cw_x     X     VSS 50f

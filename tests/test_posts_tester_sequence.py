@@ -12,8 +12,8 @@ from primereceiver import demod, posts
 from primereceiver.posts.tester_sequence import LABELS
 from primereceiver.waveforms import DataError
 from test_demod import VCM, mixer_outputs, time_grid
-from test_posts import (CHANNEL, EXCITE, LO_DELAY, NAMES, OFFSETS, INPUT_OFFSET,
-                        failed, passed, reference_admittances, run_post)
+from test_posts import (CHANNEL, CLOCK_NAMES, EXCITE, LO_DELAY, NAMES, OFFSETS, INPUT_OFFSET,
+                        clock_waves, failed, passed, reference_admittances, run_post)
 
 F = 10e3
 T = 1 / F
@@ -64,7 +64,8 @@ def segment(t):
     return np.searchsorted(changes, t, side="right")
 
 
-def write_sequence(folder, admittances=None, input_offsets=None, plan=None, names=NAMES):
+def write_sequence(folder, admittances=None, input_offsets=None, plan=None,
+                   names=NAMES + CLOCK_NAMES, stuck=None):
     """Write tran_sequence.txt of the three windows and the bench's plan lines.
 
     input_offsets gives the booster's input offset of each window, in time order."""
@@ -89,6 +90,9 @@ def write_sequence(folder, admittances=None, input_offsets=None, plan=None, name
     wave["v(xdut.sense)"] = (VCM + offset + 30e-6 * np.sin(2 * np.pi * F * t + 0.7)
                              + np.where(excited, 0.2e-3, 0.0))
     wave["v(vcmp)"] = np.full_like(t, VCM)
+    wave.update(clock_waves(t, F))
+    if stuck:
+        wave[stuck] = np.where(t > 6 * T, 0.0, wave[stuck])
 
     np.savetxt(folder / "tran_sequence.txt", np.column_stack([wave[n] for n in names]),
                fmt="% .10e", header=" ".join(names), comments=" ")
@@ -224,14 +228,14 @@ def test_sequence_per_label_files_are_not_read(tmp_path):
 def test_sequence_garbled_waveform_fails(tmp_path):
     write_sequence(tmp_path)
     with open(tmp_path / "tran_sequence.txt", "a") as handle:
-        handle.write(" 2.0e-03  nan  0  0  0  0  0\n")
+        handle.write(" 2.0e-03  nan" + "  0" * 10 + "\n")
     done, _ = run_post("tester_sequence", tmp_path)
     assert failed(done, "tran_sequence.txt", "NaN")
 
 
-@pytest.mark.parametrize("column", ["v(outqn)", "v(xdut.sense)"])
+@pytest.mark.parametrize("column", ["v(outqn)", "v(xdut.sense)", "v(xdut.loib)"])
 def test_sequence_missing_column_fails(tmp_path, column):
-    write_sequence(tmp_path, names=[name for name in NAMES if name != column])
+    write_sequence(tmp_path, names=[name for name in NAMES + CLOCK_NAMES if name != column])
     done, _ = run_post("tester_sequence", tmp_path)
     assert failed(done, "tran_sequence.txt", column)
 
@@ -265,3 +269,9 @@ def test_sequence_measure_refuses_missing_file(tmp_path):
     write_sequence(tmp_path)
     with pytest.raises(DataError, match="tran_other.txt"):
         posts.measure(tmp_path, LABELS, waveform="other")
+
+
+@pytest.mark.parametrize("stuck", ["v(xdut.loq)", "v(xdut.ck4)"])
+def test_sequence_with_a_stopped_clock_fails(tmp_path, stuck):
+    done, _ = run_post("tester_sequence", write_sequence(tmp_path, stuck=stuck))
+    assert failed(done, "LO")

@@ -5,7 +5,8 @@
 
 Windows of tran_sequence.txt, in time: rref (R_REF selected), cref (C_REF
 selected after R_REF) and rref_again (R_REF selected after C_REF), each
-with its excitation-off window ahead of its on window. C_REF first pairs
+with its excitation-off window ahead of its on window, on the divider's
+logic view, whose LO clocks are checked against CK4 in every window. C_REF first pairs
 cref with rref_again, R_REF first pairs rref with cref.
 """
 
@@ -49,7 +50,7 @@ def sequence_figures(transients):
 
 def measure():
     directory = posts.run_directory()
-    transients = posts.measure(directory, LABELS, waveform="sequence")
+    transients = posts.measure(directory, LABELS, waveform="sequence", clocks=True)
     check_order(read_figures(directory / "run.log",
                              [f"{label}_{item}" for label in LABELS for item in posts.PLAN]))
     return sequence_figures(transients)
