@@ -68,9 +68,10 @@ set wr_vecnames
 set numdgt=15
 
 * Plan, in periods of f: reset released midway between CK4 edges, excitation
-* on from 2; off over [0.75, 1.75) and measured over [2.25, 3.25) at 100 Hz,
-* off over [1, 2) and measured over [3, 4) at 100 kHz, where the electrode's
-* double layer settles with a time constant of about 2 us
+* on from 2; off over [0.75, 1.75) and measured over [2.25, 3.25) at 100 Hz;
+* off over [1, 2) at 100 kHz, where the post starts the measured period
+* seven of the electrode's switch-on time constants after the excitation
+* (1.4 periods at 27 C, 2.85 at 0 C), so the record runs to 6
 let f_lo = 100
 let f_hi = 100e3
 let cycles = 1
@@ -103,10 +104,10 @@ setplot const
 let frequency = f_hi
 let period = 1/frequency
 let hi_off = 1*period
-let hi_meas = 3*period
 let t_reset = 0.125*period
 let t_on = 2*period
-let t_stop = 4*period
+let hi_switch = t_on
+let t_stop = 6*period
 let t_max = period/400
 alterparam fexc = $&frequency
 alterparam ton = $&t_on
@@ -135,15 +136,15 @@ let el_lo_on_start_s = lo_meas
 let el_lo_cycles = cycles
 let cal_hi_frequency_hz = f_hi
 let cal_hi_off_start_s = hi_off
-let cal_hi_on_start_s = hi_meas
+let cal_hi_switch_on_s = hi_switch
 let cal_hi_cycles = cycles
 let el_hi_frequency_hz = f_hi
 let el_hi_off_start_s = hi_off
-let el_hi_on_start_s = hi_meas
+let el_hi_switch_on_s = hi_switch
 let el_hi_cycles = cycles
 print cal_lo_frequency_hz cal_lo_off_start_s cal_lo_on_start_s cal_lo_cycles
 print el_lo_frequency_hz el_lo_off_start_s el_lo_on_start_s el_lo_cycles
-print cal_hi_frequency_hz cal_hi_off_start_s cal_hi_on_start_s cal_hi_cycles
-print el_hi_frequency_hz el_hi_off_start_s el_hi_on_start_s el_hi_cycles
+print cal_hi_frequency_hz cal_hi_off_start_s cal_hi_switch_on_s cal_hi_cycles
+print el_hi_frequency_hz el_hi_off_start_s el_hi_switch_on_s el_hi_cycles
 .endc
 .end

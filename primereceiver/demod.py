@@ -103,14 +103,19 @@ def demodulate(wave, f, t_start, cycles):
     return complex(vi, -vq)
 
 
-def demodulate_after(wave, f, switch_on, wait_periods, cycles):
-    """Complex output over whole cycles that start wait_periods periods of f
-    after the excitation switched on at switch_on, so the source's own
-    switch-on transient is discarded."""
+def settled_start(switch_on, f, wait_periods):
+    """Start of a window wait_periods periods of f after the excitation
+    switched on at switch_on, so the source's own switch-on transient is
+    discarded."""
     if not (math.isfinite(wait_periods) and wait_periods >= 0):
         raise ValueError(f"wait of {wait_periods} periods after switch-on is not "
                          "zero or positive")
-    return demodulate(wave, f, switch_on + wait_periods / f, cycles)
+    return switch_on + wait_periods / f
+
+
+def demodulate_after(wave, f, switch_on, wait_periods, cycles):
+    """Complex output over whole cycles from settled_start."""
+    return demodulate(wave, f, settled_start(switch_on, f, wait_periods), cycles)
 
 
 def admittance(v_el, v_cal, v_off_el, v_off_cal=None, r_cal=R_CAL):

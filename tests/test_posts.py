@@ -44,8 +44,12 @@ def clock_waves(t, f, lo_delay=LO_DELAY, vdd=1.8):
 
 
 def write_transient(folder, label, f, admittance, offsets=OFFSETS,
-                    input_offset=INPUT_OFFSET, seed=1, names=NAMES, clocks=False):
-    """Write tran_LABEL.txt for a source of the given admittance and its plan lines."""
+                    input_offset=INPUT_OFFSET, seed=1, names=NAMES, clocks=False,
+                    wait=None):
+    """Write tran_LABEL.txt for a source of the given admittance and its plan lines.
+
+    With wait given, the plan names the switch-on time that lies wait periods
+    ahead of the measured window, in place of the window's start."""
     period = 1 / f
     off_start, excite_start, on_start = 2 * period, 12.5 * period, 14 * period
     t_stop = on_start + CYCLES * period
@@ -62,9 +66,11 @@ def write_transient(folder, label, f, admittance, offsets=OFFSETS,
     np.savetxt(folder / f"tran_{label}.txt", np.column_stack([wave[n] for n in names]),
                fmt="% .10e", header=" ".join(names), comments=" ")
 
+    start = ("on_start_s", on_start) if wait is None else (
+        "switch_on_s", on_start - wait * period)
     with open(folder / "run.log", "a") as log:
         for name, value in (("frequency_hz", f), ("off_start_s", off_start),
-                            ("on_start_s", on_start), ("cycles", CYCLES)):
+                            start, ("cycles", CYCLES)):
             log.write(f"{label}_{name} = {value:.10e}\n")
 
 
@@ -322,18 +328,40 @@ def test_admittance_empty_folder_fails(tmp_path):
 # band
 # --------------------------------------------------------------------------
 
-def band_run(folder, low_error, high_error, input_offsets=None):
+def band_run(folder, low_error, high_error, input_offsets=None, temp_c=27.0):
     """Electrode errors (gain, degrees) at 100 Hz and 100 kHz.
 
-    input_offsets maps a label to its own input offset.
+    input_offsets maps a label to its own input offset. The 100 kHz plan
+    names its switch-on, the electrode's wait at temp_c ahead of the window.
     """
     input_offsets = input_offsets or {}
     for edge, f, (gain, extra) in (("lo", 100.0, low_error), ("hi", 100e3, high_error)):
-        write_transient(folder, f"cal_{edge}", f, 1 / demod.R_CAL,
+        wait = electrode.switch_on_wait(f, temp_c) if edge == "hi" else None
+        write_transient(folder, f"cal_{edge}", f, 1 / demod.R_CAL, wait=wait,
                         input_offset=input_offsets.get(f"cal_{edge}", INPUT_OFFSET))
-        write_transient(folder, f"el_{edge}", f, electrode_admittance(f, 27.0, gain, extra),
-                        input_offset=input_offsets.get(f"el_{edge}", INPUT_OFFSET), seed=3)
+        write_transient(folder, f"el_{edge}", f, electrode_admittance(f, temp_c, gain, extra),
+                        input_offset=input_offsets.get(f"el_{edge}", INPUT_OFFSET), seed=3,
+                        wait=wait)
     return folder
+
+
+@pytest.mark.parametrize("temp_c, wait", [(27.0, 1.427), (0.0, 2.847)])
+def test_band_waits_the_electrode_at_its_temperature(tmp_path, temp_c, wait):
+    done, figures = run_post("band", band_run(tmp_path, (1, 0), (1.02, 1.5), temp_c=temp_c),
+                             temp_c=temp_c)
+    assert passed(done)
+    assert figures["wait_100k_periods"] == pytest.approx(wait, rel=2e-3)
+    assert figures["magnitude_error_100k_pct"] == pytest.approx(2.0, abs=0.01)
+    assert figures["phase_error_100k_deg"] == pytest.approx(1.5, abs=0.01)
+
+
+
+def test_band_plan_without_switch_on_fails(tmp_path):
+    band_run(tmp_path, (1, 0), (1, 0))
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace("el_hi_switch_on_s", "el_hi_on_start_s"))
+    done, _ = run_post("band", tmp_path)
+    assert failed(done, "el_hi_switch_on_s")
 
 
 @pytest.mark.parametrize("low, high", [
@@ -360,7 +388,8 @@ def test_band_worst_in_either_order(tmp_path, low, high):
 def test_band_output_off_drift_over_limit_is_reported(tmp_path):
     band_run(tmp_path, (1, 0), (1, 0))
     shifted = (OFFSETS[0] - 11e-6, OFFSETS[1], OFFSETS[2], OFFSETS[3])
-    write_transient(tmp_path, "cal_hi", 100e3, 1 / demod.R_CAL, offsets=shifted)
+    write_transient(tmp_path, "cal_hi", 100e3, 1 / demod.R_CAL, offsets=shifted,
+                    wait=electrode.switch_on_wait(100e3, 27.0))
     done, figures = run_post("band", tmp_path)
     assert passed(done)
     assert figures["off_drift_uv"] == pytest.approx(11.0, abs=0.01)
@@ -378,7 +407,8 @@ def test_band_input_offset_drift_fails(tmp_path, steps_uv):
 
 def test_band_missing_input_column_fails(tmp_path):
     band_run(tmp_path, (1, 0), (1, 0))
-    write_transient(tmp_path, "cal_hi", 100e3, 1 / demod.R_CAL, names=NAMES[:-1])
+    write_transient(tmp_path, "cal_hi", 100e3, 1 / demod.R_CAL, names=NAMES[:-1],
+                    wait=electrode.switch_on_wait(100e3, 27.0))
     done, _ = run_post("band", tmp_path)
     assert failed(done, "tran_cal_hi.txt", "v(vcmp)")
 
@@ -387,7 +417,8 @@ def test_band_wrong_frequency_fails(tmp_path):
     for label in ("cal_lo", "el_lo"):
         write_transient(tmp_path, label, 1e3, 1 / demod.R_CAL)
     for label in ("cal_hi", "el_hi"):
-        write_transient(tmp_path, label, 100e3, 1 / demod.R_CAL)
+        write_transient(tmp_path, label, 100e3, 1 / demod.R_CAL,
+                        wait=electrode.switch_on_wait(100e3, 27.0))
     done, _ = run_post("band", tmp_path)
     assert failed(done, "1000 Hz", "not 100 Hz")
 

@@ -134,14 +134,22 @@ def check_lo(wave, frequency, windows, vdd):
             raise DataError(f"LO against {CLOCK}: {error}") from None
 
 
-def measure(directory, labels, waveform=None, clocks=False):
+def measure(directory, labels, waveform=None, clocks=False, waits=None):
     """Demodulate the off and on windows of each labelled transient.
 
     The booster's input offset is averaged over the off window. With
     waveform given, every label is read from tran_WAVEFORM.txt. With clocks,
-    the LO clocks must divide CK4 by four over every window.
+    the LO clocks must divide CK4 by four over every window. waits maps a
+    label to the periods discarded after its excitation switches on; such a
+    label's plan gives LABEL_switch_on_s in place of LABEL_on_start_s.
     """
-    names = [f"{label}_{item}" for label in labels for item in PLAN]
+    waits = waits or {}
+    unknown = set(waits) - set(labels)
+    if unknown:
+        raise ValueError(f"waits name no transient of this bench: {sorted(unknown)}")
+    names = [f"{label}_{item}" for label in labels for item in PLAN
+             if not (label in waits and item == "on_start_s")]
+    names += [f"{label}_switch_on_s" for label in waits]
     plan = read_figures(directory / "run.log", names)
     vdd = number("SIGNOFF_VDD") if clocks else None
 
@@ -158,8 +166,12 @@ def measure(directory, labels, waveform=None, clocks=False):
         wave = shared if shared is not None else read_wrdata(
             directory / f"tran_{label}.txt", columns)
         off_start = plan[f"{label}_off_start_s"]
-        on_start = plan[f"{label}_on_start_s"]
         try:
+            if label in waits:
+                on_start = demod.settled_start(plan[f"{label}_switch_on_s"], frequency,
+                                               waits[label])
+            else:
+                on_start = plan[f"{label}_on_start_s"]
             off = demod.demodulate(wave, frequency, off_start, cycles)
             on = demod.demodulate(wave, frequency, on_start, cycles)
             offset = demod.input_offset(wave, frequency, off_start, cycles)

@@ -3,19 +3,27 @@
 # ==========================================================================
 """Electrode admittance at 100 Hz and 100 kHz against its analytic value.
 
-Transients: cal_lo and el_lo at 100 Hz, cal_hi and el_hi at 100 kHz.
+Transients: cal_lo and el_lo at 100 Hz, cal_hi and el_hi at 100 kHz. The
+100 kHz windows start seven of the electrode's switch-on time constants
+after the excitation, at the corner's temperature.
 """
 
 from primereceiver import electrode, posts
 
 EDGES = (("lo", 100.0, "100"), ("hi", 100e3, "100k"))
+WAITED = EDGES[1]
 
 
 def measure():
     directory = posts.run_directory()
     temp_c = posts.temperature()
     labels = [f"{kind}_{edge}" for edge, _, _ in EDGES for kind in ("cal", "el")]
-    transients = posts.measure(directory, labels)
+
+    # At 100 kHz the electrode's switch-on transient is most of a period, so
+    # both windows there wait its settling at this corner's temperature
+    wait = electrode.switch_on_wait(WAITED[1], temp_c)
+    waits = {f"{kind}_{WAITED[0]}": wait for kind in ("cal", "el")}
+    transients = posts.measure(directory, labels, waits=waits)
     off = posts.off_figures(transients)
 
     figures = []
@@ -37,6 +45,7 @@ def measure():
 
     return [
         ("magnitude_error_pct", worst_magnitude),
+        ("wait_100k_periods",   wait),
         ("phase_error_deg",     worst_phase),
         *figures,
         *off,
