@@ -70,11 +70,11 @@ set numdgt=15
 * Plan
 * --------------------------------------------------------------------------
 
-* A record ends 0.5 ms after its ramp, which holds the release of PON and
+* A record ends 0.8 ms after its ramp, which holds the release of PON and
 * 100 us of settled record at every corner. A later settling stops the
 * post, which fails the row.
 let frequency = 10e3
-let after = 0.5e-3
+let after = 0.8e-3
 let t_max = 1e-6
 
 * The dip records start from the operating point at the corner's supply
@@ -83,14 +83,14 @@ let t_max = 1e-6
 * supply current with the clocks running, which the operating point alone
 * lacks. They hold for every record, so no record needs a long tail. RESET_N is released 12.5 us after REFIN's first rising zero
 * crossing (midway between rising CK4 edges), and again after the dip at
-* the same phase of f, 450 us after the return.
+* the same phase of f, 750 us after the return.
 let dip_window = 50e-6
 let dip_start = 150e-6
 let dip_level = 1.2
 let dip_hold = 100e-6
 let dip_fall = 1e-6
 let first_release = 12.5e-6
-let judged = 450e-6
+let judged = 750e-6
 let restored = 160e-6
 
 let stall_level = 1.3
@@ -135,6 +135,7 @@ alterparam t4 = $&t
 let t = ramp_1ms + 4e-6
 alterparam t5 = $&t
 alterparam tsrc = $&ramp_1ms
+alterparam tac = $&ramp_1ms
 let t = ramp_1ms + 10e-6
 alterparam trel = $&t
 reset
@@ -145,9 +146,9 @@ wrdata tran_ramp_1ms.txt v(vdd) v(refin) v(elec) v(xdut.xtia.pbf) v(xdut.dr) i(v
 * Stall at 1.3 V for 1 ms
 * --------------------------------------------------------------------------
 
-* REFIN's AC part starts with the last ramp. The clocks running during the
-* ramps above already cover a reference present at power-on, and 1 ms of
-* clocks at 1.3 V would add about 130 CPU s at tt.
+* REFIN's AC part starts with the last ramp, as it does at the end of the
+* 1 ms ramp above. The 1 us ramp already covers a reference present at
+* power-on, and 1 ms of clocks would add about 130 CPU s at tt.
 let t_stop = ramp_stall + after
 let t = stall_rise
 alterparam t1 = $&t

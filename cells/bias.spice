@@ -102,9 +102,14 @@ xrdyn   READY RDYB  VSS   VSS  sky130_fd_pr__nfet_01v8   w=0.42 l=4    ad=0.1218
 * and once both are high a 13 nA NB copy discharges it. PON falls when
 * TIMER lies a pfet threshold below VDD, a level that does not follow the
 * supply. The capacitor goes to VDD, so TIMER follows a fast ramp before
-* any device conducts.
+* any device conducts. Four units make a hold of about 340 us at ff, which
+* must outlast the rest of a 1 ms ramp after READY and DET rise (1.2 V of
+* 1.98 V there), because IBIAS ramps with the supply and DR would
+* otherwise follow its last part through 6 MOhm.
 xctim1  TIMER VDD          sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xctim2  TIMER VDD          sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xctim3  TIMER VDD          sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xctim4  TIMER VDD          sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * Reset while DET or READY is low, many times stronger than the sink
 xtrst   TIMER DET   VDD   VDD  sky130_fd_pr__pfet_01v8   w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -101,7 +101,7 @@ def read_record(directory, label, start=None, end=None):
 
 
 def ramp_figures(label, t, wave, vdd, frequency, final, end):
-    clocks_from = end if label == "stall" else None
+    clocks_from = end if label in ("stall", "ramp_1ms") else None
     ready, times = ready_times(t, wave, vdd, frequency, final, end, clocks_from)
     figures = [(f"ready_{label}_us", 1e6 * ready)]
     figures += [(f"{name}_{label}_us", 1e6 * value) for name, value in times.items()]
