@@ -77,6 +77,18 @@ The minus sign follows from LOQ lagging LOI. The calibration removes the
 channel's gain and its phase at f, including the pole at D and the clock
 path's delay.
 
+The measured periods must start after the electrode's own switch-on
+transient has decayed. Its time constant is C_DL times R_S in parallel with
+R_CT, 2.04 us at 27 C and 4.07 us at 0 C for the electrode of section 4, and
+a wait of seven time constants after the excitation starts leaves 0.1 % of
+the transient. At 100 kHz that is 1.43 periods at 27 C and 2.85 periods at
+0 C, and at 10 kHz and below it is under a quarter period. The measurement
+code takes the wait in periods (primereceiver/demod.py, settled_start), and
+the band bench's 100 kHz point waits seven time constants at its corner's
+temperature. An electrode with a larger R_S C_DL needs a longer wait: a
+quarter-period wait at 100 kHz leaves up to 1.5 degrees with published
+fitted electrodes whose R_S C_DL reaches 13 us.
+
 3 Pins
 ------
 
@@ -129,6 +141,14 @@ one eighth of a period of f after a rising zero crossing of the excitation,
 midway between two rising CK4 edges. Calibration and measurement must use
 the same release phase. Without the pulse the divider keeps the state of its
 last count, and a calibrated phase can turn by a multiple of 90 degrees.
+
+The same holds after any dip of the supply. The power-on circuit fires again
+on the return and restores the bias within 1000 us, but the divider can
+gain or lose counts while the supply is low, and a dip to 1.2 V for 100 us
+turned LOI by 90 degrees at tt in the startup_ramp bench. After any supply
+dip RESET_N must be pulsed as above and the channel calibrated again; the
+bench shows that the pulse brings LOI back to within 1 degree of its phase
+before the dip at every corner.
 
 6 Electrical characteristics
 ----------------------------

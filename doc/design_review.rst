@@ -14,7 +14,9 @@ with short simulations of the schematic and a test run in a fresh clone,
 added DR-10 to DR-13, and a run at one crossing of the ranges added DR-14.
 A reading of the drawn channel, the model and the logic added DR-15 to
 DR-19, DR-25 and DR-26, and a reading of the plan beyond the specification
-added DR-20 to DR-24. Each finding is given below as the case that fails, with its severity, the
+added DR-20 to DR-24. A reading of the level-set power-on, the tester
+sequence and the CI cost added DR-27 to DR-33, and a reading of the planned
+repairs added DR-34 to DR-38. Each finding is given below as the case that fails, with its severity, the
 fix carried into the design and the bench or test that covers it. Figures come from the runs named in the README.
 
 .. list-table::
@@ -169,13 +171,14 @@ fix carried into the design and the bench or test that covers it. Figures come f
        1 ms after the ramp the supply current was 6.7 % (tt) and 18.5 % (ss)
        from its final value.
      - serious
-     - PON set by a supply detector (two device thresholds, 1.16 to 1.45 V
-       over the corners) and held by a timer that starts when it fires
-       (doc/failure_power_on_ramp.rst).
-     - startup_ramp bench: ramps of 1 us, 10 us and 1 ms with IBIAS and the
-       bench sources ramped, ready judged from the end of the ramp; rows
-       startup_ramp_1us, startup_ramp_10us and startup_ramp_1ms at every
-       corner.
+     - PON set by a supply detector (two device thresholds) and held by a
+       timer that starts when it fires (doc/failure_power_on_ramp.rst),
+       since DR-27 and DR-28 with the detector kept armed and a readiness
+       sense on the replica branch.
+     - startup_ramp bench: ramps of 1 us and 1 ms with IBIAS and the bench
+       sources ramped, ready judged from the end of the ramp; rows
+       startup_ramp_1us and startup_ramp_1ms at every corner. The 10 us ramp
+       is the locked start-up row's (DR-31).
    * - DR-16
      - The pending row that called signoff's label "on the schematic" a fault
        of the tool was not one. The label means that the bench holds cells
@@ -259,4 +262,106 @@ fix carried into the design and the bench or test that covers it. Figures come f
      - moderate
      - Open: comes with the linearity work on the front end.
      - To come: booster_loop at the crossings, every drawn cell extracted.
-
+   * - DR-27
+     - The detector was switched off with PON and never re-armed, so after a
+       dip to 1.2 V for 100 us at tt DR was 6.08 mV and the supply current
+       1.07 % off 1000 us after the return.
+     - serious
+     - Detector kept armed, its stack limited by a 19 nA copy of NB, so a
+       fall of DET resets the timer and the return fires PON again
+       (doc/failure_power_on_rearm.rst).
+     - startup_ramp dip records (1.2 V for 100 us, returns of 1 us and
+       10 us, from the settled channel); rows startup_dip_1us and
+       startup_dip_10us at every corner.
+   * - DR-28
+     - At ff the detector fires at 1.16 V, below the front end's need, and
+       a supply stalled at 1.3 V released PON early (DR 2.25 mV off).
+     - serious
+     - A readiness sense on the replica gate DR against a PB copy, with
+       hysteresis, holds the timer in reset until the front end carries its
+       current; PON falls at a fixed level of TIMER below VDD.
+     - startup_ramp stall record (1.3 V for 1 ms); row startup_stall at
+       every corner.
+   * - DR-29
+     - C_REF's inner node floated while C_REF was deselected, so the tester
+       sequence with R_REF first read 85.90 degrees at tt.
+     - serious
+     - A minimum pfet parks CM at VTEST whenever C_REF is deselected
+       (doc/failure_testcap_order.rst).
+     - tester_sequence bench (R_REF, C_REF, R_REF in one transient); rows
+       testmode_sequence_phase and testmode_sequence_phase_rref_first at
+       every corner.
+   * - DR-30
+     - The ramp records judged settling against values 75 to 175 us after
+       PON fell, shorter than the filters' time constants.
+     - moderate
+     - Final PBF, DR and pad from the operating point at the corner's
+       supply, final supply current from a period of f after it with the
+       clocks running; the start-up bench adds such a settled record.
+     - startup and startup_ramp posts, tests in tests/test_startup.py and
+       tests/test_startup_ramp.py.
+   * - DR-31
+     - The 10 us ramp record repeated the start-up bench.
+     - minor
+     - Dropped with its row; the records kept are 1 us, 1 ms, the stall and
+       the dips.
+     - signoff/primereceiver.toml as read; CI time.
+   * - DR-32
+     - The benches measured a quarter period after switch-on, which leaves
+       up to 2.5 degrees at 100 kHz for electrodes with a longer R_s C_dl.
+     - moderate
+     - The measurement code takes the wait after switch-on in periods
+       (demod.settled_start), and the band post waits seven of the
+       electrode's switch-on time constants at the corner's temperature;
+       the datasheet and the tester procedure state the rule.
+     - tests of a Randles switch-on transient in tests/test_demod.py; the
+       band bench's 100 kHz point at every corner.
+   * - DR-33
+     - CI cost: the calibrating benches kept tight solver settings only for
+       the routed divider's flip-flops.
+     - serious
+     - The divider's logic view (cells/divider_logic.spice, its RTL in
+       Icarus through d_cosim) in admittance, testmode, tester_sequence,
+       retune and the model's channel deck, each one transient from the
+       settled operating point; band stays on the routed divider (signoff/
+       pending, doc/failure_band_logic_step.rst).
+     - ``time bash .ci/run`` in a fresh clone beside one of 8acf09b
+       (README section 3, doc/failure_ci_time.rst).
+   * - DR-34
+     - Only DET re-armed the power-on, and at ff a dip stays above its
+       level while the replica starves.
+     - serious
+     - The readiness sense both starts the hold and, falling, resets it.
+     - the dip records at ff as at every corner.
+   * - DR-35
+     - After a dip the divider can land a multiple of 90 degrees away while
+       every other ready check passes.
+     - serious
+     - The dip records compare LOI with REFIN before and after the dip and
+       after a RESET_N pulse; the datasheet and the tester procedure require
+       a RESET_N pulse and a new calibration after any dip.
+     - rows startup_dip_1us_phase and startup_dip_10us_phase (LOI within
+       1 degree of its phase before the dip after the pulse), every corner.
+   * - DR-36
+     - A longer detector stack would lift the trip level past 1.62 V at ss
+       and 0 C.
+     - serious
+     - The armed current is set by an NB copy and the stack is unchanged.
+     - rows power_on_detector_margin (at least 0.1 V) and
+       power_on_armed_current (at most 100 nA), every corner.
+   * - DR-37
+     - The new records and a step cap set for the flip-flops could eat the
+       CPU target.
+     - moderate
+     - Final values from the operating point; the records' cost estimated
+       before they were added; the step cap revisited on the logic view.
+     - ``make profile`` and the timed fresh-clone runs (doc/failure_ci_time.rst).
+   * - DR-38
+     - An input bridge on CK4 would leave the squarer without its load, and
+       a dac_bridge's 1 V default leaves the next cell's pfet on.
+     - moderate
+     - The root clock buffer and the four LO drivers stay kit cells; the
+       output bridges swing to the corner's supply; every post that reads
+       a logic-view bench checks the LO clocks against CK4.
+     - tests/test_posts_lo.py; the logic-view benches at ss and ff against
+       the routed figures (doc/divider.rst).

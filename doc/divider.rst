@@ -234,9 +234,10 @@ cells/divider.spice, and ``receiver_logic`` in cells/receiver.spice is
 ``receiver`` with this view in place of the routed divider. The benches
 whose figure is the LO's own timing or the supply current (quadrature,
 offset, power, startup, startup_ramp, supply_step, lo_drift and the model's
-clock deck) keep the routed netlist. The admittance, testmode and retune
-benches and the model's channel deck run on the logic view. The band bench
-and the tester_sequence bench still run on the routed netlist
+clock deck) keep the routed netlist. The admittance, testmode,
+tester_sequence and retune benches and the model's channel deck run on the
+logic view. The band bench still runs on the routed netlist, because one
+transient cannot hold the step caps of both its edges
 (failure_band_logic_step.rst).
 
 The view keeps the cells at both ends of the counter as kit transistors and
@@ -307,6 +308,7 @@ testmode, 10 mismatch samples (deg)    tt      89.256..89.309  89.243..89.337
 model phase agreement (deg)            tt      0.0079          0.0016          -0.0063
 =====================================  ======  ==============  ==============  ===========
 
-The logic view's runs take both references or both loads in one transient,
-after the power-on hold, where the routed benches took each in its own
-transient during the hold.
+The logic view's runs take both references or both loads in one transient
+that starts from an operating point with the power-on hold released, the
+channel's settled state, where the routed benches took each in its own
+transient during the hold (failure_power_on_windows.rst).

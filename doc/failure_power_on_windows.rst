@@ -27,8 +27,14 @@ both saw the hold. A one-transient plan of two references is at least
 3 Fix
 -----
 
-The one-transient decks on the logic view start their first window at 7.75
-periods of 10 kHz, 150 us after the latest release, so both references see
-the channel as it runs after start-up: admittance, testmode and retune over
-[7.75, 14.25) periods and later. The tester_sequence bench keeps
-the 7.25-period plan, whose R_REF on window at ss begins at the release.
+The one-transient decks on the logic view first started their windows at
+7.75 periods of 10 kHz, 150 us after the latest release, which doubled the
+simulated time. They now take their operating point with the hold released
+(``.nodeset v(xdut.xbias.timer)=0``), the state of a channel that has been
+running, so the windows follow the RESET_N release as in the two-transient
+benches: admittance, testmode and retune over [0.75, 7.25) periods and
+later, tester_sequence over [0.75, 11.25). PON stays below 1 uV through the
+whole testmode run at tt (``signoff sim`` of a copy of the testmode deck
+with PON saved, tia, mirror and mixer extracted, the rest on the schematic),
+and the run took 111.5 CPU s.
+The power-on itself is judged by the startup and startup_ramp benches.

@@ -86,6 +86,18 @@ RESET_N is released once and not pulsed between the two references, so both
 are demodulated with the same LO phase. The test time at 10 kHz is 1 ms of
 start-up and 0.73 ms of measurement, plus the tester's own settling.
 
+Each measured period starts a quarter period after its excitation. That
+wait must cover the source's own switch-on transient, seven of its time
+constants for 0.1 %: C_REF with its 5 kOhm gives 0.2 us and R_REF none, so
+a quarter period is ample at 10 kHz. An electrode on the patch needs seven
+times C_DL with R_S and R_CT in parallel (datasheet, section 2.3).
+
+If the supply dips during the sequence, the divider can turn the LO by a
+multiple of 90 degrees, as a dip to 1.2 V for 100 us did at tt in the
+startup_ramp bench. RESET_N must then be pulsed and the
+sequence started again from the RESET_N release, so both references are
+measured with one LO phase (datasheet, section 5).
+
 The references can be measured in either order, and either can be measured
 again later in the same run, at a second supply, or after TEST has been
 raised at any time after power-up. A deselected reference stores no charge.
