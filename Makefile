@@ -105,7 +105,7 @@ crossings: layout
 # Transient benches at ten times tighter tolerances, runs under build/tolerance
 # --------------------------------------------------------------------------
 
-TIGHT_BENCHES := admittance testmode band retune power startup
+TIGHT_BENCHES := admittance testmode tester_sequence band retune power startup
 TIGHT_DECKS   := $(TIGHT_BENCHES:%=build/tolerance/%.sp)
 
 # The copies hold reltol, abstol, vntol and the largest step ten times smaller,

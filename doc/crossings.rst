@@ -71,6 +71,15 @@ Run G repeated the clock-path benches with the revised squarer
 drift rows; its figures replace run A's for quadrature and startup. It took
 16 minutes on six cores.
 
+The start-up figures of run G come from the power-on circuit of that tree,
+whose hold timer started from the supply's slope
+(doc/failure_power_on_ramp.rst). They were not rerun with the level-set
+power-on that followed it or with the re-arming power-on and readiness
+sense of doc/failure_power_on_rearm.rst, so they do not describe the
+current bias cell, and signoff/pending lists that rerun under
+corner_crossings. The current circuit's start-up is judged at the sign-off
+corners by the startup bench and the startup_ramp records.
+
 ``make crossings`` ends with an error while any row is missed, which at
 present is the band magnitude at ss_hot.
 

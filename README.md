@@ -36,9 +36,15 @@ diode-connected copy, and a 5 nS transconductor holds the mean of the
 AC-coupled input on VB, so a supply step or a change of the reference's DC
 level does not move the LO phase (doc/clock_path.rst). A power-on circuit in
 `bias` shorts the tia's two bias filters from the start of the supply ramp
-until about 0.5 to 0.6 ms after the supply has crossed a detected level, so
-the front end is biased within the start-up time for any ramp from 1 us to
-1 ms (doc/failure_startup_bias.rst, doc/failure_power_on_ramp.rst). The
+until a fixed hold after both a supply detector and a readiness sense on
+the tia's replica branch say that the front end can carry its current. Both
+stay armed, so a stall of the supply holds the filters shorted and a dip
+fires the power-on again on its return; the front end is biased within the
+start-up time for any ramp from 1 us to 1 ms, a stall at 1.3 V and a dip to
+1.2 V (doc/failure_startup_bias.rst, doc/failure_power_on_ramp.rst,
+doc/failure_power_on_rearm.rst). A dip can turn the LO by a multiple of 90
+degrees, so RESET_N must be pulsed and the channel calibrated again after
+one. The
 admittance is computed off the IP from the demodulated outputs: both outputs
 are averaged over whole cycles of the excitation, the excitation-off result
 is subtracted, and one calibration against a 50 kOhm resistor at the pad in
@@ -68,7 +74,8 @@ degrees. RESET_N must therefore be pulsed low after every start or retune of
 the reference, and released one eighth of a period of f after a rising zero
 crossing of the excitation, midway between two rising CK4 edges. Calibration
 and measurement must use the same release phase. The retune bench checks this
-sequence.
+sequence. The same pulse and a new calibration must follow any dip of the
+supply (the startup_ramp bench's dip records).
 
 ## 3 Results
 
