@@ -41,20 +41,6 @@ def clocks_running(t, clocks, vdd, edges=CLOCK_EDGES):
     return max(times)
 
 
-def settled(t, x, tail_s, tolerance=SETTLE_V):
-    """Last time x lies outside tolerance of its mean over the final tail_s."""
-    if t[-1] - t[0] <= 2 * tail_s:
-        raise ValueError("record too short to judge settling")
-    final = time_average(t, x, t[-1] - tail_s, t[-1])
-    outside = np.nonzero(np.abs(x - final) > tolerance)[0]
-    if len(outside) == 0:
-        return float(t[0])
-    last = outside[-1]
-    if t[last] >= t[-1] - tail_s:
-        raise ValueError("node still moves within the final window")
-    return float(t[last + 1])
-
-
 def settled_to(t, x, final, tail_s, tolerance=SETTLE_V):
     """Time after which x stays within tolerance of final, which must hold
     for at least the last tail_s of the record."""
@@ -95,24 +81,6 @@ def window_averages(t, x, window):
     starts = ends - window
     averages = (np.interp(ends, t, area) - np.interp(starts, t, area)) / window
     return ends, averages
-
-
-def current_settled(t, current, window, tail_s, tolerance=SETTLE_CURRENT):
-    """First window end after which every mean of current over one window lies
-    within tolerance (relative) of its mean over the final tail_s."""
-    if t[-1] - t[0] <= 2 * tail_s:
-        raise ValueError("record too short to judge settling")
-    final = time_average(t, current, t[-1] - tail_s, t[-1])
-    if final == 0 or not np.isfinite(final):
-        raise ValueError(f"final supply current {final} A cannot be a reference")
-    ends, averages = window_averages(t, current, window)
-    outside = np.nonzero(np.abs(averages / final - 1) > tolerance)[0]
-    if len(outside) == 0:
-        return float(ends[0])
-    last = outside[-1]
-    if ends[last] >= t[-1] - tail_s:
-        raise ValueError("supply current still moves within the final window")
-    return float(ends[last + 1])
 
 
 def current_settled_to(t, current, final, window, tail_s, tolerance=SETTLE_CURRENT):

@@ -38,19 +38,11 @@ def test_clock_that_never_runs_fails():
         startup.clocks_running(t, {"a": square(t, 4e-6, 0), "b": np.zeros_like(t)}, 1.8)
 
 
-def test_settling_time_of_exponential():
-    t = np.linspace(0, 2e-3, 20001)
-    tau = 50e-6
-    x = 1.25 - 0.1 * np.exp(-t / tau)
-    expected = tau * np.log(0.1 / 1e-3)
-    assert startup.settled(t, x, 100e-6) == pytest.approx(expected, rel=0.01)
-
-
 def test_settling_not_reached_fails():
     t = np.linspace(0, 1e-3, 1001)
     x = 1.25 - 0.1 * np.exp(-t / 1e-3)
-    with pytest.raises(ValueError, match="still moves"):
-        startup.settled(t, x, 100e-6)
+    with pytest.raises(ValueError, match="from its final value"):
+        startup.settled_to(t, x, 1.25, 100e-6)
 
 
 def test_time_average_weights_uneven_steps():
@@ -69,7 +61,7 @@ def rippled_current(t, tau, period):
 def test_current_settling_ignores_ripple_of_whole_periods():
     period, tau = 100e-6, 100e-6
     t = np.linspace(0, 3e-3, 300001)
-    ready = startup.current_settled(t, rippled_current(t, tau, period), period, 200e-6)
+    ready = startup.current_settled_to(t, rippled_current(t, tau, period), 30e-6, period, 200e-6)
     # window mean first within 1 % at end = tau*ln(50) + a fraction of the window
     assert 400e-6 < ready < 520e-6
 
@@ -77,21 +69,22 @@ def test_current_settling_ignores_ripple_of_whole_periods():
 def test_current_settling_scales_with_time_constant():
     period = 100e-6
     t = np.linspace(0, 4e-3, 400001)
-    fast = startup.current_settled(t, rippled_current(t, 100e-6, period), period, 200e-6)
-    slow = startup.current_settled(t, rippled_current(t, 200e-6, period), period, 200e-6)
+    fast = startup.current_settled_to(t, rippled_current(t, 100e-6, period), 30e-6, period, 200e-6)
+    slow = startup.current_settled_to(t, rippled_current(t, 200e-6, period), 30e-6, period, 200e-6)
     assert slow == pytest.approx(2 * fast, rel=0.15)
 
 
 def test_current_still_moving_fails():
     t = np.linspace(0, 1e-3, 100001)
-    with pytest.raises(ValueError, match="still moves"):
-        startup.current_settled(t, 30e-6 * (1 - np.exp(-t / 1e-3)) + 1e-6, 100e-6, 100e-6)
+    with pytest.raises(ValueError, match="from its final value"):
+        startup.current_settled_to(t, 30e-6 * (1 - np.exp(-t / 1e-3)) + 1e-6, 31e-6,
+                                   100e-6, 100e-6)
 
 
 def test_zero_current_fails():
     t = np.linspace(0, 1e-3, 1001)
     with pytest.raises(ValueError, match="reference"):
-        startup.current_settled(t, np.zeros_like(t), 100e-6, 100e-6)
+        startup.current_settled_to(t, np.zeros_like(t), 0.0, 100e-6, 100e-6)
 
 
 def test_post_fails_on_missing_waveform(tmp_path):
