@@ -71,8 +71,9 @@ corner, and an 85 nA copy of PB switched in while READY is low makes READY
 fall some 50 mV lower. The timer is held at VDD while DET or READY is low,
 and a 13 nA copy of NB discharges it once both are high. PON falls when
 TIMER lies a pfet threshold below VDD, a level that does not follow the
-supply. Two MIM units of 28 um make the hold about 230 us at tt, 300 us at
-ss and 170 us at ff.
+supply. Two MIM units of 28 um made the hold about 230 us at tt, 300 us at
+ss and 170 us at ff in the first build, and four units in the final one
+(section 3.3).
 
 Released, the detector and timer draw the current of the stack, the DET
 copies and the timer's level sense, and the readiness sense that of its PB
@@ -144,15 +145,55 @@ hold releases PON at 1.65 V, 165 us before the ramp ends. DR then lies
 at the end of the record, because the replica current was short of its
 final value at release and DR recovers through 6 MOhm. The hold of two MIM
 units is too short for a slow ramp at ff; the former hold of four units
-(510 us at ff) released after the end of the ramp. Lengthening the hold
-also lengthens every record, which was not done here.
+(510 us at ff) released after the end of the ramp. The hold was
+therefore lengthened again (section 3.3).
 
 The testbench took 907 CPU s at tt and 896 CPU s at ff (user plus system
 from ``/usr/bin/time`` of each ``signoff sim``), on a machine that was
 running other simulations on all of its cores, so they are not the times
 of the testbench alone.
 
-3.3 Solver stall at a low supply
+3.3 Hold of four timer units
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The timer was then given four MIM units of 28 um, as the slope-set timer
+had, which makes the hold about 460 us at tt, 690 us at ss and 400 us at ff
+and releases PON after the end of a 1 ms ramp at ff. The ramp records were
+lengthened to 0.8 ms after the ramp and the dips judged over 750 us after
+the return, so every record holds the release of PON and settled record
+after it. REFIN's sinusoid now starts at the end of the 1 ms ramp, as it
+does after the stall, because the 1 us ramp already covers a reference
+present through power-on. ``signoff sim signoff/primereceiver.toml
+startup_ramp --corner tt``, ``ss`` and ``ff`` at commit e020513 (tia,
+mirror and mixer extracted, the rest on the schematic) met every row.
+
+=============================  ========  ========  ========
+Figure                         tt        ss        ff
+=============================  ========  ========  ========
+Ready, 1 us ramp               169.0 us  199.0 us  396.6 us
+Ready, 1 ms ramp               201.0 us  197.8 us  199.0 us
+Ready, stall                   201.1 us  197.8 us  334.0 us
+Ready, dip with 1 us return    199.0 us  199.1 us  344.4 us
+Ready, dip with 10 us return   190.0 us  190.1 us  337.6 us
+PON release, 1 us ramp         525.3 us  693.3 us  396.5 us
+PON release, 1 ms ramp         243.8 us  517.7 us  17.6 us
+Detector level, 1 ms ramp      1.368 V   1.492 V   1.199 V
+Detector margin                0.432 V   0.128 V   0.781 V
+LOI phase shift, dips          0.25 deg  -89.40    0.10 deg
+                                         deg
+LOI phase after RESET_N, dips  0.16 and  0.44 and  0.03 and
+                               0.14 deg  0.41 deg  0.02 deg
+=============================  ========  ========  ========
+
+At tt and ss every node and the supply current meet their criteria while
+PON still holds the filters shorted, and the release of PON moves none of
+them out of them again; at ff the release sets the ready time. At ss both
+dips turned the LO by 90 degrees, and the RESET_N pulse restored it within
+0.44 degree. The testbench took 1521 to 1591 CPU s a corner on a machine
+running eight simulations at once, so these are not times of the testbench
+alone.
+
+3.4 Solver stall at a low supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first readiness sense was a copy of twelve 0.42 by 19 um nfets in

@@ -152,3 +152,28 @@ must wait out the power-on hold (failure_power_on_windows.rst) and
 simulates 2.2 times as long. The last run was made under a heavier load of
 the machine, about twelve jobs on eight cores, and its CPU time a point
 rose to 14 ms, so only runs made side by side compare.
+
+The one-transient decks were then started from an operating point with the
+power-on hold released (failure_power_on_windows.rst), which shortens them
+to 7.25 periods (11.25 for tester_sequence). Their tenfold tighter copies
+(``make tolerance`` decks from primereceiver/tighten.py, run by ``signoff
+sim tolerance/primereceiver.toml BENCH_tight --corner tt --samples 0``
+beside the committed decks, at commit 3596589's settings, tia, mirror and
+mixer extracted, the rest on the schematic) are compared below. Every
+figure moved by less than the allowed 0.01 % or 0.01 degree.
+
+============================================  ==========  ==========  ==========
+Figure at tt                                  Committed   Tenfold     Change
+============================================  ==========  ==========  ==========
+testmode C_REF minus R_REF (deg)              89.26193    89.25969    -0.0022
+tester_sequence, C_REF first (deg)            89.27460    89.27382    -0.0008
+tester_sequence, R_REF first (deg)            89.31996    89.32349    +0.0035
+admittance magnitude error (%)                0.08506     0.08351     -0.0016
+admittance phase error (deg)                  0.05532     0.05579     +0.0005
+============================================  ==========  ==========  ==========
+
+The retune bench and the model's channel deck were not rerun at ten times
+tighter on the shorter plans; signoff/pending lists them. The committed
+decks took 109, 155 and 171 CPU s at tt (testmode, tester_sequence,
+admittance) and the tenfold copies 297, 462 and 604 CPU s, with up to
+eight simulations on the eight-core machine.
