@@ -163,8 +163,9 @@ ns or 250 ns                             ngspice                                
 Before them, three attempts on the earlier CI time were recorded: a clock
 tree of clkbuf_1 with the model's transients side by side and the long rows
 first (46 to 41 minutes on eight cores), no clock tree (the stock flow
-always builds one), and KLU (4 %). With the divider's flip-flops needing
-reltol = 1e-4 at every corner, the calibrating benches are now at the
-shortest plans that their settling allows, and the 200 CPU minutes remain
-out of reach with the two new benches, which take about 36 of the 239. The
-miss stays in signoff/pending as ci_time with the best figure.
+always builds one), and KLU (4 %). Of the three solver attempts above, the
+second and third kept the divider's states in the runs that were made (the
+second in about forty runs, the third with 100 ns steps), and none was
+carried into a CI run. They were dropped for the losses listed, which are
+numerical losses of the routed divider's flip-flops, not shown to be out of
+reach, and section 6 removes their cause.
