@@ -30,10 +30,10 @@ Process                            SKY130, 1.8 V devices, sky130_fd_sc_hd cells
 Excitation frequency f             100 Hz to 100 kHz
 Supply                             1.62 V to 1.98 V, 1.8 V nominal
 Temperature                        0 C to 70 C
-Supply power at 100 kHz            66.1 uW typical (90 uW limit)
-Admittance accuracy at 10 kHz      0.098 % and 0.028 deg worst corner, after one-point calibration
+Supply power at 100 kHz            66.6 uW typical (90 uW limit)
+Admittance accuracy at 10 kHz      0.094 % and 0.079 deg worst corner, after one-point calibration
 Input impedance at 100 kHz         396 Ohm worst corner
-Input noise at 10 kHz              2.50 pA/rtHz worst corner (.noise estimate)
+Input noise at 10 kHz              2.50 pA/rtHz worst corner (.noise estimate, settled state)
 Area of the drawn blocks           tia 46356 um^2, mirror 4746 um^2, mixer 2537 um^2 (two used)
 =================================  =================================================================
 
@@ -156,7 +156,13 @@ before the dip at every corner.
 Every figure of this section comes from one ``signoff run
 signoff/primereceiver.toml`` (and, for the drawn blocks, ``signoff run
 signoff/BLOCK.toml``), run by ``.ci/run`` in a clean clone on eight cores at
-commit a71e7f5, unless a row names another run. signoff's report words
+commit 47d7472, unless a row names another run. (1) The start-up records of the
+startup_ramp bench, which that run stopped at signoff's 30-minute limit,
+come from ``signoff sim`` at tt, ss and ff at commit e020513 (README,
+section 3). (2) In that run the noise bench's operating point fell back to
+a transient one, and ss and ff read 0.58 and 0.75 pA/rtHz in another bias
+state; the settled channel reads 2.26 and 2.50 pA/rtHz there
+(signoff/pending, noise_operating_point). signoff's report words
 these rows "on the schematic" because the benches still hold cells with no
 layout (input_select, ref_squarer, bias and the divider); the source column
 names the netlists.
@@ -189,26 +195,26 @@ The rows of the specification are listed below.
 ======================================================================  =================  ====================  ==============  ===================
 Parameter                                                               Limit              Result                Worst at        Source
 ======================================================================  =================  ====================  ==============  ===================
-Admittance magnitude error, 10 kHz, every corner                        at most 3 %        0.097 %               ff              extracted
-Admittance phase error, 10 kHz, every corner                            at most 3 deg      0.029 deg             ss              extracted
-Admittance magnitude error, 10 kHz, 10 mismatch samples                 at most 3 %        0.49 %                tt, sample 3    extracted
-Admittance phase error, 10 kHz, 10 mismatch samples                     at most 3 deg      0.050 deg             tt, sample 7    extracted
-Admittance magnitude error, 100 Hz and 100 kHz, typical                 at most 3 %        1.10 %                tt              extracted
+Admittance magnitude error, 10 kHz, every corner                        at most 3 %        0.094 %               ff              extracted
+Admittance phase error, 10 kHz, every corner                            at most 3 deg      0.079 deg             ss              extracted
+Admittance magnitude error, 10 kHz, 10 mismatch samples                 at most 3 %        0.26 %                tt, sample 2    extracted
+Admittance phase error, 10 kHz, 10 mismatch samples                     at most 3 deg      0.21 deg              tt, sample 10   extracted
+Admittance magnitude error, 100 Hz and 100 kHz, typical                 at most 3 %        1.15 %                tt              extracted
 Admittance phase error, 100 Hz and 100 kHz, typical                     at most 3 deg      1.54 deg              tt              extracted
-Test mode, C_REF minus R_REF phase, 10 kHz, every corner                88 to 92 deg       89.11 deg             ss              extracted
-Test mode, 10 mismatch samples                                          88 to 92 deg       89.26 deg             tt, sample 3    extracted
+Test mode, C_REF minus R_REF phase, 10 kHz, every corner                88 to 92 deg       89.07 deg             ss              extracted
+Test mode, 10 mismatch samples                                          88 to 92 deg       89.15 deg             tt, sample 7    extracted
 Input impedance, 100 kHz, every corner                                  at most 1000 Ohm   396 Ohm               ff              extracted
 Input impedance, 100 kHz, stretch                                       at most 300 Ohm    396 Ohm, missed       ff              extracted
-Booster loop phase margin, electrode at the input                       at least 45 deg    82.8 deg              ff              extracted
-Input noise, 10 kHz, electrode as source (.noise, mixers in one phase)  at most 4 pA/rtHz  2.50 pA/rtHz          ff              extracted
-Input noise, 10 kHz, stretch                                            at most 2 pA/rtHz  2.50 pA/rtHz, missed  ff              extracted
+Booster loop phase margin, electrode at the input                       at least 45 deg    82.9 deg              ff              extracted
+Input noise, 10 kHz, electrode as source (.noise, mixers in one phase)  at most 4 pA/rtHz  2.37 pA/rtHz (2)      tt              extracted
+Input noise, 10 kHz, stretch                                            at most 2 pA/rtHz  2.37 pA/rtHz, missed  tt              extracted
 Input amplitude at 1 dB output compression, 100 kHz                     at least 2.5 uA    6.89 uA               ff              extracted
-I/Q quadrature error, 100 kHz, every corner                             at most 1 deg      0.0075 deg            ff              extracted
-I/Q quadrature error, 10 mismatch samples                               at most 1 deg      0.017 deg             tt, sample 8    extracted
-Supply power, 100 kHz, typical                                          at most 90 uW      66.1 uW               tt              extracted
-Start-up to running clocks, settled bias and pad                        at most 1000 us    636 us                ss              extracted
-Mixer output offset, one sigma, before calibration                      reported           0.491 mV              tt, 20 samples  extracted
-Model against transistors, raw electrode phase, 10 kHz                  at most 1 deg      0.023 deg             ss              model and extracted
+I/Q quadrature error, 100 kHz, every corner                             at most 1 deg      0.025 deg             tt              extracted
+I/Q quadrature error, 10 mismatch samples                               at most 1 deg      0.043 deg             tt, sample 3    extracted
+Supply power, 100 kHz, typical                                          at most 90 uW      66.6 uW               tt              extracted
+Start-up to running clocks, settled bias and pad                        at most 1000 us    401 us                ff              extracted
+Mixer output offset, one sigma, before calibration                      reported           0.598 mV              tt, 20 samples  extracted
+Model against transistors, raw electrode phase, 10 kHz                  at most 1 deg      0.061 deg             ss              model and extracted
 Divider testbench failures                                              at most 0          0                     no corner       Icarus, RTL
 Divider outputs unknown after reset                                     at most 0          0                     no corner       Icarus, RTL
 Divider setup slack, slow and fast, 5 % derate                          at least 0 ns      1250.1 ns             slow Liberty    flow
@@ -230,24 +236,30 @@ Booster phase margin, R_REF selected                                     at leas
 Booster phase margin, C_REF selected                                     at least 45 deg    60.7 deg         ff            extracted
 Booster phase margin, pad open                                           at least 45 deg    48.7 deg         ff            extracted
 Pad DC potential from VCM                                                at most 5 mV       0.20 mV          ff            extracted
-Pad DC potential from VCM, 10 mismatch samples (reported)                at most 5 mV       6.15 mV, missed  tt, sample 1  extracted
-Admittance magnitude error, 100 Hz and 100 kHz, every corner (reported)  at most 3 %        2.39 %           ff            extracted
+Pad DC potential from VCM, 10 mismatch samples (reported)                at most 5 mV       8.37 mV, missed  tt, sample 3  extracted
+Admittance magnitude error, 100 Hz and 100 kHz, every corner (reported)  at most 3 %        2.38 %           ff            extracted
 Admittance phase error, 100 Hz and 100 kHz, every corner (reported)      at most 3 deg      1.69 deg         ff            extracted
-Supply power, 100 kHz, every corner (reported)                           at most 90 uW      74.6 uW          ff            extracted
+Supply power, 100 kHz, every corner (reported)                           at most 90 uW      75.2 uW          ff            extracted
 Current-source headroom above V_DS,sat                                   at least 0.05 V    0.17 V           ss            extracted
 M_CG gate level above the booster's floor                                at least 0.3 V     0.75 V           ss            extracted
 Front-end input noise, 10 kHz, tia and mirror alone (reported)           at most 4 pA/rtHz  2.39 pA/rtHz     ff            extracted
-Electrode phase after a retune and a RESET_N pulse                       at most 3 deg      0.0374 deg       tt            extracted
-Test mode in one transient, C_REF then R_REF, TESTCAP switched           88 to 92 deg       89.07 deg        ss            extracted
-Magnitude error 0.5 ms after a 0.1 V supply step                         at most 3 %        0.173 %          ss            extracted
-Phase error 0.5 ms after a 0.1 V supply step                             at most 3 deg      0.44 deg         ss            extracted
+Electrode phase after a retune and a RESET_N pulse                       at most 3 deg      0.046 deg        tt            extracted
+Test mode in one transient, C_REF measured first                         88 to 92 deg       89.09 deg        ss            extracted
+Test mode in one transient, R_REF measured first                         88 to 92 deg       89.15 deg        ss            extracted
+Magnitude error 0.5 ms after a 0.1 V supply step                         at most 3 %        0.161 %          ss            extracted
+Phase error 0.5 ms after a 0.1 V supply step                             at most 3 deg      0.24 deg         ss            extracted
 LOI phase drift over 200 ms after power-up, 100 Hz                       at most 1 deg      0.10 deg         ss            schematic
-Ready after a 1 us supply ramp, from the end of the ramp                 at most 1000 us    625 us           ss            extracted
-Ready after a 10 us supply ramp, from the end of the ramp                at most 1000 us    627 us           ss            extracted
-Ready after a 1 ms supply ramp, from the end of the ramp                 at most 1000 us    527 us           ss            extracted
+Ready after a 1 us supply ramp, from the end of the ramp                 at most 1000 us    397 us           ff            extracted (1)
+Ready after a 1 ms supply ramp, from the end of the ramp                 at most 1000 us    201 us           tt            extracted (1)
+Ready after 1 ms stalled at 1.3 V, from the end of the ramp              at most 1000 us    334 us           ff            extracted (1)
+Ready after a dip to 1.2 V for 100 us, 1 us return                       at most 1000 us    344 us           ff            extracted (1)
+Ready after a dip to 1.2 V for 100 us, 10 us return                      at most 1000 us    338 us           ff            extracted (1)
+LOI phase after a dip and a RESET_N pulse, both returns                  at most 1 deg      0.44 deg         ss            extracted (1)
+Supply less the power-on detector's level, 1 ms ramp                     at least 0.1 V     0.128 V          ss            extracted (1)
+Power-on detector and timer current, released                            at most 100 nA     57.8 nA          ff            extracted
 Divider testbench failures, routed netlist                               at most 0          0                no corner     Icarus, flow netlist
 Divider outputs unknown after reset, routed netlist                      at most 0          0                no corner     Icarus, flow netlist
-Model's worst calibrated magnitude error, 100 Hz to 100 kHz              at most 3 %        2.17 %           ff            model
+Model's worst calibrated magnitude error, 100 Hz to 100 kHz              at most 3 %        2.20 %           ff            model
 Model's worst calibrated phase error, 100 Hz to 100 kHz                  at most 3 deg      1.80 deg         ff            model
 =======================================================================  =================  ===============  ============  ====================
 

@@ -290,23 +290,39 @@ cyclic order, which holds only if each LO period holds four CK4 periods.
 A missing, doubled, late or reordered edge fails the run.
 
 The figures of the benches on the logic view are compared below with those
-of the routed netlist's two-transient benches at commit 8acf09b, from that
-commit's clean-clone CI run. The logic view's figures come from ``signoff
-sim signoff/primereceiver.toml BENCH --corner C --samples 0``. Both have
-tia, mirror and mixer extracted and the other blocks on the schematic.
+of the routed netlist's benches at commit 8acf09b. Both columns come from
+clean-clone ``.ci/run`` runs (commit 8acf09b and commit 47d7472) on one
+eight-core machine, with tia, mirror and mixer extracted and the other
+blocks on the schematic. The new figures also carry the re-arming bias
+cell and the C_REF park switch of the same commit, and the tester
+sequence's first row measures C_REF after an R_REF slot in both.
 
-=====================================  ======  ==============  ==============  ===========
-Figure                                 Corner  Routed, 8acf09b Logic view      Change
-=====================================  ======  ==============  ==============  ===========
-testmode C_REF minus R_REF (deg)       tt      89.291          89.279          -0.012
-testmode C_REF minus R_REF (deg)       ss      89.113          89.092          -0.021
-testmode C_REF minus R_REF (deg)       ff      89.449          89.445          -0.004
-admittance magnitude error (%)         tt      0.0870          0.0853          -0.0017
-admittance phase error (deg)           tt      0.0247          0.0323          +0.0076
-retune phase error (deg)               tt      0.0374          0.0077          -0.0297
-testmode, 10 mismatch samples (deg)    tt      89.256..89.309  89.243..89.337
-model phase agreement (deg)            tt      0.0079          0.0016          -0.0063
-=====================================  ======  ==============  ==============  ===========
+========================================  ======  ==========  ==========  ==========
+Figure                                    Corner  8acf09b     47d7472     Change
+========================================  ======  ==========  ==========  ==========
+testmode C_REF minus R_REF (deg)          tt      89.2913     89.2615     -0.0299
+testmode C_REF minus R_REF (deg)          ss      89.1127     89.0691     -0.0436
+testmode C_REF minus R_REF (deg)          ff      89.4495     89.4343     -0.0151
+tester_sequence, C_REF first (deg)        tt      89.2581     89.2748     +0.0167
+tester_sequence, C_REF first (deg)        ss      89.0685     89.0848     +0.0163
+tester_sequence, C_REF first (deg)        ff      89.4331     89.4423     +0.0092
+admittance magnitude error (%)            tt      0.0870      0.0851      -0.0019
+admittance magnitude error (%)            ss      0.0807      0.0771      -0.0036
+admittance magnitude error (%)            ff      0.0966      0.0940      -0.0026
+admittance phase error (deg)              tt      0.0247      0.0553      +0.0306
+admittance phase error (deg)              ss      0.0294      0.0795      +0.0501
+admittance phase error (deg)              ff      0.0277      0.0425      +0.0149
+retune phase error (deg)                  tt      0.0374      0.0456      +0.0082
+model phase agreement (deg)               tt      0.0079      0.0050      -0.0029
+model phase agreement (deg)               ss      0.0233      0.0606      +0.0373
+model phase agreement (deg)               ff      0.0080      0.0031      -0.0049
+========================================  ======  ==========  ==========  ==========
+
+Every change lies within a tenth of a degree and a hundredth of a percent,
+far inside the rows' limits. The admittance phase error moves most, by up
+to 0.05 degree at ss, where the routed benches measured calibration and
+electrode with the power-on hold closed and the logic view measures both
+with it released.
 
 The logic view's runs take both references or both loads in one transient
 that starts from an operating point with the power-on hold released, the

@@ -169,3 +169,34 @@ second in about forty runs, the third with 100 ns steps), and none was
 carried into a CI run. They were dropped for the losses listed, which are
 numerical losses of the routed divider's flip-flops, not shown to be out of
 reach, and section 6 removes their cause.
+
+6 Logic view and the new records
+--------------------------------
+
+The calibrating benches were moved to the divider's logic view
+(doc/divider.rst, section 6). Icarus runs once an ngspice process, so each
+of them became one transient, started from an operating point with the
+power-on hold released (failure_power_on_windows.rst). At tt on one shared
+eight-core machine (``/usr/bin/time signoff sim``, one bench a command,
+several side by side) testmode took 107 CPU s, tester_sequence with its
+three reference slots 153 CPU s, admittance 168 CPU s and retune 272 CPU s.
+Admittance and retune keep trtol = 0.1 and a 400th of a period, because
+their magnitude error moved by 0.021 % at trtol = 1 (doc/tolerance.rst), so
+the logic view saved little there. The band bench stays routed and now
+runs two periods longer at 100 kHz for the wait after switch-on, and the
+startup_ramp bench grew from three records to five (1 us and 1 ms ramps,
+the stall and two dips), about 1500 CPU s a corner under the same load.
+
+The clean-clone ``.ci/run`` of commit 47d7472 (``time bash .ci/run`` with
+CI=true and an empty HOME, eight cores) took 87.2 minutes of wall time
+and 500.1 (user 495.9 plus sys 4.2) CPU minutes, with the startup_ramp runs stopped at signoff's
+30-minute limit, three tolerance runs beside its first ten minutes and a
+run of 8acf09b beside its last twenty, far over the 200 CPU minutes that
+let a two-core machine finish within CI's 120 minutes. A
+run of commit 8acf09b beside the work on the same machine took 93.9 minutes
+and 337.7 CPU minutes under a load of eight to sixteen simulations, which
+inflates CPU time roughly twofold against the 159 CPU minutes reported for
+it on a quieter machine. The quiet rerun of 8acf09b side by side was
+stopped for lack of time, and ``make profile`` was not run for either
+commit, so the ratio against 8acf09b is not measured, and ci_time stays in
+signoff/pending.

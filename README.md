@@ -80,53 +80,71 @@ supply (the startup_ramp bench's dip records).
 ## 3 Results
 
 The figures below come from one `signoff run signoff/primereceiver.toml`, run
-by `.ci/run` in a clean clone on eight cores at commit a71e7f5, where every
-configuration ended in SIGNOFF PASS. The netlists are the extracted tia,
-mirror and mixer (`make layout`, Magic extraction of capacitance only),
-input_select, ref_squarer and bias on the schematic, and the divider as
-written from the flow's routed netlist. signoff's report words the rows of
-this configuration "on the schematic" because its benches still hold cells
-with no layout (input_select, ref_squarer, bias and the divider), which its
-notes list; the netlist column below names each figure's netlists. The
-corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors
-high) and ff (1.98 V, 70 C, low), with fixed-seed mismatch samples where a
-row asks for them. Each figure is the worst over the corners or samples
-named; the netlist column names where it comes from (model, extracted
-channel, Icarus or the flow). doc/datasheet.rst gives the same figures as a
+by `.ci/run` in a clean clone on eight cores at commit 47d7472. The
+netlists are the extracted tia, mirror and mixer (`make layout`, Magic
+extraction of capacitance only), input_select, ref_squarer and bias on the
+schematic, and the divider as written from the flow's routed netlist, or as
+its logic view (its RTL in Icarus through ngspice's d_cosim, with kit cells
+at both ends) in the admittance, testmode, tester_sequence and retune
+benches and the model's channel deck (doc/divider.rst, section 6).
+signoff's report words the rows of this configuration "on the schematic"
+because its benches still hold cells with no layout (input_select,
+ref_squarer, bias and the divider), which its notes list; the netlist column
+below names each figure's netlists. The corners are tt (1.8 V, 27 C), ss
+(1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 70 C, low),
+with fixed-seed mismatch samples where a row asks for them. Each figure is
+the worst over the corners or samples named. doc/datasheet.rst gives the
 datasheet.
 
-The whole `.ci/run` of that commit took 36.4 minutes of wall time and 239
-CPU minutes (user 236.8 plus sys 2.1, from `time bash .ci/run` in a clean
-clone with CI=true and an empty HOME); a second such run, of commit 74be41c,
-which changes only documents and the pending list, took 34.9 minutes and 228
-CPU minutes and gave the same values. That is over the 200 CPU minutes that
-would let a two-core machine finish within CI's 120 minutes, and against 515
-CPU minutes for commit 535972c. The benches' own profile, run side by side
-on one machine, puts their cost at 0.55 of 535972c's, and 0.63 with the two
-benches added since (doc/failure_ci_time.rst, listed in signoff/pending).
+In that run every row was met but those of the startup_ramp bench, whose
+runs signoff stopped at its default limit of 30 minutes a run, so the
+channel's configuration ended in SIGNOFF ERROR. Its rows, marked (1), come
+from `signoff sim signoff/primereceiver.toml startup_ramp --corner tt`,
+`ss` and `ff` of the same bench and cells at commit e020513, which met
+every row (1521 to 1591 CPU s a corner with eight simulations on the
+machine); the bench now may run 90 minutes. The same run showed that the
+noise bench's operating point no longer converges directly since the
+re-arming power-on: ngspice falls back to a transient operating point for
+the .noise analysis, and at ss and ff that point holds the bias in another
+state, so the run read 0.58 and 0.75 pA/rtHz there. The settled channel
+reads 2.26 pA/rtHz at ss and 2.50 at ff in runs whose noise operating point
+converged (signoff/pending, noise_operating_point).
+
+The whole `.ci/run` of commit 47d7472 took 87.2 minutes of wall time and
+500.1 (user 495.9 plus sys 4.2) CPU minutes on eight cores (`time bash .ci/run` in a clean clone with
+CI=true and an empty HOME), with the three startup_ramp runs stopped at 30
+minutes each, the tenfold tolerance runs of three benches beside it for
+its first ten minutes and a run of 8acf09b beside its last twenty. That is
+far over the 200 CPU minutes that let a two-core machine finish within
+CI's 120 minutes. A run of commit 8acf09b made beside the work on the
+same machine, under a load of eight to sixteen simulations, took 93.9
+minutes and 337.7 CPU minutes, against 159 CPU minutes reported for it on
+a quieter machine of the same kind; the quiet rerun of 8acf09b side by side
+was started and stopped for lack of time, so the ratio to 8acf09b is not
+measured (signoff/pending, ci_time).
 
 | Row | Limit | Result | Worst at | Netlist |
 |---|---|---|---|---|
-| Admittance magnitude error, 10 kHz, every corner | at most 3 % | 0.097 % | ff | extracted |
-| Admittance phase error, 10 kHz, every corner | at most 3 deg | 0.029 deg | ss | extracted |
-| Admittance magnitude error, 10 kHz, 10 mismatch samples | at most 3 % | 0.49 % | tt, sample 3 | extracted |
-| Admittance phase error, 10 kHz, 10 mismatch samples | at most 3 deg | 0.050 deg | tt, sample 7 | extracted |
-| Admittance magnitude error, 100 Hz and 100 kHz, typical | at most 3 % | 1.10 % | tt | extracted |
+| Admittance magnitude error, 10 kHz, every corner | at most 3 % | 0.094 % | ff | extracted |
+| Admittance phase error, 10 kHz, every corner | at most 3 deg | 0.079 deg | ss | extracted |
+| Admittance magnitude error, 10 kHz, 10 mismatch samples | at most 3 % | 0.26 % | tt, sample 2 | extracted |
+| Admittance phase error, 10 kHz, 10 mismatch samples | at most 3 deg | 0.21 deg | tt, sample 10 | extracted |
+| Admittance magnitude error, 100 Hz and 100 kHz, typical | at most 3 % | 1.15 % | tt | extracted |
 | Admittance phase error, 100 Hz and 100 kHz, typical | at most 3 deg | 1.54 deg | tt | extracted |
-| Test mode, C_REF minus R_REF phase, 10 kHz, every corner | 88 to 92 deg | 89.11 deg | ss | extracted |
-| Test mode, 10 mismatch samples | 88 to 92 deg | 89.26 deg | tt, sample 3 | extracted |
+| Test mode, C_REF minus R_REF phase, 10 kHz, every corner | 88 to 92 deg | 89.07 deg | ss | extracted |
+| Test mode, 10 mismatch samples | 88 to 92 deg | 89.15 to 89.53 deg | tt, samples 7 and 10 | extracted |
 | Input impedance, 100 kHz, every corner | at most 1000 Ohm | 396 Ohm | ff | extracted |
 | Input impedance, 100 kHz, stretch | at most 300 Ohm | 396 Ohm, missed | ff | extracted |
-| Booster loop phase margin, electrode at the input | at least 45 deg | 82.8 deg | ff | extracted |
-| Input noise, 10 kHz, electrode as source (.noise, mixers in one phase) | at most 4 pA/rtHz | 2.50 pA/rtHz | ff | extracted |
-| Input noise, 10 kHz, stretch | at most 2 pA/rtHz | 2.50 pA/rtHz, missed | ff | extracted |
+| Booster loop phase margin, electrode at the input | at least 45 deg | 82.9 deg | ff | extracted |
+| Input noise, 10 kHz, electrode as source (.noise, mixers in one phase) | at most 4 pA/rtHz | 2.37 pA/rtHz (ss and ff not settled, see signoff/pending) | tt | extracted |
+| Input noise, 10 kHz, stretch | at most 2 pA/rtHz | 2.37 pA/rtHz, missed | tt | extracted |
 | Input amplitude at 1 dB output compression, 100 kHz | at least 2.5 uA | 6.89 uA | ff | extracted |
-| I/Q quadrature error, 100 kHz, every corner | at most 1 deg | 0.0075 deg | ff | extracted |
-| I/Q quadrature error, 10 mismatch samples | at most 1 deg | 0.017 deg | tt, sample 8 | extracted |
-| Supply power, 100 kHz, typical | at most 90 uW | 66.1 uW | tt | extracted |
-| Start-up to running clocks, settled bias and pad | at most 1000 us | 636 us | ss | extracted |
-| Mixer output offset, one sigma, before calibration | reported | 0.491 mV | tt, 20 samples | extracted |
-| Model against transistors, raw electrode phase, 10 kHz | at most 1 deg | 0.023 deg | ss | model and extracted |
+| I/Q quadrature error, 100 kHz, every corner | at most 1 deg | 0.025 deg | tt | extracted |
+| I/Q quadrature error, 10 mismatch samples | at most 1 deg | 0.043 deg | tt, sample 3 | extracted |
+| Supply power, 100 kHz, typical | at most 90 uW | 66.6 uW | tt | extracted |
+| Start-up to running clocks, settled bias and pad | at most 1000 us | 401 us | ff | extracted |
+| Mixer output offset, one sigma, before calibration | reported | 0.598 mV | tt, 20 samples | extracted |
+| Model against transistors, raw electrode phase, 10 kHz | at most 1 deg | 0.061 deg | ss | model and extracted |
 | Divider testbench failures | at most 0 | 0 | no corner | Icarus, RTL |
 | Divider outputs unknown after reset | at most 0 | 0 | no corner | Icarus, RTL |
 | Divider setup slack, slow and fast, 5 % derate | at least 0 ns | 1250.1 ns | slow Liberty | flow |
@@ -143,24 +161,31 @@ same run.
 | Booster phase margin, C_REF selected | at least 45 deg | 60.7 deg | ff | extracted |
 | Booster phase margin, pad open | at least 45 deg | 48.7 deg | ff | extracted |
 | Pad DC potential from VCM | at most 5 mV | 0.20 mV | ff | extracted |
-| Pad DC potential from VCM, 10 mismatch samples (reported) | at most 5 mV | 6.15 mV, missed | tt, sample 1 | extracted |
-| Admittance magnitude error, 100 Hz and 100 kHz, every corner (reported) | at most 3 % | 2.39 % | ff | extracted |
+| Pad DC potential from VCM, 10 mismatch samples (reported) | at most 5 mV | 8.37 mV, missed | tt, sample 3 | extracted |
+| Admittance magnitude error, 100 Hz and 100 kHz, every corner (reported) | at most 3 % | 2.38 % | ff | extracted |
 | Admittance phase error, 100 Hz and 100 kHz, every corner (reported) | at most 3 deg | 1.69 deg | ff | extracted |
-| Supply power, 100 kHz, every corner (reported) | at most 90 uW | 74.6 uW | ff | extracted |
+| Supply power, 100 kHz, every corner (reported) | at most 90 uW | 75.2 uW | ff | extracted |
 | Current-source headroom above V_DS,sat | at least 0.05 V | 0.17 V | ss | extracted |
 | M_CG gate level above the booster's floor | at least 0.3 V | 0.75 V | ss | extracted |
 | Front-end input noise, 10 kHz, tia and mirror alone (reported) | at most 4 pA/rtHz | 2.39 pA/rtHz | ff | extracted |
-| Electrode phase after a retune and a RESET_N pulse | at most 3 deg | 0.0374 deg | tt | extracted |
-| Test mode in one transient, C_REF then R_REF, TESTCAP switched | 88 to 92 deg | 89.07 deg | ss | extracted |
-| Magnitude error 0.5 ms after a 0.1 V supply step | at most 3 % | 0.173 % | ss | extracted |
-| Phase error 0.5 ms after a 0.1 V supply step | at most 3 deg | 0.44 deg | ss | extracted |
+| Electrode phase after a retune and a RESET_N pulse | at most 3 deg | 0.046 deg | tt | extracted |
+| Test mode in one transient, C_REF measured first | 88 to 92 deg | 89.09 deg | ss | extracted |
+| Test mode in one transient, R_REF measured first | 88 to 92 deg | 89.15 deg | ss | extracted |
+| Magnitude error 0.5 ms after a 0.1 V supply step | at most 3 % | 0.161 % | ss | extracted |
+| Phase error 0.5 ms after a 0.1 V supply step | at most 3 deg | 0.24 deg | ss | extracted |
 | LOI phase drift over 200 ms after power-up, 100 Hz | at most 1 deg | 0.10 deg | ss | schematic |
-| Ready after a 1 us supply ramp, from the end of the ramp | at most 1000 us | 625 us | ss | extracted |
-| Ready after a 10 us supply ramp, from the end of the ramp | at most 1000 us | 627 us | ss | extracted |
+| Ready after a 1 us supply ramp, from the end of the ramp (1) | at most 1000 us | 397 us | ff | extracted |
+| Ready after 1 ms stalled at 1.3 V, from the end of the ramp (1) | at most 1000 us | 334 us | ff | extracted |
+| Ready after a dip to 1.2 V for 100 us, 1 us return (1) | at most 1000 us | 344 us | ff | extracted |
+| Ready after a dip to 1.2 V for 100 us, 10 us return (1) | at most 1000 us | 338 us | ff | extracted |
+| LOI phase after a dip and a RESET_N pulse, 1 us return (1) | at most 1 deg | 0.44 deg | ss | extracted |
+| LOI phase after a dip and a RESET_N pulse, 10 us return (1) | at most 1 deg | 0.41 deg | ss | extracted |
+| Supply less the power-on detector's level, 1 ms ramp (1) | at least 0.1 V | 0.128 V | ss | extracted |
+| Power-on detector and timer current, released | at most 100 nA | 57.8 nA | ff | extracted |
 | Ready after a 1 ms supply ramp, from the end of the ramp | at most 1000 us | 527 us | ss | extracted |
 | Divider testbench failures, routed netlist | at most 0 | 0 | no corner | Icarus, flow netlist |
 | Divider outputs unknown after reset, routed netlist | at most 0 | 0 | no corner | Icarus, flow netlist |
-| Model's worst calibrated magnitude error, 100 Hz to 100 kHz | at most 3 % | 2.17 % | ff | model |
+| Model's worst calibrated magnitude error, 100 Hz to 100 kHz | at most 3 % | 2.20 % | ff | model |
 | Model's worst calibrated phase error, 100 Hz to 100 kHz | at most 3 deg | 1.80 deg | ff | model |
 
 The quadrature bench also prints the LO-gate figure (lo_quadrature_error_deg),
@@ -234,7 +259,7 @@ listed below.
 | `make plots` | draws the layout pictures in doc/plots |
 | `make curves` | runs the sweeps of plots/primereceiver.toml at tt, ss and ff and draws the input impedance, noise and compression plots in doc/plots (doc/curves.rst, about 13 minutes on two cores) |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (about 40 minutes on two cores) |
-| `make tolerance` | reruns band, retune, power and startup at tt with reltol, abstol, vntol and the largest step ten times smaller, beside the committed decks |
+| `make tolerance` | reruns admittance, testmode, tester_sequence, band, retune, power, startup and the model bench at tt with reltol, abstol, vntol and the largest step ten times smaller, beside the committed decks |
 | `make profile` | runs each channel bench alone at tt on one core and prints its CPU time, time points and simulated time (doc/failure_ci_time.rst) |
 | `make model` | runs the model bench and the band bench at tt, ss and ff, writes doc/model_records.rst from the model and draws doc/plots/admittance_error.png (about 25 minutes on two cores) |
 | `make model-plot` | redraws doc/plots/admittance_error.png from the runs that `make model` left |
