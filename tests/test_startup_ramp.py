@@ -372,19 +372,23 @@ def test_garbled_log_fails(tmp_path):
     assert failed(done, "run.log")
 
 
+def run_with_plan_line(folder, line, changed):
+    """Post run on the known records with one plan line of run.log changed."""
+    known_run(folder)
+    log = folder / "run.log"
+    text = log.read_text()
+    assert line in text
+    log.write_text(text.replace(line, changed))
+    return run_post("startup_ramp", folder)
+
+
 def test_record_that_ends_before_the_ramp_fails(tmp_path):
-    known_run(tmp_path)
-    text = (tmp_path / "run.log").read_text()
-    (tmp_path / "run.log").write_text(text.replace("ramp_1ms_end_s = 1.0000000000e-03",
-                                                   "ramp_1ms_end_s = 5.0000000000e-03"))
-    done, _ = run_post("startup_ramp", tmp_path)
+    done, _ = run_with_plan_line(tmp_path, "ramp_1ms_end_s = 1.0000000000e-03",
+                                 "ramp_1ms_end_s = 5.0000000000e-03")
     assert failed(done, "outside the record")
 
 
 def test_settled_window_of_part_periods_fails(tmp_path):
-    known_run(tmp_path)
-    text = (tmp_path / "run.log").read_text()
-    (tmp_path / "run.log").write_text(text.replace("dip_window_s = 5.0000000000e-05",
-                                                   "dip_window_s = 6.0000000000e-05"))
-    done, _ = run_post("startup_ramp", tmp_path)
+    done, _ = run_with_plan_line(tmp_path, "dip_window_s = 5.0000000000e-05",
+                                 "dip_window_s = 6.0000000000e-05")
     assert failed(done, "whole number")
