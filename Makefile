@@ -6,7 +6,7 @@ CONFIG := signoff/primereceiver.toml
 PYTHON ?= python3
 
 .PHONY: setup test demo signoff electrode layout plots curves crossings tolerance clean \
-        divider divider-flow divider-cells model model-plot profile
+        divider divider-flow divider-cells model model-plot profile power-up
 
 # Python packages the measurement code and tests import
 setup:
@@ -117,6 +117,16 @@ build/tolerance/%.sp: benches/%.sp primereceiver/tighten.py
 tolerance: layout $(TIGHT_DECKS)
 	$(SIM) tolerance/primereceiver.toml $(TIGHT_BENCHES) $(TIGHT_BENCHES:%=%_tight) \
 	  model model_tight --corner tt --out build/tolerance/runs
+
+# --------------------------------------------------------------------------
+# Test mode after power-up at tt, ss and ff, runs under build/power_up
+# --------------------------------------------------------------------------
+
+# Eight squarer runs and four channel runs a corner, four side by side in
+# each corner's bench, so two corners at a time fill eight cores
+power-up: setup layout
+	signoff sim power_up/primereceiver.toml power_up --corner tt,ss,ff --samples 0 -j 2 \
+	  --out build/power_up
 
 # --------------------------------------------------------------------------
 # Cost of each channel bench at tt, one core each, runs under build/profile
