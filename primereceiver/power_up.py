@@ -134,8 +134,9 @@ def release_time(time, por, vdd):
 
 
 def edge_lags(time, clock, vdd, reference_hz, delay):
-    """Rising edges of the clock and the lag of each behind REFIN's rising
-    mean crossing, in degrees of REFIN folded into [-180, 180)."""
+    """Lag of each rising clock edge behind REFIN's nearest rising mean
+    crossing, in degrees of REFIN folded into [-180, 180), and the time of
+    that crossing."""
     time = np.asarray(time, dtype=float)
     clock = np.asarray(clock, dtype=float)
     if time.ndim != 1 or time.shape != clock.shape or time.size < 2:
@@ -146,17 +147,21 @@ def edge_lags(time, clock, vdd, reference_hz, delay):
         raise ValueError("time does not increase")
     edges = rising_edges(time, clock, vdd / 2)
     turns = (edges - delay) * reference_hz
-    lags = 360 * (turns - np.round(turns))
-    return edges, wrap(lags)
+    nearest = np.round(turns)
+    return delay + nearest / reference_hz, 360 * (turns - nearest)
 
 
-def window_lag(edges, lags, start, stop, around=0.0):
-    """Mean lag in degrees of f over the rising edges in [start, stop).
+def window_lag(crossings, lags, start, stop, around=0.0):
+    """Mean lag in degrees of f of the edges whose REFIN crossing lies in
+    [start, stop).
 
     Each lag is first folded to within half a turn of around (degrees of
-    REFIN), so a lag near the fold does not split the mean.
+    REFIN), so a lag near the fold does not split the mean. Windows are
+    chosen by crossing and not by edge, so an edge close to the window's
+    start is neither lost nor counted twice.
     """
-    inside = (edges >= start) & (edges < stop)
+    slack = 1e-6 * (stop - start)
+    inside = (crossings >= start - slack) & (crossings < stop - slack)
     count = int(np.count_nonzero(inside))
     if count < MIN_EDGES:
         raise ValueError(f"{count} rising clock edges from {start:.6g} to {stop:.6g} s, "
@@ -165,12 +170,12 @@ def window_lag(edges, lags, start, stop, around=0.0):
     return float(np.mean(folded)) / RATIO
 
 
-def sequence_turn(edges, lags, plan, around=0.0):
+def sequence_turn(crossings, lags, plan, around=0.0):
     """LO lag over the second reference's on window less that over the
     first's, in degrees of f."""
     period = 1 / plan.frequency
-    first = window_lag(edges, lags, plan.first_on, plan.first_on + period, around)
-    second = window_lag(edges, lags, plan.second_on, plan.second_on + period, around)
+    first = window_lag(crossings, lags, plan.first_on, plan.first_on + period, around)
+    second = window_lag(crossings, lags, plan.second_on, plan.second_on + period, around)
     return second - first
 
 

@@ -111,10 +111,11 @@ def read_squarer(folder, vdd, delay):
     wave = read_wrdata(folder / "tran_squarer.txt", ("time", "v(ck4)", "v(xsquare.por)"))
     try:
         release = power_up.release_time(wave["time"], wave["v(xsquare.por)"], vdd)
-        edges, lags = power_up.edge_lags(wave["time"], wave["v(ck4)"], vdd, REFERENCE, delay)
+        crossings, lags = power_up.edge_lags(wave["time"], wave["v(ck4)"], vdd, REFERENCE,
+                                             delay)
     except ValueError as error:
         raise DataError(f"{folder.name}: {error}") from None
-    return release, edges, lags
+    return release, crossings, lags
 
 
 def sequence_values(ramp, delay, plan, cref_first):
@@ -143,16 +144,16 @@ def squarer_figures(directory, vdd, name, ramp, delays):
     for phase in power_up.PHASES:
         delay = delays[name, phase]
         folder = directory / f"squarer_{name}_{phase:.0f}"
-        release, edges, lags = read_squarer(folder, vdd, delay)
+        release, crossings, lags = read_squarer(folder, vdd, delay)
         settled = ramp + SETTLED_AFTER
         try:
-            if not np.any(edges >= settled):
+            if not np.any(crossings >= settled):
                 raise ValueError(f"no rising clock edge after {settled:.6g} s")
-            around = float(np.median(lags[edges >= settled]))
+            around = float(np.median(lags[crossings >= settled]))
             plan = power_up.sequence_plan(ready_time(ramp), delay, FREQUENCY)
-            turns[phase] = power_up.sequence_turn(edges, lags, plan, around)
-            final = power_up.window_lag(edges, lags, settled, ramp + SQUARER_AFTER, around)
-            first = power_up.window_lag(edges, lags, plan.first_on,
+            turns[phase] = power_up.sequence_turn(crossings, lags, plan, around)
+            final = power_up.window_lag(crossings, lags, settled, ramp + SQUARER_AFTER, around)
+            first = power_up.window_lag(crossings, lags, plan.first_on,
                                         plan.first_on + 1 / FREQUENCY, around)
         except ValueError as error:
             raise DataError(f"{folder.name}: {error}") from None
@@ -164,6 +165,22 @@ def squarer_figures(directory, vdd, name, ramp, delays):
             (f"lag_first_window_{tag}_deg", first - final),
         ]
     return figures, turns
+
+
+def check_clocks(folder, plan, vdd):
+    """LO clocks against CK4 over the four windows of the sequence.
+
+    Each window is checked half a CK4 period early, so it holds the CK4
+    edges of the REFIN crossings inside the window. While the squarer
+    settles, CK4's edges move across the crossings, and a window taken from
+    a crossing counted three or five of them.
+    """
+    columns = ("time", posts.CLOCK) + posts.LO
+    wave = read_wrdata(folder / "tran_sequence.txt", columns)
+    early = 0.5 / REFERENCE
+    windows = [(start - early, start - early + 1 / FREQUENCY)
+               for start in (plan.first_off, plan.first_on, plan.second_off, plan.second_on)]
+    posts.check_lo(wave, FREQUENCY, windows, vdd)
 
 
 # --------------------------------------------------------------------------
@@ -224,8 +241,8 @@ def run():
         folder = directory / f"sequence_{order}_{name}"
         sequence_log(folder, plans[name, order])
         try:
-            transients = posts.measure(folder, ("first", "second"), waveform="sequence",
-                                       clocks=True)
+            transients = posts.measure(folder, ("first", "second"), waveform="sequence")
+            check_clocks(folder, plans[name, order], vdd)
         except DataError as error:
             failures.append(f"{folder.name}: {error}")
             continue

@@ -128,6 +128,14 @@ def test_lag_folds_around_the_given_centre():
     assert power_up.window_lag(edges, lags, 0.2e-3, 0.3e-3, around=180.0) == pytest.approx(45.0)
 
 
+def test_window_takes_edges_by_their_crossing():
+    # Edges on either side of the crossings that bound the window
+    time, clock = lagging_clock(lambda t: 1.0 if round(t * FR) % 2 else -1.0)
+    crossings, lags = power_up.edge_lags(time, clock, VDD, FR, 0.0)
+    assert power_up.window_lag(crossings, lags, 0.2e-3, 0.3e-3) == pytest.approx(0.0)
+    assert power_up.window_lag(crossings, lags, 0.225e-3, 0.325e-3) == pytest.approx(0.0)
+
+
 def test_window_needs_four_edges():
     time, clock = lagging_clock(5.0)
     edges, lags = power_up.edge_lags(time, clock, VDD, FR, 0.0)
@@ -217,3 +225,48 @@ def test_squarer_file_garbled_or_missing_fails(tmp_path):
     (tmp_path / "tran_squarer.txt").write_text(" time v(ck4)\n 0 0\n 1e-6 1.8\n")
     with pytest.raises(DataError):
         power_up_bench.read_squarer(tmp_path, VDD, 0.0)
+
+
+def write_sequence(folder, plan, lead_deg, stuck=None):
+    """tran_sequence.txt with CK4 edges lead_deg of REFIN (a number or a
+    function of time) ahead of REFIN's crossings, and the LO clocks that a
+    Johnson counter makes of them."""
+    lead = lead_deg if callable(lead_deg) else (lambda t: lead_deg)
+    stop = plan.stop + 1e-6
+    crossings = np.arange(1, math.floor(stop * FR)) / FR
+    edges = np.array([t - lead(t) / (360 * FR) for t in crossings])
+    time = np.unique(np.concatenate([np.linspace(0, stop, 20001)] +
+                                    [edges + step for step in (-1e-9, 1e-9, 10e-9, 12e-9)]))
+    columns = {"v(xdut.ck4)": np.zeros_like(time)}
+    for edge in edges:
+        columns["v(xdut.ck4)"][(time >= edge) & (time < edge + 0.5 / FR)] = VDD
+    names = ("v(xdut.loi)", "v(xdut.loq)", "v(xdut.loib)", "v(xdut.loqb)")
+    for position, name in enumerate(names):
+        level = np.zeros_like(time)
+        if name != stuck:
+            for edge in edges[position::4]:
+                level[(time >= edge + 11e-9) & (time < edge + 11e-9 + 2 / FR)] = VDD
+        columns[name] = level
+    rows = np.column_stack([time] + list(columns.values()))
+    np.savetxt(folder / "tran_sequence.txt", rows, fmt="% .15e",
+               header=" ".join(("time",) + tuple(columns)), comments=" ")
+
+
+def test_clock_check_holds_while_edges_cross_the_reference(tmp_path):
+    # CK4 leads at the first on window's start and lags at its end, so the
+    # window from the crossing holds three CK4 edges
+    plan = power_up.sequence_plan(0.1e-3, 0.0, F)
+    middle = plan.first_on + 0.5 / F
+    for index, lead_deg in enumerate((lambda t: 1.0 if t < middle else -1.0,
+                                      lambda t: -1.0 if t < middle else 1.0)):
+        folder = tmp_path / str(index)
+        folder.mkdir()
+        write_sequence(folder, plan, lead_deg)
+        power_up_bench.check_clocks(folder, plan, VDD)
+
+
+def test_clock_check_fails_a_stuck_clock(tmp_path):
+    plan = power_up.sequence_plan(0.1e-3, 0.0, F)
+    write_sequence(tmp_path, plan, 1.0, stuck="v(xdut.loq)")
+    with pytest.raises(DataError):
+        power_up_bench.check_clocks(tmp_path, plan, VDD)
