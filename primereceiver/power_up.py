@@ -35,51 +35,35 @@ MIN_EDGES = 4
 # Sequence plan
 # --------------------------------------------------------------------------
 
+# Steps of the sequence in periods of f from its first zero crossing
+STEPS = {
+    "reset":        0.125,
+    "first_off":    0.75,
+    "first_start":  2,
+    "first_on":     2.25,
+    "switch":       4,
+    "second_off":   4.75,
+    "second_start": 6,
+    "second_on":    6.25,
+    "stop":         7.25,
+}
+
+
 @dataclass(frozen=True)
 class Plan:
     """Times of the tester's sequence in s, from its first rising zero
-    crossing of the excitation at or after the ready time."""
+    crossing of the excitation at or after the ready time. Each step of
+    STEPS is an attribute."""
     frequency: float
     crossing: float
 
     def at(self, periods):
         return self.crossing + periods / self.frequency
 
-    @property
-    def reset(self):
-        return self.at(0.125)
-
-    @property
-    def first_off(self):
-        return self.at(0.75)
-
-    @property
-    def first_start(self):
-        return self.at(2)
-
-    @property
-    def first_on(self):
-        return self.at(2.25)
-
-    @property
-    def switch(self):
-        return self.at(4)
-
-    @property
-    def second_off(self):
-        return self.at(4.75)
-
-    @property
-    def second_start(self):
-        return self.at(6)
-
-    @property
-    def second_on(self):
-        return self.at(6.25)
-
-    @property
-    def stop(self):
-        return self.at(7.25)
+    def __getattr__(self, name):
+        if name in STEPS:
+            return self.at(STEPS[name])
+        raise AttributeError(name)
 
 
 def sequence_plan(ready, delay, frequency):

@@ -22,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from primereceiver import posts, power_up
+from primereceiver import demod, posts, power_up
 from primereceiver.model_bench import BenchError, check_log
 from primereceiver.posts import number, setting
 from primereceiver.waveforms import DataError, read_wrdata
@@ -38,8 +38,10 @@ REFERENCE = 4 * FREQUENCY
 AMPLITUDE = 20e-3
 RAMPS     = {"ramp_1us": 1e-6, "ramp_1ms": 1e-3}
 
-# Channel ready, counted from the start of the supply ramp
-READY_FROM_START = 1e-3
+# Ready for the test and for calibration, counted from the end of the ramp
+READY_AFTER_RAMP = 2e-3
+CALIBRATION_WAIT = 5e-3
+SETTLING_TIMES   = (1e-3, 2e-3, 3e-3, 5e-3)
 
 # The squarer's release comes within 0.4 ms of the end of either ramp at
 # every corner; its settled lag is taken 9 to 10 ms after the ramp
@@ -55,7 +57,7 @@ SIDE_BY_SIDE = 4
 
 
 def ready_time(ramp):
-    return READY_FROM_START
+    return ramp + READY_AFTER_RAMP
 
 
 # --------------------------------------------------------------------------
@@ -107,15 +109,19 @@ def squarer_values(ramp, delay, stop):
             "t_max": SQUARER_STEP, "t_stop": stop}
 
 
+SQUARER_COLUMNS = ("time", "v(ck4)", "v(xsquare.por)", "v(xsquare.in)", "v(xsquare.vb)")
+
+
 def read_squarer(folder, vdd, delay):
-    wave = read_wrdata(folder / "tran_squarer.txt", ("time", "v(ck4)", "v(xsquare.por)"))
+    """Release time, CK4 edge lags and the waveforms of one squarer run."""
+    wave = read_wrdata(folder / "tran_squarer.txt", SQUARER_COLUMNS)
     try:
         release = power_up.release_time(wave["time"], wave["v(xsquare.por)"], vdd)
         crossings, lags = power_up.edge_lags(wave["time"], wave["v(ck4)"], vdd, REFERENCE,
                                              delay)
     except ValueError as error:
         raise DataError(f"{folder.name}: {error}") from None
-    return release, crossings, lags
+    return release, crossings, lags, wave
 
 
 def sequence_values(ramp, delay, plan, cref_first):
@@ -138,13 +144,21 @@ def sequence_log(folder, plan):
 
 def squarer_figures(directory, vdd, name, ramp, delays):
     """Figures of the squarer runs after one ramp, and the turn at each
-    release phase."""
+    release phase.
+
+    The settling figures are the LO lag and the mean of IN less VB over
+    the period of f that starts the given time after the ramp, each less
+    its settled value and the largest over the release phases.
+    """
+    period = 1 / FREQUENCY
     figures = []
     turns = {}
+    lag_left = {time: 0.0 for time in SETTLING_TIMES}
+    mean_left = {time: 0.0 for time in SETTLING_TIMES}
     for phase in power_up.PHASES:
         delay = delays[name, phase]
         folder = directory / f"squarer_{name}_{phase:.0f}"
-        release, crossings, lags = read_squarer(folder, vdd, delay)
+        release, crossings, lags, wave = read_squarer(folder, vdd, delay)
         settled = ramp + SETTLED_AFTER
         try:
             if not np.any(crossings >= settled):
@@ -154,7 +168,16 @@ def squarer_figures(directory, vdd, name, ramp, delays):
             turns[phase] = power_up.sequence_turn(crossings, lags, plan, around)
             final = power_up.window_lag(crossings, lags, settled, ramp + SQUARER_AFTER, around)
             first = power_up.window_lag(crossings, lags, plan.first_on,
-                                        plan.first_on + 1 / FREQUENCY, around)
+                                        plan.first_on + period, around)
+            offset = wave["v(xsquare.in)"] - wave["v(xsquare.vb)"]
+            cycles = round((SQUARER_AFTER - SETTLED_AFTER) * FREQUENCY)
+            mean_final = demod.cycle_average(wave["time"], offset, FREQUENCY, settled, cycles)
+            for time in SETTLING_TIMES:
+                start = ramp + time
+                lag = power_up.window_lag(crossings, lags, start, start + period, around) - final
+                mean = demod.cycle_average(wave["time"], offset, FREQUENCY, start, 1) - mean_final
+                lag_left[time] = max(lag_left[time], lag, key=abs)
+                mean_left[time] = max(mean_left[time], mean, key=abs)
         except ValueError as error:
             raise DataError(f"{folder.name}: {error}") from None
         tag = f"{name}_{phase:.0f}"
@@ -164,7 +187,12 @@ def squarer_figures(directory, vdd, name, ramp, delays):
             (f"turn_{tag}_deg",             turns[phase]),
             (f"lag_first_window_{tag}_deg", first - final),
         ]
-    return figures, turns
+    for time in SETTLING_TIMES:
+        figures += [
+            (f"lag_left_{name}_{1e3 * time:.0f}ms_deg",  lag_left[time]),
+            (f"input_mean_left_{name}_{1e3 * time:.0f}ms_mv", 1e3 * mean_left[time]),
+        ]
+    return figures, turns, lag_left[CALIBRATION_WAIT]
 
 
 def check_clocks(folder, plan, vdd):
@@ -217,15 +245,21 @@ def run():
     figures = []
     chosen = {}
     failures = []
+    calibration = []
     for name, ramp in RAMPS.items():
         try:
-            found, turns = squarer_figures(directory, vdd, name, ramp, delays)
+            found, turns, left = squarer_figures(directory, vdd, name, ramp, delays)
         except DataError as error:
             failures.append(f"{name}: {error}")
             continue
         figures += found
+        calibration.append(abs(left))
         for order, phase in power_up.lowest_phases(turns).items():
             chosen[name, order] = (phase, delays[name, phase], turns[phase])
+
+    # LO turn still to come after a calibration at the wait, both ramps
+    if len(calibration) == len(RAMPS):
+        figures.append(("calibration_lag_deg", max(calibration)))
 
     # Whole channel at the chosen phases
     runs = []

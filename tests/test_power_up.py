@@ -54,6 +54,8 @@ def test_plan_starts_at_the_first_crossing_at_or_after_ready():
     assert plan.switch == pytest.approx(1.4e-3)
     assert plan.second_on == pytest.approx(1.625e-3)
     assert plan.stop == pytest.approx(1.725e-3)
+    with pytest.raises(AttributeError):
+        plan.third_on
 
 
 def test_plan_follows_the_time_base():
@@ -270,3 +272,54 @@ def test_clock_check_fails_a_stuck_clock(tmp_path):
     write_sequence(tmp_path, plan, 1.0, stuck="v(xdut.loq)")
     with pytest.raises(DataError):
         power_up_bench.check_clocks(tmp_path, plan, VDD)
+
+
+# --------------------------------------------------------------------------
+# Squarer runs
+# --------------------------------------------------------------------------
+
+def write_squarer(folder, lag_deg, offset_v, delay, release=300e-6, stop=10.001e-3):
+    """tran_squarer.txt with the release at release, CK4 lagging lag_deg of
+    REFIN (a function of time) and IN offset_v (a function of time) above VB."""
+    folder.mkdir(parents=True)
+    crossings = delay + np.arange(1, math.floor((stop - delay) * FR) - 1) / FR
+    edges = np.array([t + lag_deg(t) / (360 * FR) for t in crossings])
+    time = np.unique(np.concatenate([np.linspace(0, stop, 40001), [release, release + 1e-7]] +
+                                    [edges + step for step in (-1e-9, 1e-9)] +
+                                    [edges + 0.5 / FR + step for step in (-1e-9, 1e-9)]))
+    clock = np.zeros_like(time)
+    for edge in edges:
+        clock[(time >= edge) & (time < edge + 0.5 / FR)] = VDD
+    por = np.where(time <= release, VDD, 0.0)
+    vb = np.full_like(time, 0.7)
+    rows = np.column_stack((time, clock, por, vb + offset_v(time), vb))
+    np.savetxt(folder / "tran_squarer.txt", rows, fmt="% .15e",
+               header="time v(ck4) v(xsquare.por) v(xsquare.in) v(xsquare.vb)", comments=" ")
+
+
+def test_squarer_figures_take_the_largest_left_over_phases(tmp_path):
+    # Lag and offset decay with 1 ms towards 10 degrees and 2 mV; the phase
+    # at 180 degrees starts furthest off, and below its settled value
+    ramp = 1e-6
+    start = {0.0: 4.0, 90.0: 1.0, 180.0: -12.0, 270.0: 8.0}
+    delays = {}
+    for phase, initial in start.items():
+        delay = power_up.reference_delay(300e-6, FR, phase)
+        delays["ramp_1us", phase] = delay
+        write_squarer(tmp_path / f"squarer_ramp_1us_{phase:.0f}",
+                      lambda t, a=initial: 10.0 + a * math.exp(-t / 1e-3),
+                      lambda t, a=initial: 2e-3 + 1e-3 * a * np.exp(-t / 1e-3), delay)
+    figures, turns, left = power_up_bench.squarer_figures(tmp_path, VDD, "ramp_1us", ramp, delays)
+    figures = dict(figures)
+
+    # A quarter of the REFIN lag over the period of f from 2 ms
+    expected = -12.0 / 4 * math.exp(-2.05e-3 / 1e-3)
+    assert figures["lag_left_ramp_1us_2ms_deg"] == pytest.approx(expected, rel=0.02)
+    assert figures["input_mean_left_ramp_1us_2ms_mv"] == pytest.approx(4 * expected, rel=0.02)
+    assert left == pytest.approx(-12.0 / 4 * math.exp(-5.05), rel=0.02)
+    assert figures["release_ramp_1us_90_us"] == pytest.approx(300.05, abs=0.1)
+    assert figures["release_phase_ramp_1us_90_deg"] == pytest.approx(90, abs=2)
+
+    # The turn of the 180 degree phase is the largest and positive
+    assert max(turns, key=turns.get) == 180.0
+    assert min(turns, key=turns.get) == 270.0

@@ -34,8 +34,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 
-save v(ck4) v(xsquare.por)
+save v(ck4) v(xsquare.por) v(xsquare.in) v(xsquare.vb)
 run
-wrdata tran_squarer.txt v(ck4) v(xsquare.por)
+wrdata tran_squarer.txt v(ck4) v(xsquare.por) v(xsquare.in) v(xsquare.vb)
 rusage totcputime
 .endc
