@@ -33,8 +33,13 @@ A transconductor (xgm) holds the mean of IN on VB. It is a subthreshold
 nfet pair whose output is tied to its own input at IN, a conductance of about
 5 nS. Its tail copies the multiplier's nfet at 1/200, so the conductance is a
 PTAT current over V_T and varies little with temperature and process. With
-the 1.75 pF on IN it settles an offset of the mean within about 2 ms, and the
-squarer decides at the mean of REFIN whatever REFIN's DC level. Because it
+the 1.75 pF on IN it settles an offset of the mean with a time constant of
+about 0.6 ms at tt, 0.8 ms at ss and 0.4 ms at ff (section 1.2), and the
+squarer decides at the mean of REFIN whatever REFIN's DC level. The time
+constants are up to twice 1.75 pF over 5 nS. A likely reason is that the
+swing of REFIN at IN, about 90 mV peak, spans the pair's linear range and
+lowers its conductance averaged over a cycle; this was not simulated apart.
+Because it
 senses IN against VB and not the inverter's output, it cannot pull IN onto
 the trip point, as a feedback element from AMP of that strength would at
 400 Hz. Its output saturates at the tail current, about 0.35 nA at tt. Two
@@ -75,8 +80,29 @@ and 1285 us (ss) from the start of the ramp.
 
 The release stores REFIN's instantaneous value on the coupling capacitor.
 Released on a peak of REFIN, the mean of IN starts a full amplitude away from
-VB, and the transconductor brings it back before the first LO edge that
-follows the RESET_N release. During the power-on interval the short to VB
+VB, and the transconductor brings it back over several milliseconds, during
+which CK4 and the LO move against REFIN. The power-up bench
+(doc/tester_procedure.rst, section 3.2) runs the squarer with its clock
+buffer after 1 us and 1 ms supply ramps from 0 V, REFIN at 40 kHz and
+100 mV through 10 kOhm, and the release at four phases of REFIN a quarter
+cycle apart. The mean of IN less VB and the LO lag, each less its settled
+value and the largest over the four phases, are given below after a 1 us
+ramp (``make power-up`` at commit d7cca16, schematic squarer).
+
+======  ==================  ==================  ==================  ==================
+Corner  1 ms after ramp     2 ms                3 ms                5 ms
+======  ==================  ==================  ==================  ==================
+tt      -13.9 mV, 2.16 deg  -2.53 mV, 0.39 deg  -0.45 mV, 0.07 deg  0.02 mV, 0.003 deg
+ss      27.1 mV, 4.12 deg   8.08 mV, 1.21 deg   2.41 mV, 0.35 deg   0.22 mV, 0.032 deg
+ff      -6.65 mV, 1.04 deg  0.60 mV, 0.09 deg   0.06 mV, 0.010 deg  0.003 mV, 0.008 deg
+======  ==================  ==================  ==================  ==================
+
+The LO lag is in degrees of f at f = 10 kHz, as an absolute value. After a
+1 ms ramp the figures are within 0.7 degree of these, with 0.052 degree at
+5 ms at ss. The channel is therefore ready for the test mode 2 ms after the
+supply reaches its level and for a calibration 5 ms after it (datasheet,
+section 5), and not at the RESET_N release that follows the start-up row's
+1 ms. During the power-on interval the short to VB
 leaves the inverter's gain in place, so at high reference frequencies CK4
 can already toggle, with a phase set by the switch and not by the mean of
 REFIN (the startup bench at ss sees running LO clocks at 123 us, before the

@@ -135,6 +135,14 @@ capacitors high) and ff (1.98 V, 70 C, resistors and capacitors low).
 5 Reset and calibration sequence
 --------------------------------
 
+After power-up the channel is ready for the test mode's sequence 2 ms
+after the supply reaches its level, and a calibration must start no earlier
+than 5 ms after it. The squarer's power-on release leaves the mean of its
+input off its trip point, and the LO phase settles with it, with a time
+constant of up to 0.8 ms at ss. Five milliseconds after the ramp the LO lag
+left is at most 0.052 degree of f at any corner (doc/tester_procedure.rst,
+section 3.2).
+
 The divider starts in a fixed state only when RESET_N is released. RESET_N
 must be pulsed low after every start or retune of the reference and released
 one eighth of a period of f after a rising zero crossing of the excitation,

@@ -16,7 +16,8 @@ A reading of the drawn channel, the model and the logic added DR-15 to
 DR-19, DR-25 and DR-26, and a reading of the plan beyond the specification
 added DR-20 to DR-24. A reading of the level-set power-on, the tester
 sequence and the CI cost added DR-27 to DR-33, and a reading of the planned
-repairs added DR-34 to DR-38. Each finding is given below as the case that fails, with its severity, the
+repairs added DR-34 to DR-38. A run of the tester's sequence from a supply
+ramp added DR-39. Each finding is given below as the case that fails, with its severity, the
 fix carried into the design and the bench or test that covers it. Figures come from the runs named in the README.
 
 .. list-table::
@@ -365,3 +366,9 @@ fix carried into the design and the bench or test that covers it. Figures come f
        a logic-view bench checks the LO clocks against CK4.
      - tests/test_posts_lo.py; the logic-view benches at ss and ff against
        the routed figures (doc/divider.rst).
+   * - DR-39
+     - At 1 ms after power-up the squarer's input mean still settles, and
+       the LO turns between the test's windows.
+     - serious
+     - Ready 2 ms and calibration 5 ms after the ramp ends.
+     - ``make power-up``, outside CI (doc/failure_lo_settling_after_power_up.rst).

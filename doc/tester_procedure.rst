@@ -64,7 +64,8 @@ Time                   Step
 0                      Supply ramp, RESET_N low, TEST = 1, TESTCAP selecting the
                        first reference, REFIN running, VTEST at 1.25 V with no
                        excitation
-1 ms                   Channel ready (start-up row, 1 ms limit)
+ramp end + 2 ms        Channel ready, 2 ms after the supply reaches its level
+                       (section 3.2)
 ready + 0.125 T        RESET_N released, one eighth of a period after a rising
                        zero crossing of the (not yet applied) excitation, midway
                        between two rising edges of CK4
@@ -83,8 +84,9 @@ ready + 6.25 T to      Second reference, excitation on: average the outputs
 =====================  ==========================================================
 
 RESET_N is released once and not pulsed between the two references, so both
-are demodulated with the same LO phase. The test time at 10 kHz is 1 ms of
-start-up and 0.73 ms of measurement, plus the tester's own settling.
+are demodulated with the same LO phase. The test time at 10 kHz is the
+supply ramp, 2 ms of start-up and 0.73 ms of measurement, plus the tester's
+own settling.
 
 Each measured period starts a quarter period after its excitation. That
 wait must cover the source's own switch-on transient, seven of its time
@@ -147,6 +149,81 @@ ff      89.449               89.442               89.465
 The booster's input offset agrees between the three slots within
 0.01 uV at every corner, so the TESTCAP changes leave no DC change at the
 input, and the excitation-off outputs agree within 0.1 uV.
+
+3.2 Start-up before the sequence
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ready time is set by the squarer's input bias and not by the start-up
+row (running clocks, settled bias and pad within 1 ms of the end of the
+ramp), which the channel meets (datasheet, section 6). The squarer's power-on release stores REFIN's
+instantaneous value on the coupling capacitor, and the transconductor brings
+the mean of IN back to VB with a time constant of 0.4 ms at ff to 0.8 ms at
+ss (doc/clock_path.rst, section 1.2). Until it has, CK4 moves against REFIN,
+and the LO turns between the two references' windows, which lie 0.4 ms apart
+at 10 kHz. Two milliseconds after the ramp the turn is within 0.37 degree
+at every corner.
+
+The power-up bench (power_up/primereceiver.toml, run by ``make power-up``)
+runs the sequence above after a supply ramp from 0 V of 1 us and of 1 ms,
+with the pin settings of section 2 (VTEST through 50 Ohm, ELEC open with
+2 pF, 2 pF on each output) and every tester source ramped with the supply.
+The squarer and the divider's root clock buffer first run alone, with the
+ramp placed so that the power-on release falls at four phases of REFIN a
+quarter cycle apart, and CK4's edges give the LO turn between the two
+windows of each order at each phase. The whole channel then runs each order
+at the phase whose turn lowers its reading most, because the low limit is
+the near one (section 5). Its rows hold both orders after both ramps to 88
+to 92 degrees.
+
+The readings are given below (``make power-up``, which runs ``signoff sim
+power_up/primereceiver.toml power_up --corner tt,ss,ff --samples 0``, at
+commit d7cca16, tia, mirror and mixer extracted, input_select, ref_squarer
+and bias on the schematic, the divider on its logic view). The release is
+counted from the start of the ramp, and the turn is the LO turn between
+the windows, in degrees of f, at the release phase that the channel ran,
+the worst of the four for that order.
+
+======  ======  ============  ==============  =============  ==============  =============
+Corner  Ramp    Release (us)  C_REF first     Turn, C_REF    R_REF first     Turn, R_REF
+                              (deg)           first (deg)    (deg)           first (deg)
+======  ======  ============  ==============  =============  ==============  =============
+tt      1 us    92.5          89.171          +0.119         89.153          -0.132
+tt      1 ms    1064.9        89.171          +0.120         89.140          -0.131
+ss      1 us    313.7         88.766          +0.358         88.737          -0.318
+ss      1 ms    1285.2        88.776          +0.366         88.762          -0.300
+ff      1 us    39.6          89.412          +0.020         89.428          -0.046
+ff      1 ms    906.9         89.392          +0.054         89.451          +0.008
+======  ======  ============  ==============  =============  ==============  =============
+
+The C_REF-first order reads the settled phase less the turn, and the
+R_REF-first order the settled phase plus the turn. The worst reading, 88.737
+degrees at ss, leaves 0.74 degree to the limit. The whole make target took
+21.4 minutes of wall time and 112.6 CPU minutes (user plus system) on eight
+cores, so it runs outside CI.
+
+A calibration for the electrode measurement must wait longer than the test,
+because its LO phase is carried into every later measurement. The LO lag
+still to settle over one period of f, the largest over the four release
+phases and positive where the LO lags its settled phase, is given below from
+the same runs, with the mean of IN less VB, less its settled value, over the
+same period.
+
+======  ======  ===================================  ===================================
+Corner  Ramp    LO lag left (deg of f) at 1, 2, 3    Mean of IN left (mV) at 1, 2, 3
+                and 5 ms after the ramp              and 5 ms after the ramp
+======  ======  ===================================  ===================================
+tt      1 us    2.16, 0.389, -0.069, -0.003          -13.9, -2.53, -0.45, 0.02
+tt      1 ms    2.16, 0.387, 0.070, -0.002           -13.9, -2.52, -0.45, 0.02
+ss      1 us    -4.12, -1.21, -0.350, -0.032         27.1, 8.08, 2.41, 0.22
+ss      1 ms    -3.98, -1.20, -0.343, -0.052         26.2, 7.81, 2.33, 0.21
+ff      1 us    1.04, -0.088, -0.010, 0.008          -6.65, 0.60, 0.06, 0.003
+ff      1 ms    -1.70, -0.148, -0.043, -0.008        10.9, 0.97, 0.092, 0.003
+======  ======  ===================================  ===================================
+
+Five milliseconds after the ramp the lag left is at most 0.052 degree, the
+bench's row power_up_calibration_lag (at most 0.1 degree), so the datasheet
+(section 5) asks for the calibration no earlier than 5 ms after the supply
+reaches its level.
 
 4 Measurement and computation
 -----------------------------
