@@ -67,7 +67,7 @@ plots: layout
 # --------------------------------------------------------------------------
 
 CURVES     := input_impedance input_noise compression
-CURVE_SIM  := signoff sim plots/primereceiver.toml --corner tt,ss,ff --samples 0 -j 2
+CURVE_SIM  := signoff sim plots/primereceiver.toml --corner tt,ss,ff --samples 0 -j 3
 
 curves: layout
 	$(CURVE_SIM) plot_input_impedance --out build/plots/input_impedance
@@ -122,10 +122,10 @@ tolerance: layout $(TIGHT_DECKS)
 # Test mode after power-up at tt, ss and ff, runs under build/power_up
 # --------------------------------------------------------------------------
 
-# Eight squarer runs and four channel runs a corner, four side by side in
-# each corner's bench, so two corners at a time fill eight cores
+# Twenty-five squarer runs and ten channel runs a corner, three side by
+# side in each corner's bench and the three corners at once
 power-up: setup layout
-	signoff sim power_up/primereceiver.toml power_up --corner tt,ss,ff --samples 0 -j 2 \
+	signoff sim power_up/primereceiver.toml power_up --corner tt,ss,ff --samples 0 -j 3 \
 	  --out build/power_up
 
 # --------------------------------------------------------------------------

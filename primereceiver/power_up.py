@@ -23,6 +23,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from primereceiver.clocks import wrap_degrees
 from primereceiver.startup import rising_edges
 
 RATIO = 4
@@ -101,11 +102,6 @@ def reference_phase(time, reference_hz, delay):
 # Clock lag
 # --------------------------------------------------------------------------
 
-def wrap(angle, period=360.0):
-    """angle folded into [-period/2, period/2)."""
-    return (angle + period / 2) % period - period / 2
-
-
 def release_time(time, por, vdd):
     """Time at which the squarer's power-on signal falls through vdd/2 for
     the last time, which must come after it has been high."""
@@ -150,7 +146,7 @@ def window_lag(crossings, lags, start, stop, around=0.0):
     if count < MIN_EDGES:
         raise ValueError(f"{count} rising clock edges from {start:.6g} to {stop:.6g} s, "
                          f"fewer than {MIN_EDGES}")
-    folded = around + wrap(np.asarray(lags)[inside] - around)
+    folded = around + wrap_degrees(np.asarray(lags)[inside] - around)
     return float(np.mean(folded)) / RATIO
 
 

@@ -1,14 +1,15 @@
 # ==========================================================================
-# power_up_bench.py   Tester sequence after a supply ramp, worst release
+# power_up_bench.py   Tester sequence after power-up, worst release
 # ==========================================================================
 """Command bench of the test mode after power-up.
 
-The squarer runs alone first, after each supply ramp and with its power-on
-release at four phases of REFIN a quarter cycle apart. Its CK4 edges give
-the LO turn between the two references' windows of the tester's sequence,
-and for each order the phase whose turn lowers the reading most. The whole
-channel then runs the sequence from the ramp at that phase, once for each
-ramp and order, on the divider's logic view.
+The squarer runs alone first, after each supply history (ramps, a stall
+and dips) and with its power-on release at four phases of REFIN a quarter
+cycle apart. Its CK4 edges give the LO turn between the two references'
+windows of the tester's sequence, and for each order the phase whose turn
+lowers the reading most. The whole channel then runs the sequence from 0 V
+at that phase, once for each history and order, on the divider's logic
+view.
 
 The low limit is the near one at every corner (doc/tester_procedure.rst,
 section 5), so each order is run at the phase that pushes it towards 88
@@ -16,14 +17,14 @@ degrees.
 """
 
 import os
-import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from primereceiver import demod, posts, power_up
-from primereceiver.model_bench import BenchError, check_log
+from primereceiver.model_bench import BenchError, simulate as simulate_decks
 from primereceiver.posts import number, setting
 from primereceiver.waveforms import DataError, read_wrdata
 
@@ -36,15 +37,36 @@ ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 10e3
 REFERENCE = 4 * FREQUENCY
 AMPLITUDE = 20e-3
-RAMPS     = {"ramp_1us": 1e-6, "ramp_1ms": 1e-3}
 
-# Ready for the test and for calibration, counted from the end of the ramp
+
+def dip(back):
+    """A 1 us ramp, then 3 ms later a dip to 1.2 V for 100 us that returns
+    in back, as in the startup_ramp bench."""
+    start = 1e-6 + 3e-3
+    return ((1e-6, None), (start, None), (start + 1e-6, 1.2), (start + 101e-6, 1.2),
+            (start + 101e-6 + back, None))
+
+
+# Supply histories from 0 V as (time, level) corners, None at the corner's
+# supply. Each ends where the supply last reaches its level, and the tester
+# sources rise with its first corner.
+HISTORIES = {
+    "ramp_1us": ((1e-6, None),),
+    "ramp_1ms": ((1e-3, None),),
+    "stall":    ((10e-6, 1.3), (1.01e-3, 1.3), (1.02e-3, None)),
+    "dip_1us":  dip(1e-6),
+    "dip_10us": dip(10e-6),
+}
+CORNERS = 5
+
+# Ready for the test and for calibration, counted from the end of the
+# supply history
 READY_AFTER_RAMP = 2e-3
 CALIBRATION_WAIT = 5e-3
 SETTLING_TIMES   = (1e-3, 2e-3, 3e-3, 5e-3)
 
-# The squarer's release comes within 0.4 ms of the end of either ramp at
-# every corner; its settled lag is taken 9 to 10 ms after the ramp
+# The squarer's release comes within 0.4 ms of the end of a ramp at every
+# corner; its settled lag is taken 9 to 10 ms after the end
 RELEASE_SEARCH = 0.8e-3
 SETTLED_AFTER  = 9e-3
 SQUARER_AFTER  = 10e-3
@@ -53,11 +75,34 @@ SQUARER_STEP = 1 / (100 * REFERENCE)
 CHANNEL_STEP = 1 / (100 * FREQUENCY)
 
 # Runs side by side, each one ngspice process on one thread
-SIDE_BY_SIDE = 4
+SIDE_BY_SIDE = 3
 
 
-def ready_time(ramp):
-    return ramp + READY_AFTER_RAMP
+def supply_end(history):
+    return history[-1][0]
+
+
+def ready_time(history):
+    return supply_end(history) + READY_AFTER_RAMP
+
+
+def supply_values(history, vdd):
+    """The supply's PWL corners t1..t5 and v1..v5 after 0 V at time 0, the
+    last level held, and the tester sources' rise time."""
+    if not 1 <= len(history) <= CORNERS:
+        raise ValueError(f"a supply history holds 1 to {CORNERS} corners, not {len(history)}")
+    times = [time for time, _ in history]
+    if times[0] <= 0 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("the corners of a supply history must follow 0 in time")
+    if history[-1][1] is not None:
+        raise ValueError("a supply history must end at the corner's supply")
+    corners = list(history) + [(times[-1] + 1e-6 * step, None)
+                               for step in range(1, CORNERS - len(history) + 1)]
+    values = {"rise": times[0]}
+    for number, (time, level) in enumerate(corners, start=1):
+        values[f"t{number}"] = time
+        values[f"v{number}"] = vdd if level is None else level
+    return values
 
 
 # --------------------------------------------------------------------------
@@ -79,33 +124,21 @@ def plan_text(values):
 
 def simulate(runs):
     """Run each (folder, deck text, plan values) with ngspice, SIDE_BY_SIDE
-    at a time. Each folder gets run.sp, plan.spice and the log run.log."""
-    environment = {**os.environ, "ROOT": str(ROOT)}
-    pending = list(runs)
-    while pending:
-        group, pending = pending[:SIDE_BY_SIDE], pending[SIDE_BY_SIDE:]
-        started = []
-        for folder, deck, values in group:
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / "run.sp").write_text(deck, encoding="utf-8")
-            (folder / "plan.spice").write_text(plan_text(values), encoding="utf-8")
-            handle = open(folder / "run.log", "w", encoding="utf-8")
-            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                       stdout=handle, stderr=subprocess.STDOUT)
-            started.append((folder, handle, process))
-        for folder, handle, process in started:
-            process.wait()
-            handle.close()
-        for folder, handle, process in started:
-            if process.returncode != 0:
-                raise BenchError(f"{folder.name}: ngspice exited with {process.returncode}, "
-                                 f"see {folder / 'run.log'}")
-            check_log((folder / "run.log").read_text(encoding="utf-8", errors="replace"),
-                      folder.name)
+    at a time, the next starting as one ends. Each folder gets run.sp,
+    plan.spice and the log run.log."""
+    def one(folder, deck, values):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "plan.spice").write_text(plan_text(values), encoding="utf-8")
+        simulate_decks(folder, {"run": deck})
+
+    with ThreadPoolExecutor(SIDE_BY_SIDE) as pool:
+        futures = [pool.submit(one, *run) for run in runs]
+    for future in futures:
+        future.result()
 
 
-def squarer_values(ramp, delay, stop):
-    return {"ramp": ramp, "delay": delay, "fexc": FREQUENCY,
+def squarer_values(history, vdd, delay, stop):
+    return {**supply_values(history, vdd), "delay": delay, "fexc": FREQUENCY,
             "t_max": SQUARER_STEP, "t_stop": stop}
 
 
@@ -124,8 +157,8 @@ def read_squarer(folder, vdd, delay):
     return release, crossings, lags, wave
 
 
-def sequence_values(ramp, delay, plan, cref_first):
-    return {"ramp": ramp, "delay": delay, "fexc": FREQUENCY, "aexc": AMPLITUDE,
+def sequence_values(history, vdd, delay, plan, cref_first):
+    return {**supply_values(history, vdd), "delay": delay, "fexc": FREQUENCY, "aexc": AMPLITUDE,
             "cap_first": 1 if cref_first else 0, "trst": plan.reset,
             "ton_1": plan.first_start, "toff_1": plan.switch, "ton_2": plan.second_start,
             "tcap": plan.switch, "t_max": CHANNEL_STEP, "t_stop": plan.stop}
@@ -142,14 +175,16 @@ def sequence_log(folder, plan):
         handle.write("\n".join(lines) + "\n")
 
 
-def squarer_figures(directory, vdd, name, ramp, delays):
-    """Figures of the squarer runs after one ramp, and the turn at each
-    release phase.
+def squarer_figures(directory, vdd, name, history, delays):
+    """Figures of the squarer runs after one supply history, and the turn
+    at each release phase.
 
     The settling figures are the LO lag and the mean of IN less VB over
-    the period of f that starts the given time after the ramp, each less
-    its settled value and the largest over the release phases.
+    the period of f that starts the given time after the end of the
+    history, each less its settled value and the largest over the release
+    phases.
     """
+    end = supply_end(history)
     period = 1 / FREQUENCY
     figures = []
     turns = {}
@@ -159,21 +194,21 @@ def squarer_figures(directory, vdd, name, ramp, delays):
         delay = delays[name, phase]
         folder = directory / f"squarer_{name}_{phase:.0f}"
         release, crossings, lags, wave = read_squarer(folder, vdd, delay)
-        settled = ramp + SETTLED_AFTER
+        settled = end + SETTLED_AFTER
         try:
             if not np.any(crossings >= settled):
                 raise ValueError(f"no rising clock edge after {settled:.6g} s")
             around = float(np.median(lags[crossings >= settled]))
-            plan = power_up.sequence_plan(ready_time(ramp), delay, FREQUENCY)
+            plan = power_up.sequence_plan(ready_time(history), delay, FREQUENCY)
             turns[phase] = power_up.sequence_turn(crossings, lags, plan, around)
-            final = power_up.window_lag(crossings, lags, settled, ramp + SQUARER_AFTER, around)
+            final = power_up.window_lag(crossings, lags, settled, end + SQUARER_AFTER, around)
             first = power_up.window_lag(crossings, lags, plan.first_on,
                                         plan.first_on + period, around)
             offset = wave["v(xsquare.in)"] - wave["v(xsquare.vb)"]
             cycles = round((SQUARER_AFTER - SETTLED_AFTER) * FREQUENCY)
             mean_final = demod.cycle_average(wave["time"], offset, FREQUENCY, settled, cycles)
             for time in SETTLING_TIMES:
-                start = ramp + time
+                start = end + time
                 lag = power_up.window_lag(crossings, lags, start, start + period, around) - final
                 mean = demod.cycle_average(wave["time"], offset, FREQUENCY, start, 1) - mean_final
                 lag_left[time] = max(lag_left[time], lag, key=abs)
@@ -223,32 +258,34 @@ def run():
     for path in (directory, header, netlist):
         if not path.exists():
             raise BenchError(f"{path} does not exist")
-    squarer = top_deck("power_up_squarer: reference squarer after a supply ramp",
+    os.environ["ROOT"] = str(ROOT)
+    squarer = top_deck("power_up_squarer: reference squarer after a supply history",
                        "squarer.sp", header, netlist, channel=False)
-    sequence = top_deck("power_up_sequence: tester sequence after a supply ramp",
+    sequence = top_deck("power_up_sequence: tester sequence after a supply history",
                         "sequence.sp", header, netlist, channel=True)
 
     # Release with the time base at zero
     simulate([(directory / f"release_{name}", squarer,
-               squarer_values(ramp, 0.0, ramp + RELEASE_SEARCH))
-              for name, ramp in RAMPS.items()])
+               squarer_values(history, vdd, 0.0, supply_end(history) + RELEASE_SEARCH))
+              for name, history in HISTORIES.items()])
     releases = {name: read_squarer(directory / f"release_{name}", vdd, 0.0)[0]
-                for name in RAMPS}
+                for name in HISTORIES}
 
-    # Four release phases for each ramp
+    # Four release phases for each history
     delays = {(name, phase): power_up.reference_delay(releases[name], REFERENCE, phase)
-              for name in RAMPS for phase in power_up.PHASES}
+              for name in HISTORIES for phase in power_up.PHASES}
     simulate([(directory / f"squarer_{name}_{phase:.0f}", squarer,
-               squarer_values(RAMPS[name], delay, RAMPS[name] + SQUARER_AFTER))
+               squarer_values(HISTORIES[name], vdd, delay,
+                              supply_end(HISTORIES[name]) + SQUARER_AFTER))
               for (name, phase), delay in delays.items()])
 
     figures = []
     chosen = {}
     failures = []
     calibration = []
-    for name, ramp in RAMPS.items():
+    for name, history in HISTORIES.items():
         try:
-            found, turns, left = squarer_figures(directory, vdd, name, ramp, delays)
+            found, turns, left = squarer_figures(directory, vdd, name, history, delays)
         except DataError as error:
             failures.append(f"{name}: {error}")
             continue
@@ -257,18 +294,18 @@ def run():
         for order, phase in power_up.lowest_phases(turns).items():
             chosen[name, order] = (phase, delays[name, phase], turns[phase])
 
-    # LO turn still to come after a calibration at the wait, both ramps
-    if len(calibration) == len(RAMPS):
+    # LO turn still to come after a calibration at the wait, every history
+    if len(calibration) == len(HISTORIES):
         figures.append(("calibration_lag_deg", max(calibration)))
 
     # Whole channel at the chosen phases
     runs = []
     plans = {}
     for (name, order), (phase, delay, turn) in chosen.items():
-        plan = power_up.sequence_plan(ready_time(RAMPS[name]), delay, FREQUENCY)
+        plan = power_up.sequence_plan(ready_time(HISTORIES[name]), delay, FREQUENCY)
         plans[name, order] = plan
         runs.append((directory / f"sequence_{order}_{name}", sequence,
-                     sequence_values(RAMPS[name], delay, plan, order == "cref_first")))
+                     sequence_values(HISTORIES[name], vdd, delay, plan, order == "cref_first")))
     simulate(runs)
 
     for (name, order), (phase, delay, turn) in chosen.items():
@@ -307,12 +344,12 @@ def main(argv=None):
         print(f"power_up_bench: {error}", file=sys.stderr)
         sys.exit(1)
 
-    # A ramp whose squarer runs cannot place the sequence prints no phase,
-    # so its rows fail as not measured
+    # A history whose squarer runs cannot place the sequence prints no
+    # phase, so its rows fail as not measured
     for failure in failures:
         print(f"power_up_bench: {failure}; its phase is not printed", file=sys.stderr)
-    if not any(name.endswith("first_ramp_1us_deg") or name.endswith("first_ramp_1ms_deg")
-               for name, _ in results):
+    phases = {f"{order}_{name}_deg" for order in power_up.ORDERS for name in HISTORIES}
+    if not phases & {name for name, _ in results}:
         print("power_up_bench: no order was measured", file=sys.stderr)
         sys.exit(1)
     for name, value in results:

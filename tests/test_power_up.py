@@ -201,13 +201,44 @@ def test_lowest_phase_refuses_bad_input(turns):
 
 def test_sequence_values_follow_the_plan_and_order():
     plan = power_up.sequence_plan(1e-3, 5e-6, F)
-    values = power_up_bench.sequence_values(1e-6, 5e-6, plan, cref_first=True)
+    ramp = power_up_bench.HISTORIES["ramp_1us"]
+    values = power_up_bench.sequence_values(ramp, VDD, 5e-6, plan, cref_first=True)
     assert values["cap_first"] == 1
     assert values["trst"] == pytest.approx(plan.reset)
     assert values["tcap"] == pytest.approx(plan.switch) == values["toff_1"]
     assert values["ton_2"] == pytest.approx(plan.second_start)
     assert values["t_stop"] == pytest.approx(plan.stop)
-    assert power_up_bench.sequence_values(1e-6, 5e-6, plan, cref_first=False)["cap_first"] == 0
+    assert power_up_bench.sequence_values(ramp, VDD, 5e-6, plan, cref_first=False)["cap_first"] == 0
+
+
+def test_supply_corners_of_a_dip():
+    values = power_up_bench.supply_values(power_up_bench.HISTORIES["dip_10us"], VDD)
+    assert values["rise"] == pytest.approx(1e-6)
+    assert [values[f"v{number}"] for number in range(1, 6)] == [VDD, VDD, 1.2, 1.2, VDD]
+    assert values["t3"] == pytest.approx(3.002e-3)
+    assert values["t5"] - values["t4"] == pytest.approx(10e-6)
+    assert power_up_bench.ready_time(power_up_bench.HISTORIES["dip_10us"]) == \
+        pytest.approx(values["t5"] + 2e-3)
+
+
+def test_supply_corners_are_padded_at_the_supply():
+    values = power_up_bench.supply_values(power_up_bench.HISTORIES["stall"], VDD)
+    assert [values[f"v{number}"] for number in range(1, 6)] == [1.3, 1.3, VDD, VDD, VDD]
+    times = [values[f"t{number}"] for number in range(1, 6)]
+    assert times[2] == pytest.approx(1.02e-3)
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+@pytest.mark.parametrize("history", [
+    (),
+    ((1e-6, None),) * 6,
+    ((0.0, None),),
+    ((1e-3, 1.3), (1e-4, None)),
+    ((1e-6, None), (1e-3, 1.2)),
+])
+def test_supply_corners_refuse_bad_histories(history):
+    with pytest.raises(ValueError):
+        power_up_bench.supply_values(history, VDD)
 
 
 def test_top_deck_reads_the_corner_netlist(tmp_path):
@@ -300,7 +331,7 @@ def write_squarer(folder, lag_deg, offset_v, delay, release=300e-6, stop=10.001e
 def test_squarer_figures_take_the_largest_left_over_phases(tmp_path):
     # Lag and offset decay with 1 ms towards 10 degrees and 2 mV; the phase
     # at 180 degrees starts furthest off, and below its settled value
-    ramp = 1e-6
+    ramp = power_up_bench.HISTORIES["ramp_1us"]
     start = {0.0: 4.0, 90.0: 1.0, 180.0: -12.0, 270.0: 8.0}
     delays = {}
     for phase, initial in start.items():

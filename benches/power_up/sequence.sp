@@ -1,10 +1,10 @@
 * ==========================================================================
-* sequence.sp   Tester sequence after a supply ramp, whole channel
+* sequence.sp   Tester sequence after power-up, whole channel
 * ==========================================================================
 
 * Included by primereceiver/power_up_bench.py after the corner's models and
-* cells. plan.spice in the run folder sets the ramp, the time base and the
-* sequence.
+* cells. plan.spice in the run folder sets the supply history, the time
+* base and the sequence.
 .include plan.spice
 
 * The divider runs as its RTL (receiver_logic): it is held in reset until
@@ -13,20 +13,21 @@
 xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OUTQN receiver_logic
 
 * --------------------------------------------------------------------------
-* Supply ramp, bias, test select
+* Supply, bias, test select
 * --------------------------------------------------------------------------
 
-* Every tester source rises with the supply
-vdd    VDD   0 pwl(0 0 {ramp} {vdd})
-ibias  VDD   IBIAS pwl(0 0 {ramp} 1u)
-vcm    VCMS  0 pwl(0 0 {ramp} 1.25)
+* Every tester source rises with the supply's first corner and holds
+* its level through a stall or a dip
+vdd    VDD   0 pwl(0 0 {t1} {v1} {t2} {v2} {t3} {v3} {t4} {v4} {t5} {v5})
+ibias  VDD   IBIAS pwl(0 0 {rise} 1u)
+vcm    VCMS  0 pwl(0 0 {rise} 1.25)
 rvcm   VCMS  VCMP 10k
-vsel   TESTS 0 pwl(0 0 {ramp} {vdd})
+vsel   TESTS 0 pwl(0 0 {rise} {vdd})
 rsel   TESTS TEST 1k
 
 * TESTCAP selects the first reference from power-up and the second from
 * tcap
-vcap   CAPS  0 pwl(0 0 {ramp} {cap_first*vdd} {tcap} {cap_first*vdd} {tcap+10n} {(1-cap_first)*vdd})
+vcap   CAPS  0 pwl(0 0 {rise} {cap_first*vdd} {tcap} {cap_first*vdd} {tcap+10n} {(1-cap_first)*vdd})
 rcap   CAPS  TESTCAP 1k
 
 * --------------------------------------------------------------------------
@@ -35,7 +36,7 @@ rcap   CAPS  TESTCAP 1k
 
 * The time base starts at delay, which sets the phase of REFIN at the
 * squarer's power-on release
-bref   REFS  0 v = min(time/{ramp}, 1)*(0.9 + 0.1*sin(2*pi*4*{fexc}*(time - {delay})))
+bref   REFS  0 v = min(time/{rise}, 1)*(0.9 + 0.1*sin(2*pi*4*{fexc}*(time - {delay})))
 rref   REFS  REFIN 10k
 vrst   RSTS  0 pwl(0 0 {trst} 0 {trst+10n} {vdd})
 rrst   RSTS  RESET_N 1k
@@ -47,7 +48,7 @@ rrst   RSTS  RESET_N 1k
 * Three tones in series from the time base. The second cancels the first
 * after a whole number of periods, so the excitation stops and restarts at
 * rising zero crossings.
-vtest  VTS   EX1 pwl(0 0 {ramp} 1.25)
+vtest  VTS   EX1 pwl(0 0 {rise} 1.25)
 vexc1  EX1   EX2 sin(0 {aexc} {fexc} {ton_1})
 vstop1 EX2   EX3 sin(0 {-aexc} {fexc} {toff_1})
 vexc2  EX3   0   sin(0 {aexc} {fexc} {ton_2})

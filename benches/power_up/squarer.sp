@@ -1,10 +1,10 @@
 * ==========================================================================
-* squarer.sp   Reference squarer after a supply ramp
+* squarer.sp   Reference squarer after power-up
 * ==========================================================================
 
 * Included by primereceiver/power_up_bench.py after the corner's models and
-* cells. plan.spice in the run folder sets the ramp, the time base and the
-* length of the run.
+* cells. plan.spice in the run folder sets the supply history, the time
+* base and the length of the run.
 .include plan.spice
 
 xsquare REFIN CK4 VDD 0 ref_squarer
@@ -16,11 +16,11 @@ cw_ck4 CK4   0 13.83f
 cw_root ROOT 0 2.14f
 
 * --------------------------------------------------------------------------
-* Supply ramp and reference
+* Supply and reference
 * --------------------------------------------------------------------------
 
-vdd    VDD   0 pwl(0 0 {ramp} {vdd})
-bref   REFS  0 v = min(time/{ramp}, 1)*(0.9 + 0.1*sin(2*pi*4*{fexc}*(time - {delay})))
+vdd    VDD   0 pwl(0 0 {t1} {v1} {t2} {v2} {t3} {v3} {t4} {v4} {t5} {v5})
+bref   REFS  0 v = min(time/{rise}, 1)*(0.9 + 0.1*sin(2*pi*4*{fexc}*(time - {delay})))
 rref   REFS  REFIN 10k
 
 * A largest step of a hundredth of a REFIN period holds each CK4 edge to
