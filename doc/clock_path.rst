@@ -83,30 +83,36 @@ Released on a peak of REFIN, the mean of IN starts a full amplitude away from
 VB, and the transconductor brings it back over several milliseconds, during
 which CK4 and the LO move against REFIN. The power-up bench
 (doc/tester_procedure.rst, section 3.2) runs the squarer with its clock
-buffer after 1 us and 1 ms supply ramps from 0 V, REFIN at 40 kHz and
-100 mV through 10 kOhm, and the release at four phases of REFIN a quarter
-cycle apart. The mean of IN less VB and the LO lag, each less its settled
-value and the largest over the four phases, are given below after a 1 us
-ramp (``make power-up`` at commit d7cca16, schematic squarer).
+buffer after supply ramps, a stall and dips, REFIN at 40 kHz and 100 mV
+through 10 kOhm, and the release at four phases of REFIN a quarter cycle
+apart. The mean of IN less VB and the LO lag, each less its settled value
+and the largest over the four phases, are given below after a 1 us ramp
+(``make power-up`` at commit 966c78e, schematic squarer).
 
 ======  ==================  ==================  ==================  ==================
 Corner  1 ms after ramp     2 ms                3 ms                5 ms
 ======  ==================  ==================  ==================  ==================
-tt      -13.9 mV, 2.16 deg  -2.53 mV, 0.39 deg  -0.45 mV, 0.07 deg  0.02 mV, 0.003 deg
-ss      27.1 mV, 4.12 deg   8.08 mV, 1.21 deg   2.41 mV, 0.35 deg   0.22 mV, 0.032 deg
-ff      -6.65 mV, 1.04 deg  0.60 mV, 0.09 deg   0.06 mV, 0.010 deg  0.003 mV, 0.008 deg
+tt      -13.6 mV, 2.11 deg  -2.47 mV, 0.38 deg  0.45 mV, 0.07 deg   0.02 mV, 0.003 deg
+ss      27.1 mV, 4.11 deg   8.06 mV, 1.20 deg   2.40 mV, 0.40 deg   0.22 mV, 0.047 deg
+ff      -6.71 mV, 1.06 deg  0.60 mV, 0.11 deg   0.06 mV, 0.022 deg  0.003 mV, 0.028 deg
 ======  ==================  ==================  ==================  ==================
 
 The LO lag is in degrees of f at f = 10 kHz, as an absolute value. After a
-1 ms ramp the figures are within 0.7 degree of these, with 0.052 degree at
-5 ms at ss. The channel is therefore ready for the test mode 2 ms after the
-supply reaches its level and for a calibration 5 ms after it (datasheet,
-section 5), and not at the RESET_N release that follows the start-up row's
-1 ms. During the power-on interval the short to VB
-leaves the inverter's gain in place, so at high reference frequencies CK4
-can already toggle, with a phase set by the switch and not by the mean of
-REFIN (the startup bench at ss sees running LO clocks at 123 us, before the
-release at about 320 us). The phase is right only after the release, which
+1 ms ramp the figures are within 0.7 degree of these, and after a stall at
+1.3 V for 1 ms within 0.06 degree at ss. At tt and ff the stall's release
+comes while the supply is at 1.3 V, and its step to the full supply leaves
+at most 2.5 mV and 0.38 degree 1 ms later (tt). A dip to 1.2 V for 100 us
+does not fire the power-on circuit again, and the return leaves at most
+2.1 mV and 0.34 degree 1 ms later (ss). The channel is
+therefore ready for the test mode 2 ms after the supply reaches its level
+and for a calibration 5 ms after it (datasheet, section 5), and not at the
+RESET_N release that follows the start-up row's 1 ms. Figures of about
+0.03 degree and less are at the scatter of the runs' time step.
+
+During the power-on interval the short to VB leaves the inverter's gain in
+place, so at high reference frequencies CK4 can already toggle, with a
+phase set by the switch and not by the mean of REFIN (the startup bench at
+ss sees running LO clocks at 123 us, before the release at about 320 us). The phase is right only after the release, which
 is one reason why RESET_N must be released after start-up.
 
 1.3 Divider

@@ -135,13 +135,15 @@ capacitors high) and ff (1.98 V, 70 C, resistors and capacitors low).
 5 Reset and calibration sequence
 --------------------------------
 
-After power-up the channel is ready for the test mode's sequence 2 ms
-after the supply reaches its level, and a calibration must start no earlier
-than 5 ms after it. The squarer's power-on release leaves the mean of its
-input off its trip point, and the LO phase settles with it, with a time
-constant of up to 0.8 ms at ss. Five milliseconds after the ramp the LO lag
-left is at most 0.052 degree of f at any corner (doc/tester_procedure.rst,
-section 3.2).
+After power-up, and after any stall or dip of the supply, the channel is
+ready for the test mode's sequence 2 ms after the supply last reaches its
+level, and a calibration must start no earlier than 5 ms after it. The
+squarer's power-on release and a later step of the supply leave the mean of
+its input off its trip point, and the LO phase settles with it, with a time
+constant of up to 0.8 ms at ss. Five milliseconds after the supply reaches
+its level the LO lag left is at most 0.047 degree of f at any corner, after
+ramps of 1 us and 1 ms, a stall at 1.3 V and dips to 1.2 V
+(doc/tester_procedure.rst, section 3.2).
 
 The divider starts in a fixed state only when RESET_N is released. RESET_N
 must be pulsed low after every start or retune of the reference and released
@@ -154,7 +156,8 @@ The same holds after any dip of the supply. The power-on circuit fires again
 on the return and restores the bias within 1000 us, but the divider can
 gain or lose counts while the supply is low, and a dip to 1.2 V for 100 us
 turned LOI by 90 degrees at tt in the startup_ramp bench. After any supply
-dip RESET_N must be pulsed as above and the channel calibrated again; the
+dip RESET_N must be pulsed as above and the channel calibrated again, no
+earlier than 5 ms after the supply returns; the
 bench shows that the pulse brings LOI back to within 1 degree of its phase
 before the dip at every corner.
 

@@ -370,5 +370,6 @@ fix carried into the design and the bench or test that covers it. Figures come f
      - At 1 ms after power-up the squarer's input mean still settles, and
        the LO turns between the test's windows.
      - serious
-     - Ready 2 ms and calibration 5 ms after the ramp ends.
-     - ``make power-up``, outside CI (doc/failure_lo_settling_after_power_up.rst).
+     - Ready 2 ms and calibration 5 ms after the supply settles.
+     - ``make power-up`` after ramps, a stall and dips, outside CI
+       (doc/failure_lo_settling_after_power_up.rst).

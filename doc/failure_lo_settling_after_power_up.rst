@@ -42,8 +42,9 @@ at 1 ms after a 1 us ramp at ss, into every later measurement.
 The squarer's power-on release stores REFIN's instantaneous value on the
 1.6 pF coupling capacitor, and the 5 nS transconductor brings the mean of
 IN back to VB with a time constant of about 0.8 ms at ss, 0.6 ms at tt and
-0.4 ms at ff, up to twice 1.75 pF over 5 nS. The release itself comes up to
-1.29 ms after the start of a 1 ms ramp (ss). One millisecond from the
+0.4 ms at ff, up to twice 1.75 pF over 5 nS (the mean of IN 1, 2 and 3 ms
+after a 1 us ramp, ``make power-up`` at commit 966c78e). The release itself
+comes up to 1.29 ms after the start of a 1 ms ramp (ss). One millisecond from the
 start of the ramp therefore falls before the release or within its first
 time constant, and CK4 and the LO still move against REFIN. The benches of
 the sequence (testmode, tester_sequence, admittance, retune) all start from
@@ -53,12 +54,24 @@ run and not their phase.
 3 Fix
 -----
 
-The ready time is now counted from the end of the ramp and set to 2 ms,
-and the calibration waits 5 ms after the end of the ramp (tester
-procedure, section 3, datasheet, section 5, README, section 2). The same
-bench at commit d7cca16 reads 88.737 degrees at worst (ss, 1 us ramp, R_REF
-first) and the LO lag left at 5 ms is at most 0.052 degree (ss, 1 ms ramp),
-the figures of doc/tester_procedure.rst, section 3.2.
+The ready time is now counted from where the supply last reaches its
+level and set to 2 ms, and the calibration waits 5 ms from the same point
+(tester procedure, section 3, datasheet, section 5, README, section 2). With
+that ready time the bench at commit d7cca16 read 88.737 degrees at worst
+after the ramps (ss, 1 us ramp, R_REF first) and an LO lag left at 5 ms of
+at most 0.052 degree (ss, 1 ms ramp). The bench then took a stall at 1.3 V
+and dips to 1.2 V beside the ramps, and at commit 966c78e it reads 88.738
+degrees at worst over the five histories and 0.047 degree of lag left at
+5 ms (doc/tester_procedure.rst, section 3.2). The differences from d7cca16
+in the ramps' figures, up to 0.03 degree of lag, are likely the supply's
+added PWL corners shifting the time steps, which was not run apart.
+
+The bench's first reading, at commit 4d0eb8e, also failed some 1 ms-ramp
+windows for a reason of its own. While the squarer settles, CK4's rising
+edges move across REFIN's crossings, and a window that started on a
+crossing counted three or five edges. The windows now take the edges whose
+REFIN crossing lies inside, and the LO check starts half a CK4 period early
+(commit c033455).
 
 A faster transconductor was not tried. A ready time 1 ms after the ramp
 leaves 0.7 ms after the release at ss, against the 1.7 ms that give the

@@ -96,9 +96,10 @@ times C_DL with R_S and R_CT in parallel (datasheet, section 2.3).
 
 If the supply dips during the sequence, the divider can turn the LO by a
 multiple of 90 degrees, as a dip to 1.2 V for 100 us did at tt in the
-startup_ramp bench. RESET_N must then be pulsed and the
-sequence started again from the RESET_N release, so both references are
-measured with one LO phase (datasheet, section 5).
+startup_ramp bench. RESET_N must then be pulsed and the sequence started
+again from the RESET_N release, no earlier than 2 ms after the supply has
+returned, so both references are measured with one LO phase (datasheet,
+section 5).
 
 The references can be measured in either order, and either can be measured
 again later in the same run, at a second supply, or after TEST has been
@@ -155,75 +156,106 @@ input, and the excitation-off outputs agree within 0.1 uV.
 
 The ready time is set by the squarer's input bias and not by the start-up
 row (running clocks, settled bias and pad within 1 ms of the end of the
-ramp), which the channel meets (datasheet, section 6). The squarer's power-on release stores REFIN's
-instantaneous value on the coupling capacitor, and the transconductor brings
-the mean of IN back to VB with a time constant of 0.4 ms at ff to 0.8 ms at
-ss (doc/clock_path.rst, section 1.2). Until it has, CK4 moves against REFIN,
-and the LO turns between the two references' windows, which lie 0.4 ms apart
-at 10 kHz. Two milliseconds after the ramp the turn is within 0.37 degree
-at every corner.
+ramp), which the channel meets (datasheet, section 6). The squarer's
+power-on release stores REFIN's instantaneous value on the coupling
+capacitor, and the transconductor brings the mean of IN back to VB with a
+time constant of 0.4 ms at ff to 0.8 ms at ss (doc/clock_path.rst, section
+1.2). Until it has, CK4 moves against REFIN, and the LO turns between the
+two references' windows, which lie 0.4 ms apart at 10 kHz. A step of the
+supply after the release, at the end of a stall or on the return from a
+dip, moves the mean of IN as well, by less.
 
 The power-up bench (power_up/primereceiver.toml, run by ``make power-up``)
-runs the sequence above after a supply ramp from 0 V of 1 us and of 1 ms,
-with the pin settings of section 2 (VTEST through 50 Ohm, ELEC open with
-2 pF, 2 pF on each output) and every tester source ramped with the supply.
+runs the sequence above from 0 V after five supply histories: ramps of
+1 us and 1 ms, a stall at 1.3 V for 1 ms (10 us edges), and a dip to 1.2 V
+for 100 us with a 1 us or a 10 us return, 3 ms after a 1 us ramp. The ready
+time is counted from where the supply last reaches its level, and RESET_N
+is held low from power-up until the sequence releases it. The pin settings
+are those of section 2 (VTEST through 50 Ohm, ELEC open with 2 pF, 2 pF on
+each output), and every tester source rises with the supply's first edge.
 The squarer and the divider's root clock buffer first run alone, with the
-ramp placed so that the power-on release falls at four phases of REFIN a
-quarter cycle apart, and CK4's edges give the LO turn between the two
+time base placed so that the power-on release falls at four phases of REFIN
+a quarter cycle apart, and CK4's edges give the LO turn between the two
 windows of each order at each phase. The whole channel then runs each order
 at the phase whose turn lowers its reading most, because the low limit is
-the near one (section 5). Its rows hold both orders after both ramps to 88
-to 92 degrees.
+the near one (section 5). Its rows hold both orders after every history to
+88 to 92 degrees. The dips do not fire the squarer's power-on circuit again
+at any corner (its POR stays below 10 mV), so their release is that of the
+ramp before them.
 
 The readings are given below (``make power-up``, which runs ``signoff sim
 power_up/primereceiver.toml power_up --corner tt,ss,ff --samples 0``, at
-commit d7cca16, tia, mirror and mixer extracted, input_select, ref_squarer
+commit 966c78e, tia, mirror and mixer extracted, input_select, ref_squarer
 and bias on the schematic, the divider on its logic view). The release is
-counted from the start of the ramp, and the turn is the LO turn between
-the windows, in degrees of f, at the release phase that the channel ran,
-the worst of the four for that order.
+counted from time 0, and the turn is the LO turn between the windows, in
+degrees of f, at the release phase that the channel ran, the worst of the
+four for that order.
 
-======  ======  ============  ==============  =============  ==============  =============
-Corner  Ramp    Release (us)  C_REF first     Turn, C_REF    R_REF first     Turn, R_REF
-                              (deg)           first (deg)    (deg)           first (deg)
-======  ======  ============  ==============  =============  ==============  =============
-tt      1 us    92.5          89.171          +0.119         89.153          -0.132
-tt      1 ms    1064.9        89.171          +0.120         89.140          -0.131
-ss      1 us    313.7         88.766          +0.358         88.737          -0.318
-ss      1 ms    1285.2        88.776          +0.366         88.762          -0.300
-ff      1 us    39.6          89.412          +0.020         89.428          -0.046
-ff      1 ms    906.9         89.392          +0.054         89.451          +0.008
-======  ======  ============  ==============  =============  ==============  =============
+======  ==========  ============  ==============  =============  ==============  =============
+Corner  History     Release (us)  C_REF first     Turn, C_REF    R_REF first     Turn, R_REF
+                                  (deg)           first (deg)    (deg)           first (deg)
+======  ==========  ============  ==============  =============  ==============  =============
+tt      1 us ramp   92.5          89.172          +0.120         89.153          -0.128
+tt      1 ms ramp   1065.0        89.193          +0.109         89.156          -0.126
+tt      stall       455.8         89.259          +0.025         89.302          +0.021
+tt      1 us dip    92.5          89.285          -0.003         89.274          -0.004
+tt      10 us dip   92.5          89.284          -0.002         89.276          -0.005
+ss      1 us ramp   313.7         88.767          +0.394         88.738          -0.320
+ss      1 ms ramp   1285.2        88.777          +0.362         88.762          -0.311
+ss      stall       1329.6        88.795          +0.303         88.781          -0.288
+ss      1 us dip    313.7         89.115          -0.019         89.074          -0.065
+ss      10 us dip   313.7         89.118          -0.019         89.080          -0.058
+ff      1 us ramp   39.8          89.411          +0.021         89.428          -0.014
+ff      1 ms ramp   906.9         89.391          +0.053         89.451          -0.009
+ff      stall       164.7         89.438          +0.003         89.444          -0.021
+ff      1 us dip    39.6          89.441          +0.003         89.442          -0.021
+ff      10 us dip   39.6          89.441          +0.002         89.443          +0.001
+======  ==========  ============  ==============  =============  ==============  =============
 
 The C_REF-first order reads the settled phase less the turn, and the
-R_REF-first order the settled phase plus the turn. The worst reading, 88.737
-degrees at ss, leaves 0.74 degree to the limit. The whole make target took
-21.4 minutes of wall time and 112.6 CPU minutes (user plus system) on eight
-cores, so it runs outside CI.
+R_REF-first order the settled phase plus the turn. The worst reading,
+88.738 degrees at ss after a 1 us ramp, leaves 0.74 degree to the limit.
+At tt and ff the stall's release comes while the supply is still at 1.3 V,
+and the mean of IN is still 2.5 mV off 1 ms after the step to the full
+supply at tt. The
+booster's input offset agrees between the two references within 0.01 uV
+in every run. The whole make target took 54.4 minutes of wall time and
+381.1 CPU minutes (user plus system) on eight cores, nine runs at a time,
+so it runs outside CI.
 
 A calibration for the electrode measurement must wait longer than the test,
 because its LO phase is carried into every later measurement. The LO lag
 still to settle over one period of f, the largest over the four release
-phases and positive where the LO lags its settled phase, is given below from
-the same runs, with the mean of IN less VB, less its settled value, over the
-same period.
+phases and positive where the LO lags its settled phase, is given below in
+degrees of f from the same runs.
 
-======  ======  ===================================  ===================================
-Corner  Ramp    LO lag left (deg of f) at 1, 2, 3    Mean of IN left (mV) at 1, 2, 3
-                and 5 ms after the ramp              and 5 ms after the ramp
-======  ======  ===================================  ===================================
-tt      1 us    2.16, 0.389, -0.069, -0.003          -13.9, -2.53, -0.45, 0.02
-tt      1 ms    2.16, 0.387, 0.070, -0.002           -13.9, -2.52, -0.45, 0.02
-ss      1 us    -4.12, -1.21, -0.350, -0.032         27.1, 8.08, 2.41, 0.22
-ss      1 ms    -3.98, -1.20, -0.343, -0.052         26.2, 7.81, 2.33, 0.21
-ff      1 us    1.04, -0.088, -0.010, 0.008          -6.65, 0.60, 0.06, 0.003
-ff      1 ms    -1.70, -0.148, -0.043, -0.008        10.9, 0.97, 0.092, 0.003
-======  ======  ===================================  ===================================
+======  ==========  =========  =========  =========  =========
+Corner  History     1 ms       2 ms       3 ms       5 ms
+======  ==========  =========  =========  =========  =========
+tt      1 us ramp   2.11       0.379      -0.068     -0.003
+tt      1 ms ramp   2.07       0.372      0.066      -0.003
+tt      stall       -0.380     -0.077     -0.017     -0.002
+tt      1 us dip    0.080      0.015      0.002      -0.001
+tt      10 us dip   0.079      0.014      0.003      0.002
+ss      1 us ramp   -4.11      -1.20      -0.401     -0.047
+ss      1 ms ramp   -4.01      -1.17      -0.335     -0.045
+ss      stall       -4.11      -1.23      -0.348     0.046
+ss      1 us dip    0.335      0.112      0.023      0.015
+ss      10 us dip   0.330      0.096      0.028      -0.027
+ff      1 us ramp   1.06       -0.106     -0.022     -0.028
+ff      1 ms ramp   -1.71      -0.141     -0.044     0.008
+ff      stall       -0.114     0.008      -0.031     -0.017
+ff      1 us dip    -0.005     -0.019     0.005      0.007
+ff      10 us dip   -0.025     -0.004     0.003      -0.032
+======  ==========  =========  =========  =========  =========
 
-Five milliseconds after the ramp the lag left is at most 0.052 degree, the
-bench's row power_up_calibration_lag (at most 0.1 degree), so the datasheet
-(section 5) asks for the calibration no earlier than 5 ms after the supply
-reaches its level.
+The times are counted from where the supply last reaches its level. Figures
+of about 0.03 degree and less are at the scatter that the squarer runs'
+step of a hundredth of a REFIN period leaves on CK4's edges. Five
+milliseconds after the supply reaches its level the lag left is at most
+0.047 degree, the bench's row power_up_calibration_lag (at most 0.1
+degree), so the datasheet (section 5) asks for the calibration no earlier
+than 5 ms after it.
 
 4 Measurement and computation
 -----------------------------

@@ -67,10 +67,11 @@ The pins of `receiver` are listed below.
 | RESET_N | logic | divider reset, see below |
 | OUTIP, OUTIN, OUTQP, OUTQN | analog output | mixer outputs with DC content, for a 2 pF load each |
 
-After power-up the channel is ready for the test mode's sequence 2 ms after
-the supply reaches its level, and a calibration must start no earlier than
-5 ms after it, when the LO lag left by the squarer's power-on release is at
-most 0.052 degree of f (doc/tester_procedure.rst, section 3.2).
+After power-up, and after any stall or dip of the supply, the channel is
+ready for the test mode's sequence 2 ms after the supply last reaches its
+level, and a calibration must start no earlier than 5 ms after it, when the
+LO lag left by the squarer's power-on release is at most 0.047 degree of f
+(doc/tester_procedure.rst, section 3.2).
 
 The divider starts in a fixed state only when RESET_N is released, and after
 a retune of the reference it is left in whichever of its four states the last
@@ -267,7 +268,7 @@ listed below.
 | `make tolerance` | reruns admittance, testmode, tester_sequence, band, retune, power, startup and the model bench at tt with reltol, abstol, vntol and the largest step ten times smaller, beside the committed decks |
 | `make profile` | runs each channel bench alone at tt on one core and prints its CPU time, time points and simulated time (doc/failure_ci_time.rst) |
 | `make model` | runs the model bench and the band bench at tt, ss and ff, writes doc/model_records.rst from the model and draws doc/plots/admittance_error.png (about 25 minutes on two cores) |
-| `make power-up` | runs the tester's test-mode sequence and the calibration wait after 1 us and 1 ms supply ramps at tt, ss and ff (power_up/primereceiver.toml, doc/tester_procedure.rst section 3.2, about 21 minutes on eight cores) |
+| `make power-up` | runs the tester's test-mode sequence and the calibration wait after supply ramps of 1 us and 1 ms, a stall and two dips at tt, ss and ff (power_up/primereceiver.toml, doc/tester_procedure.rst section 3.2, about 55 minutes on eight cores) |
 | `make model-plot` | redraws doc/plots/admittance_error.png from the runs that `make model` left |
 
 ## 5 Layout of the repository
