@@ -170,7 +170,8 @@ signoff/BLOCK.toml``), run by ``.ci/run`` in a clean clone on eight cores at
 commit 47d7472, unless a row names another run. (1) The start-up records of the
 startup_ramp bench, which that run stopped at signoff's 30-minute limit,
 come from ``signoff sim`` at tt, ss and ff at commit e020513 (README,
-section 3). (2) In that run the noise bench's operating point fell back to
+section 3), and the clean-clone run of commit c982da2 met them with the
+same figures. (2) In that run the noise bench's operating point fell back to
 a transient one, and ss and ff read 0.58 and 0.75 pA/rtHz in another bias
 state; the settled channel reads 2.26 and 2.50 pA/rtHz there
 (signoff/pending, noise_operating_point). signoff's report words
@@ -412,7 +413,7 @@ outside the sign-off corners)                               at 100 kHz
 Open-pad booster margin at ss,         45 deg               44.98 deg           design review DR-26, tia extracted; 48.6 deg
 1.62 V, 0 C, low passives (a                                                    with the tia on the schematic
 crossing)
-CPU time of a clean-clone .ci/run      200 minutes          239 minutes         doc/failure_ci_time.rst
+CPU time of a clean-clone .ci/run      200 minutes          298 minutes         commit c982da2, doc/failure_ci_time.rst
 =====================================  ===================  ==================  ==============================================
 
 A further row records a fault of the sign-off tool: Magic's extraction

@@ -108,26 +108,25 @@ channel's configuration ended in SIGNOFF ERROR. Its rows, marked (1), come
 from `signoff sim signoff/primereceiver.toml startup_ramp --corner tt`,
 `ss` and `ff` of the same bench and cells at commit e020513, which met
 every row (1521 to 1591 CPU s a corner with eight simulations on the
-machine); the bench now may run 90 minutes. The same run showed that the
-noise bench's operating point no longer converges directly since the
+machine). The bench now may run 90 minutes, and the clean-clone `.ci/run`
+of commit c982da2, on the same circuits, met every row of the configuration
+and ended in SIGNOFF PASS, with the same figures for the rows marked (1)
+(its other figures were not compared with this table). The run of 47d7472
+also showed that the noise bench's operating point no longer converges directly since the
 re-arming power-on: ngspice falls back to a transient operating point for
 the .noise analysis, and at ss and ff that point holds the bias in another
 state, so the run read 0.58 and 0.75 pA/rtHz there. The settled channel
 reads 2.26 pA/rtHz at ss and 2.50 at ff in runs whose noise operating point
 converged (signoff/pending, noise_operating_point).
 
-The whole `.ci/run` of commit 47d7472 took 87.2 minutes of wall time and
-500.1 (user 495.9 plus sys 4.2) CPU minutes on eight cores (`time bash .ci/run` in a clean clone with
-CI=true and an empty HOME), with the three startup_ramp runs stopped at 30
-minutes each, the tenfold tolerance runs of three benches beside it for
-its first ten minutes and a run of 8acf09b beside its last twenty. That is
-far over the 200 CPU minutes that let a two-core machine finish within
-CI's 120 minutes. A run of commit 8acf09b made beside the work on the
-same machine, under a load of eight to sixteen simulations, took 93.9
-minutes and 337.7 CPU minutes, against 159 CPU minutes reported for it on
-a quieter machine of the same kind; the quiet rerun of 8acf09b side by side
-was started and stopped for lack of time, so the ratio to 8acf09b is not
-measured (signoff/pending, ci_time).
+The whole `.ci/run` of commit c982da2 took 43.6 minutes of wall time and
+298.2 (user 295.7 plus sys 2.4) CPU minutes on eight cores (`time env HOME=
+CI=true bash .ci/run` in a clean clone outside the checkout, with nothing
+else running), against 87.2 minutes and 500.1 CPU minutes for commit
+47d7472, whose startup_ramp runs were stopped at 30 minutes each beside
+other work. That is still far over the 200 CPU minutes that let a two-core
+machine finish within CI's 120 minutes, and the ratio to commit 8acf09b is
+not measured (signoff/pending, ci_time).
 
 | Row | Limit | Result | Worst at | Netlist |
 |---|---|---|---|---|
