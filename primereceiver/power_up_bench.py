@@ -47,9 +47,9 @@ def dip(back):
             (start + 101e-6 + back, None))
 
 
-# Supply histories from 0 V as (time, level) corners, None at the corner's
+# Supply histories from 0 V as (time, level) points, None at the corner's
 # supply. Each ends where the supply last reaches its level, and the tester
-# sources rise with its first corner.
+# sources rise with its first point.
 HISTORIES = {
     "ramp_1us": ((1e-6, None),),
     "ramp_1ms": ((1e-3, None),),
@@ -57,11 +57,11 @@ HISTORIES = {
     "dip_1us":  dip(1e-6),
     "dip_10us": dip(10e-6),
 }
-CORNERS = 5
+SUPPLY_POINTS = 5
 
 # Ready for the test and for calibration, counted from the end of the
 # supply history
-READY_AFTER_RAMP = 2e-3
+READY_AFTER_SUPPLY = 2e-3
 CALIBRATION_WAIT = 5e-3
 SETTLING_TIMES   = (1e-3, 2e-3, 3e-3, 5e-3)
 
@@ -83,23 +83,23 @@ def supply_end(history):
 
 
 def ready_time(history):
-    return supply_end(history) + READY_AFTER_RAMP
+    return supply_end(history) + READY_AFTER_SUPPLY
 
 
 def supply_values(history, vdd):
-    """The supply's PWL corners t1..t5 and v1..v5 after 0 V at time 0, the
+    """The supply's PWL points t1..t5 and v1..v5 after 0 V at time 0, the
     last level held, and the tester sources' rise time."""
-    if not 1 <= len(history) <= CORNERS:
-        raise ValueError(f"a supply history holds 1 to {CORNERS} corners, not {len(history)}")
+    if not 1 <= len(history) <= SUPPLY_POINTS:
+        raise ValueError(f"a supply history holds 1 to {SUPPLY_POINTS} points, not {len(history)}")
     times = [time for time, _ in history]
     if times[0] <= 0 or any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise ValueError("the corners of a supply history must follow 0 in time")
+        raise ValueError("the points of a supply history must follow 0 in time")
     if history[-1][1] is not None:
         raise ValueError("a supply history must end at the corner's supply")
-    corners = list(history) + [(times[-1] + 1e-6 * step, None)
-                               for step in range(1, CORNERS - len(history) + 1)]
+    points = list(history) + [(times[-1] + 1e-6 * step, None)
+                              for step in range(1, SUPPLY_POINTS - len(history) + 1)]
     values = {"rise": times[0]}
-    for number, (time, level) in enumerate(corners, start=1):
+    for number, (time, level) in enumerate(points, start=1):
         values[f"t{number}"] = time
         values[f"v{number}"] = vdd if level is None else level
     return values

@@ -211,7 +211,7 @@ def test_sequence_values_follow_the_plan_and_order():
     assert power_up_bench.sequence_values(ramp, VDD, 5e-6, plan, cref_first=False)["cap_first"] == 0
 
 
-def test_supply_corners_of_a_dip():
+def test_supply_points_of_a_dip():
     values = power_up_bench.supply_values(power_up_bench.HISTORIES["dip_10us"], VDD)
     assert values["rise"] == pytest.approx(1e-6)
     assert [values[f"v{number}"] for number in range(1, 6)] == [VDD, VDD, 1.2, 1.2, VDD]
@@ -221,7 +221,7 @@ def test_supply_corners_of_a_dip():
         pytest.approx(values["t5"] + 2e-3)
 
 
-def test_supply_corners_are_padded_at_the_supply():
+def test_supply_points_are_padded_at_the_supply():
     values = power_up_bench.supply_values(power_up_bench.HISTORIES["stall"], VDD)
     assert [values[f"v{number}"] for number in range(1, 6)] == [1.3, 1.3, VDD, VDD, VDD]
     times = [values[f"t{number}"] for number in range(1, 6)]
@@ -236,7 +236,7 @@ def test_supply_corners_are_padded_at_the_supply():
     ((1e-3, 1.3), (1e-4, None)),
     ((1e-6, None), (1e-3, 1.2)),
 ])
-def test_supply_corners_refuse_bad_histories(history):
+def test_supply_points_refuse_bad_histories(history):
     with pytest.raises(ValueError):
         power_up_bench.supply_values(history, VDD)
 

@@ -16,7 +16,7 @@ xdut VDD 0 IBIAS VCMP ELEC VTEST TEST TESTCAP REFIN RESET_N OUTIP OUTIN OUTQP OU
 * Supply, bias, test select
 * --------------------------------------------------------------------------
 
-* Every tester source rises with the supply's first corner and holds
+* Every tester source rises with the supply's first point and holds
 * its level through a stall or a dip
 vdd    VDD   0 pwl(0 0 {t1} {v1} {t2} {v2} {t3} {v3} {t4} {v4} {t5} {v5})
 ibias  VDD   IBIAS pwl(0 0 {rise} 1u)
