@@ -413,7 +413,7 @@ outside the sign-off corners)                               at 100 kHz
 Open-pad booster margin at ss,         45 deg               44.98 deg           design review DR-26, tia extracted; 48.6 deg
 1.62 V, 0 C, low passives (a                                                    with the tia on the schematic
 crossing)
-CPU time of a clean-clone .ci/run      200 minutes          298 minutes         commit c982da2, doc/failure_ci_time.rst
+CPU time of a clean-clone .ci/run      200 minutes          325 minutes         commit 0cea4b2, doc/failure_ci_time.rst
 =====================================  ===================  ==================  ==============================================
 
 A further row records a fault of the sign-off tool: Magic's extraction

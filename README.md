@@ -119,14 +119,15 @@ state, so the run read 0.58 and 0.75 pA/rtHz there. The settled channel
 reads 2.26 pA/rtHz at ss and 2.50 at ff in runs whose noise operating point
 converged (signoff/pending, noise_operating_point).
 
-The whole `.ci/run` of commit c982da2 took 43.6 minutes of wall time and
-298.2 (user 295.7 plus sys 2.4) CPU minutes on eight cores (`time env HOME=
+The whole `.ci/run` of commit 0cea4b2 took 47.7 minutes of wall time and
+325.0 (user 322.1 plus sys 2.9) CPU minutes on eight cores (`time env HOME=
 CI=true bash .ci/run` in a clean clone outside the checkout, with nothing
-else running), against 87.2 minutes and 500.1 CPU minutes for commit
-47d7472, whose startup_ramp runs were stopped at 30 minutes each beside
-other work. That is still far over the 200 CPU minutes that let a two-core
-machine finish within CI's 120 minutes, and the ratio to commit 8acf09b is
-not measured (signoff/pending, ci_time).
+else running) and ended in SIGNOFF PASS for every configuration. The same
+run of commit c982da2 took 43.6 and 298.2 minutes, and that of commit
+47d7472 87.2 and 500.1, with its startup_ramp runs stopped at 30 minutes
+each beside other work. That is still far over the 200 CPU minutes that
+let a two-core machine finish within CI's 120 minutes, and the ratio to
+commit 8acf09b is not measured (signoff/pending, ci_time).
 
 | Row | Limit | Result | Worst at | Netlist |
 |---|---|---|---|---|
