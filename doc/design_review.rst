@@ -134,7 +134,8 @@ fix carried into the design and the bench or test that covers it. Figures come f
      - supply_step bench (calibrate, step the supply by 0.1 V, measure) and
        lo_drift bench (LOI phase from start-up to 200 ms later, release on a
        REFIN peak); rows supply_step_magnitude, supply_step_phase and
-       lo_drift_phase at every corner.
+       lo_drift_phase at every corner; the release's settling at 10 kHz
+       after ramps, a stall and dips in ``make power-up`` (DR-39).
    * - DR-12
      - The quadrature row measured only the LO gates, so LOQ and LOQB swapped
        at the Q mixer left it at 0.0025 degrees.
